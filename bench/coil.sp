@@ -1,0 +1,24 @@
+* coil: coil_sym under differential and single-ended drive at 5.2 GHz
+
+* differential drive, centre tap open
+Xdiff dp dn dct 0 coil_sym
+Idiff dn dp dc 0 ac 1
+
+* single-ended drive, TN grounded, centre tap open
+Xse sp 0 sct 0 coil_sym
+Ise 0 sp dc 0 ac 1
+
+.control
+ac lin 3 5.1g 5.3g
+let w = 2*pi*frequency[1]
+let zdiff = v(dp) - v(dn)
+let zse = v(sp)
+let l_nh = imag(zdiff[1]) / w * 1e9
+let q_diff = imag(zdiff[1]) / real(zdiff[1])
+let q_se = imag(zse[1]) / real(zse[1])
+let q_ratio = q_diff / q_se
+echo "l_nh = $&l_nh"
+echo "q_diff = $&q_diff"
+echo "q_se = $&q_se"
+echo "q_ratio = $&q_ratio"
+.endc
