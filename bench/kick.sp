@@ -1,0 +1,24 @@
+* kick: vco_macro grows from a 1 mV differential start at code 0
+
+.include spice/vco_macro.spice
+.include bench/drive.inc
+.param pd_start=0 t_on=1u
+
+* FAST low, code 0, 1 kOhm drivers
+Vfast fast_drive 0 0
+Rfast fast_drive fast 1k
+Vb0 b0 0 0
+Vb1 b1 0 0
+Vb2 b2 0 0
+
+Xmacro vdd 0 iref pd fast b0 b1 b2 outp outn vco_macro
+
+.ic v(xmacro.tp)={vdd+0.5m} v(xmacro.tn)={vdd-0.5m}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 3.5p 60n 0 3.5p
+let tank = v(xmacro.tp) - v(xmacro.tn)
+wrdata kick.txt tank
+.endc

@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+"""Figures of the transient and .ac benches, from the waveforms each deck writes into its run folder."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from meas.wave import (MeasureError, crossings, envelope, frequency, largest, read_table,  # noqa: E402
+                       settling_time, smallest, steps_pct, window)
+
+CODES = 8
+CODE_NS = 30.0
+PUSH_VOLTS = 0.05
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def kick(folder):
+    data = read_table(folder / "kick.txt", ["time", "tank"])
+    time, tank = data["time"], data["tank"]
+    end = time[-1]
+    middles, swings = envelope(time, tank)
+    late = swings[middles > end - 20e-9]
+    early = swings[middles < 2e-9]
+    if len(late) < 10 or len(early) == 0:
+        raise MeasureError("too few cycles at the start or the end of the kick run")
+    steady = np.ptp(late) < 0.05 * np.mean(late)
+    grown = np.mean(late) > 100 * np.max(early) and np.mean(late) > 0.1
+    show("oscillates", int(bool(steady and grown)))
+    show("f_ghz", frequency(time, tank, start=end - 20e-9) / 1e9)
+
+
+def tune(folder):
+    data = read_table(folder / "tune.txt", ["time", "tank", "out", "stress"])
+    time = data["time"]
+    frequencies, swings = [], []
+    for code in range(CODES):
+        start, stop = (code * CODE_NS + 12) * 1e-9, (code + 1) * CODE_NS * 1e-9
+        frequencies.append(frequency(time, data["tank"], start, stop))
+        _, out = window(time, data["out"], start, stop)
+        swings.append(np.ptp(out))
+    steps = steps_pct(frequencies)
+    show("f_low_ghz", frequencies[0] / 1e9)
+    show("f_high_ghz", frequencies[-1] / 1e9)
+    show("step_max_pct", largest(steps, "step"))
+    show("step_min_pct", smallest(steps, "step"))
+    show("swing_mvpp", smallest(swings, "swing") * 1e3)
+    show("stress_v", largest(data["stress"], "stress"))
+
+
+def wake(folder):
+    data = read_table(folder / "wake.txt", ["time", "tank", "out", "pd", "ready", "supply"])
+    time, end = data["time"], data["time"][-1]
+    release = crossings(time, data["pd"], 0.5 * np.max(data["pd"]), "fall")
+    ready = crossings(time, data["ready"], 0.5 * np.max(data["pd"]), "rise")
+    if len(release) != 1:
+        raise MeasureError(f"PD falls {len(release)} times, once expected")
+    if len(ready) != 1:
+        raise MeasureError(f"READY rises {len(ready)} times, once expected")
+    middles, swings = envelope(time, data["tank"])
+    final = np.mean(swings[middles > end - 30e-9])
+    settled = settling_time(middles[middles > release[0]], swings[middles > release[0]], final)
+    settle_ns = (settled - release[0]) * 1e9
+    ready_ns = (ready[0] - release[0]) * 1e9
+    show("settle_ns", settle_ns)
+    show("ready_ns", ready_ns)
+    show("ready_after_settle_ns", ready_ns - settle_ns)
+    show("f_ghz", frequency(time, data["tank"], start=end - 30e-9) / 1e9)
+    _, out = window(time, data["out"], end - 30e-9)
+    show("swing_mvpp", np.ptp(out) * 1e3)
+    _, supply = window(time, data["supply"], end - 30e-9)
+    show("idd_ma", -np.mean(supply) * 1e3)
+
+
+def push(folder):
+    low = read_table(folder / "push_low.txt", ["time", "tank"])
+    high = read_table(folder / "push_high.txt", ["time", "tank"])
+    start = low["time"][-1] - 20e-9
+    f_low = frequency(low["time"], low["tank"], start)
+    f_high = frequency(high["time"], high["tank"], start)
+    show("mhz_per_v", abs(f_high - f_low) / PUSH_VOLTS / 1e6)
+
+
+def startup(folder):
+    ratios = []
+    for code in range(CODES):
+        data = read_table(folder / f"startup_{code}.txt", ["frequency", "tank_re", "tank_im", "pair_re"], min_rows=5)
+        # resonance where the whole tank's susceptance rises through zero
+        edge = crossings(data["frequency"], data["tank_im"])
+        if len(edge) != 1:
+            raise MeasureError(f"code {code}: {len(edge)} resonances in the sweep, one expected")
+        pair = -np.interp(edge[0], data["frequency"], data["pair_re"])
+        loss = np.interp(edge[0], data["frequency"], data["tank_re"]) + pair
+        if pair <= 0 or loss <= 0:
+            raise MeasureError(f"code {code}: pair conductance {-pair:.3g} S and tank loss {loss:.3g} S, no start-up ratio")
+        ratios.append(pair / loss)
+    show("gm_ratio", smallest(ratios, "ratio"))
+
+
+BENCHES = {"kick": kick, "tune": tune, "wake": wake, "push": push, "startup": startup}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    arguments = parser.parse_args()
+    if not arguments.folder:
+        parser.error("no run folder: give one or set SIGNOFF_DIR")
+    try:
+        BENCHES[arguments.bench](Path(arguments.folder))
+    except MeasureError as error:
+        print(f"error: {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

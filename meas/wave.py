@@ -1,0 +1,126 @@
+"""Waveform measurements for the oscillator benches: frequency from zero crossings, envelope, settling."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform that can't give the figure asked for."""
+
+
+def read_table(path, columns, min_rows=20):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty waveform file")
+    header = lines[0].split()
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} in header {' '.join(header)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value not finite")
+        rows.append(values)
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: {len(rows)} rows, at least {min_rows} needed")
+    data = np.array(rows)
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: data[:, header.index(name)] for name in columns}
+
+
+def window(time, value, start=None, stop=None):
+    keep = np.ones(len(time), dtype=bool)
+    if start is not None:
+        keep &= time >= start
+    if stop is not None:
+        keep &= time <= stop
+    return time[keep], value[keep]
+
+
+def crossings(time, value, level=0.0, edge="rise"):
+    """Times where the value crosses the level, by linear interpolation."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge is rise or fall, not {edge}")
+    above = value > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(time, value, start=None, stop=None, min_cycles=5):
+    """Mean frequency from the rising zero crossings inside the window."""
+    time, value = window(time, value, start, stop)
+    edges = crossings(time, value - np.mean(value) if len(value) else value)
+    if len(edges) < min_cycles + 1:
+        raise MeasureError(f"{len(edges)} rising crossings in the window, at least {min_cycles + 1} needed")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def envelope(time, value):
+    """Peak-to-peak swing of each cycle, at the cycle's middle, between rising zero crossings."""
+    edges = crossings(time, value)
+    middles, swings = [], []
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = (time >= first) & (time <= last)
+        if np.count_nonzero(inside) < 4:
+            raise MeasureError(f"cycle at {first:.4g} s has fewer than 4 samples")
+        middles.append(0.5 * (first + last))
+        swings.append(np.ptp(value[inside]))
+    return np.array(middles), np.array(swings)
+
+
+def settling_time(times, swings, final, tolerance=0.1):
+    """First time after which every swing stays within the tolerance of the final one."""
+    if final <= 0:
+        raise MeasureError(f"final swing {final:.3g} is not positive")
+    if len(swings) == 0:
+        raise MeasureError("no cycles to settle")
+    outside = np.nonzero(np.abs(swings - final) > tolerance * final)[0]
+    if len(outside) == 0:
+        return times[0]
+    if outside[-1] == len(swings) - 1:
+        raise MeasureError("the swing is still outside the band at the end")
+    return times[outside[-1] + 1]
+
+
+def steps_pct(frequencies):
+    """Steps between adjacent codes, in percent of the lower code's frequency, in code order."""
+    if len(frequencies) < 2:
+        raise MeasureError("a step needs at least two codes")
+    frequencies = np.asarray(frequencies, dtype=float)
+    return 100.0 * np.diff(frequencies) / frequencies[:-1]
+
+
+def largest(values, what="value"):
+    """The worst (largest) of several figures."""
+    values = list(values)
+    if not values:
+        raise MeasureError(f"no {what} to choose from")
+    return max(values)
+
+
+def smallest(values, what="value"):
+    """The worst (smallest) of several figures."""
+    values = list(values)
+    if not values:
+        raise MeasureError(f"no {what} to choose from")
+    return min(values)

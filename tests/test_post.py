@@ -1,0 +1,127 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas import post
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def write(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in table) + "\n")
+
+
+def run(bench, folder):
+    return subprocess.run([sys.executable, str(ROOT / "meas" / "post.py"), bench, str(folder)],
+                          capture_output=True, text=True)
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def tune_files(folder, frequencies, swings, stress_peak=1.3):
+    time = np.arange(0, 240e-9, 2e-12)
+    code = np.minimum((time / 30e-9).astype(int), 7)
+    phase = 2 * np.pi * np.cumsum(np.asarray(frequencies)[code]) * 2e-12
+    tank = 0.9 * np.sin(phase)
+    out = 0.5 * np.asarray(swings)[code] * np.sin(phase)
+    stress = np.full_like(time, 0.8)
+    stress[len(time) // 3] = stress_peak
+    write(folder / "tune.txt", {"time": time, "tank": tank, "out": out, "stress": stress})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tune_picks_worst_step_and_swing(tmp_path, order):
+    frequencies = np.array([4.92, 5.0, 5.09, 5.17, 5.26, 5.35, 5.45, 5.55])[::order] * 1e9
+    swings = np.array([0.62, 0.61, 0.60, 0.45, 0.59, 0.58, 0.57, 0.56])[::order]
+    tune_files(tmp_path, frequencies, swings)
+    done = run("tune", tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    steps = 100 * np.diff(frequencies) / frequencies[:-1]
+    assert found["f_low_ghz"] == pytest.approx(frequencies[0] / 1e9, rel=1e-3)
+    assert found["f_high_ghz"] == pytest.approx(frequencies[-1] / 1e9, rel=1e-3)
+    assert found["step_max_pct"] == pytest.approx(steps.max(), abs=0.02)
+    assert found["step_min_pct"] == pytest.approx(steps.min(), abs=0.02)
+    assert found["swing_mvpp"] == pytest.approx(450, rel=0.01)
+    assert found["stress_v"] == pytest.approx(1.3)
+
+
+def test_tune_reports_a_step_down(tmp_path):
+    frequencies = np.array([4.92, 5.0, 5.09, 5.05, 5.26, 5.35, 5.45, 5.55]) * 1e9
+    tune_files(tmp_path, frequencies, [0.6] * 8)
+    found = figures(run("tune", tmp_path).stdout)
+    assert found["step_min_pct"] == pytest.approx(100 * (5.05 - 5.09) / 5.09, abs=0.02)
+
+
+def wake_files(folder, release=20e-9, rise=30e-9, ready_at=380e-9, frequency=5.2e9):
+    time = np.arange(0, 450e-9, 3e-12)
+    grow = np.clip((time - release - 40e-9) / rise, 0, 1)
+    tank = (0.001 + 0.9 * grow) * np.sin(2 * np.pi * frequency * time)
+    write(folder / "wake.txt", {
+        "time": time, "tank": tank, "out": 0.6 * np.sign(tank) * grow / 2,
+        "pd": np.where(time < release, 1.2, 0.0), "ready": np.where(time < ready_at, 0.0, 1.2),
+        "supply": np.full_like(time, -6.3e-3)})
+
+
+def test_wake_figures(tmp_path):
+    wake_files(tmp_path)
+    done = run("wake", tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    # the envelope enters the 10% band at 90% of its ramp: 40 ns + 27 ns after release
+    assert found["settle_ns"] == pytest.approx(67, abs=1)
+    assert found["ready_ns"] == pytest.approx(360, abs=0.5)
+    assert found["ready_after_settle_ns"] == pytest.approx(293, abs=1.5)
+    assert found["f_ghz"] == pytest.approx(5.2, rel=1e-4)
+    assert found["idd_ma"] == pytest.approx(6.3)
+
+
+def test_wake_without_ready_fails(tmp_path):
+    wake_files(tmp_path, ready_at=1.0)
+    done = run("wake", tmp_path)
+    assert done.returncode != 0 and "READY" in done.stderr
+
+
+def startup_files(folder, ratios):
+    frequency = np.linspace(4.4e9, 6.0e9, 81)
+    for code, ratio in enumerate(ratios):
+        resonance = 4.9e9 + code * 0.09e9
+        loss = 2.5e-3
+        write(folder / f"startup_{code}.txt", {
+            "frequency": frequency, "tank_re": np.full_like(frequency, loss - ratio * loss),
+            "tank_im": (frequency - resonance) * 1e-12, "pair_re": np.full_like(frequency, -ratio * loss)})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_startup_picks_smallest_ratio(tmp_path, order):
+    ratios = [3.0, 2.9, 2.8, 2.7, 2.6, 2.5, 2.4, 2.2][::order]
+    startup_files(tmp_path, ratios)
+    done = run("startup", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["gm_ratio"] == pytest.approx(2.2)
+
+
+def test_push_is_a_magnitude(tmp_path):
+    time = np.arange(0, 40e-9, 1e-12)
+    write(tmp_path / "push_low.txt", {"time": time, "tank": np.sin(2 * np.pi * 5.2e9 * time)})
+    write(tmp_path / "push_high.txt", {"time": time, "tank": np.sin(2 * np.pi * (5.2e9 - 2e6) * time)})
+    assert figures(run("push", tmp_path).stdout)["mhz_per_v"] == pytest.approx(40, rel=0.02)
+
+
+@pytest.mark.parametrize("bench", sorted(post.BENCHES))
+def test_missing_waveform_fails(tmp_path, bench):
+    done = run(bench, tmp_path)
+    assert done.returncode != 0
+    assert "error" in done.stderr
+
+
+def test_garbled_waveform_fails(tmp_path):
+    (tmp_path / "kick.txt").write_text((ROOT / "tests" / "cases" / "garbled.txt").read_text())
+    assert run("kick", tmp_path).returncode != 0
