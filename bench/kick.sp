@@ -4,16 +4,22 @@
 .include bench/drive.inc
 .param pd_start=0 t_on=1u
 
-* FAST low, code 0, 1 kOhm drivers
+* FAST low, code 0
 Vfast fast_drive 0 0
 Rfast fast_drive fast 1k
-Vb0 b0 0 0
-Vb1 b1 0 0
-Vb2 b2 0 0
+Vb0 b0_drive 0 0
+Rb0 b0_drive b0 1k
+Vb1 b1_drive 0 0
+Rb1 b1_drive b1 1k
+Vb2 b2_drive 0 0
+Rb2 b2_drive b2 1k
 
 Xmacro vdd 0 iref pd fast b0 b1 b2 outp outn vco_macro
 
 .ic v(xmacro.tp)={vdd+0.5m} v(xmacro.tn)={vdd-0.5m}
+
+* only the tank is kept
+.save v(xmacro.tp) v(xmacro.tn)
 
 .control
 set wr_singlescale

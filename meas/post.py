@@ -27,11 +27,12 @@ def kick(folder):
     end = time[-1]
     middles, swings = envelope(time, tank)
     late = swings[middles > end - 20e-9]
-    early = swings[middles < 2e-9]
-    if len(late) < 10 or len(early) == 0:
-        raise MeasureError("too few cycles at the start or the end of the kick run")
+    if len(late) < 10:
+        raise MeasureError("too few cycles at the end of the kick run")
+    # grown against the stated start, as peak-to-peak; the first half-cycles are already large
+    start = 2 * abs(tank[0])
     steady = np.ptp(late) < 0.05 * np.mean(late)
-    grown = np.mean(late) > 100 * np.max(early) and np.mean(late) > 0.1
+    grown = np.mean(late) > 100 * start and np.mean(late) > 0.1
     show("oscillates", int(bool(steady and grown)))
     show("f_ghz", frequency(time, tank, start=end - 20e-9) / 1e9)
 
@@ -95,10 +96,11 @@ def startup(folder):
         edge = crossings(data["frequency"], data["tank_im"])
         if len(edge) != 1:
             raise MeasureError(f"code {code}: {len(edge)} resonances in the sweep, one expected")
+        # a pair that gives no negative conductance gives a ratio at or below zero
         pair = -np.interp(edge[0], data["frequency"], data["pair_re"])
         loss = np.interp(edge[0], data["frequency"], data["tank_re"]) + pair
-        if pair <= 0 or loss <= 0:
-            raise MeasureError(f"code {code}: pair conductance {-pair:.3g} S and tank loss {loss:.3g} S, no start-up ratio")
+        if loss <= 0:
+            raise MeasureError(f"code {code}: tank loss {loss:.3g} S without the pair, not a passive tank")
         ratios.append(pair / loss)
     show("gm_ratio", smallest(ratios, "ratio"))
 

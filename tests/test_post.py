@@ -60,6 +60,27 @@ def test_tune_reports_a_step_down(tmp_path):
     assert found["step_min_pct"] == pytest.approx(100 * (5.05 - 5.09) / 5.09, abs=0.02)
 
 
+def kick_file(folder, growth):
+    time = np.arange(0, 60e-9, 3e-12)
+    amplitude = np.minimum(1e-3 * np.exp(growth * time), 1.1)
+    write(folder / "kick.txt", {"time": time, "tank": amplitude * np.cos(2 * np.pi * 5.0e9 * time)})
+
+
+def test_kick_grows_to_a_steady_carrier(tmp_path):
+    kick_file(tmp_path, growth=5e8)
+    done = run("kick", tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["oscillates"] == 1
+    assert found["f_ghz"] == pytest.approx(5.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("growth", [-5e7, 0.0])
+def test_kick_that_decays_or_stays_small_does_not_oscillate(tmp_path, growth):
+    kick_file(tmp_path, growth=growth)
+    assert figures(run("kick", tmp_path).stdout)["oscillates"] == 0
+
+
 def wake_files(folder, release=20e-9, rise=30e-9, ready_at=380e-9, frequency=5.2e9):
     time = np.arange(0, 450e-9, 3e-12)
     grow = np.clip((time - release - 40e-9) / rise, 0, 1)
@@ -106,6 +127,13 @@ def test_startup_picks_smallest_ratio(tmp_path, order):
     done = run("startup", tmp_path)
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["gm_ratio"] == pytest.approx(2.2)
+
+
+def test_startup_with_a_lossy_pair_gives_a_negative_ratio(tmp_path):
+    startup_files(tmp_path, [3.0, 2.9, 2.8, -0.5, 2.6, 2.5, 2.4, 2.2])
+    done = run("startup", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["gm_ratio"] == pytest.approx(-0.5)
 
 
 def test_push_is_a_magnitude(tmp_path):

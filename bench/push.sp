@@ -1,0 +1,36 @@
+* push: vco_macro frequency at vdd and vdd + 50 mV, code 4
+
+.include spice/vco_macro.spice
+.include bench/drive.inc
+.param pd_start=0 t_on=1u
+
+* FAST low, code 4
+Vfast fast_drive 0 0
+Rfast fast_drive fast 1k
+Vb0 b0_drive 0 0
+Rb0 b0_drive b0 1k
+Vb1 b1_drive 0 0
+Rb1 b1_drive b1 1k
+Vb2 b2_drive 0 {vdd}
+Rb2 b2_drive b2 1k
+
+* the pushing step sits in series with the supply
+Vstep vdd_macro vdd 0
+Xmacro vdd_macro 0 iref pd fast b0 b1 b2 outp outn vco_macro
+
+.ic v(xmacro.tp)={vdd+0.5m} v(xmacro.tn)={vdd-0.5m}
+
+* only the tank is kept
+.save v(xmacro.tp) v(xmacro.tn)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p 50n 0 1p
+let tank = v(xmacro.tp) - v(xmacro.tn)
+wrdata push_low.txt tank
+alter vstep dc = 0.05
+tran 1p 50n 0 1p
+let tank = v(xmacro.tp) - v(xmacro.tn)
+wrdata push_high.txt tank
+.endc

@@ -1,0 +1,65 @@
+* tune: vco_macro stepped through codes 0 to 7, 30 ns each
+
+.include spice/vco_macro.spice
+.include bench/drive.inc
+.param pd_start=0 t_on=1u
+
+* FAST low; B0, B1, B2 count up every 30 ns
+Vfast fast_drive 0 0
+Rfast fast_drive fast 1k
+Vb0 b0_drive 0 pulse(0 {vdd} 30n 100p 100p 29.9n 60n)
+Rb0 b0_drive b0 1k
+Vb1 b1_drive 0 pulse(0 {vdd} 60n 100p 100p 59.9n 120n)
+Rb1 b1_drive b1 1k
+Vb2 b2_drive 0 pulse(0 {vdd} 120n 100p 100p 119.9n 240n)
+Rb2 b2_drive b2 1k
+
+Xmacro vdd 0 iref pd fast b0 b1 b2 outp outn vco_macro
+
+.ic v(xmacro.tp)={vdd+0.5m} v(xmacro.tn)={vdd-0.5m}
+
+* tank, output, and the terminals of the lv devices that see the swing
+.save v(xmacro.tp) v(xmacro.tn) v(outp) v(outn) v(xmacro.xcore.tail)
+.save v(xmacro.xbuffer.gp) v(xmacro.xbuffer.gn) v(xmacro.xbuffer.tail)
+.save v(xmacro.xcore.xbank.gate0) v(xmacro.xcore.xbank.gate1) v(xmacro.xcore.xbank.gate2)
+.save v(xmacro.xcore.xbank.unit0_a) v(xmacro.xcore.xbank.unit0_b) v(xmacro.xcore.xbank.unit1_a)
+.save v(xmacro.xcore.xbank.unit1_b) v(xmacro.xcore.xbank.unit2_a) v(xmacro.xcore.xbank.unit2_b)
+.save v(xmacro.xcore.xbank.unit3_a) v(xmacro.xcore.xbank.unit3_b) v(xmacro.xcore.xbank.unit4_a)
+.save v(xmacro.xcore.xbank.unit4_b) v(xmacro.xcore.xbank.unit5_a) v(xmacro.xcore.xbank.unit5_b)
+.save v(xmacro.xcore.xbank.unit6_a) v(xmacro.xcore.xbank.unit6_b)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 3.5p 240n 0 3.5p
+let tank = v(xmacro.tp) - v(xmacro.tn)
+let out = v(outp) - v(outn)
+
+* largest gate-source or gate-drain voltage of the pair, bank switches and buffer pair
+let pair_gd = v(xmacro.tp) - v(xmacro.tn)
+let pair1_gs = v(xmacro.tn) - v(xmacro.xcore.tail)
+let pair2_gs = v(xmacro.tp) - v(xmacro.xcore.tail)
+let buffer1_gs = v(xmacro.xbuffer.gp) - v(xmacro.xbuffer.tail)
+let buffer2_gs = v(xmacro.xbuffer.gn) - v(xmacro.xbuffer.tail)
+let buffer1_gd = v(xmacro.xbuffer.gp) - v(outn)
+let buffer2_gd = v(xmacro.xbuffer.gn) - v(outp)
+let unit0_a = v(xmacro.xcore.xbank.gate0) - v(xmacro.xcore.xbank.unit0_a)
+let unit0_b = v(xmacro.xcore.xbank.gate0) - v(xmacro.xcore.xbank.unit0_b)
+let unit1_a = v(xmacro.xcore.xbank.gate1) - v(xmacro.xcore.xbank.unit1_a)
+let unit1_b = v(xmacro.xcore.xbank.gate1) - v(xmacro.xcore.xbank.unit1_b)
+let unit2_a = v(xmacro.xcore.xbank.gate1) - v(xmacro.xcore.xbank.unit2_a)
+let unit2_b = v(xmacro.xcore.xbank.gate1) - v(xmacro.xcore.xbank.unit2_b)
+let unit3_a = v(xmacro.xcore.xbank.gate2) - v(xmacro.xcore.xbank.unit3_a)
+let unit3_b = v(xmacro.xcore.xbank.gate2) - v(xmacro.xcore.xbank.unit3_b)
+let unit4_a = v(xmacro.xcore.xbank.gate2) - v(xmacro.xcore.xbank.unit4_a)
+let unit4_b = v(xmacro.xcore.xbank.gate2) - v(xmacro.xcore.xbank.unit4_b)
+let unit5_a = v(xmacro.xcore.xbank.gate2) - v(xmacro.xcore.xbank.unit5_a)
+let unit5_b = v(xmacro.xcore.xbank.gate2) - v(xmacro.xcore.xbank.unit5_b)
+let unit6_a = v(xmacro.xcore.xbank.gate2) - v(xmacro.xcore.xbank.unit6_a)
+let unit6_b = v(xmacro.xcore.xbank.gate2) - v(xmacro.xcore.xbank.unit6_b)
+let stress = 0 * pair_gd
+foreach term pair_gd pair1_gs pair2_gs buffer1_gs buffer2_gs buffer1_gd buffer2_gd unit0_a unit0_b unit1_a unit1_b unit2_a unit2_b unit3_a unit3_b unit4_a unit4_b unit5_a unit5_b unit6_a unit6_b
+  let stress = (stress + abs($term) + abs(stress - abs($term))) / 2
+end
+wrdata tune.txt tank out stress
+.endc
