@@ -10,11 +10,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas.wave import (MeasureError, crossings, envelope, frequency, largest, read_table,  # noqa: E402
-                       settling_time, smallest, steps_pct, window)
+                       settling_time, smallest, steps_pct, window, window_envelope)
 
 CODES = 8
 CODE_NS = 30.0
 PUSH_VOLTS = 0.05
+WAKE_WINDOW = 1e-9
 
 
 def show(name, value):
@@ -64,7 +65,9 @@ def wake(folder):
         raise MeasureError(f"PD falls {len(release)} times, once expected")
     if len(ready) != 1:
         raise MeasureError(f"READY rises {len(ready)} times, once expected")
-    middles, swings = envelope(time, data["tank"])
+    # the tank noise before release crosses zero every few samples, so windows of about five
+    # cycles stand in for cycles here
+    middles, swings = window_envelope(time, data["tank"], WAKE_WINDOW)
     final = np.mean(swings[middles > end - 30e-9])
     settled = settling_time(middles[middles > release[0]], swings[middles > release[0]], final)
     settle_ns = (settled - release[0]) * 1e9

@@ -88,6 +88,24 @@ def envelope(time, value):
     return np.array(middles), np.array(swings)
 
 
+def window_envelope(time, value, width):
+    """Peak-to-peak swing in consecutive windows of the given width, at each window's middle."""
+    if width <= 0:
+        raise MeasureError(f"window width {width:.3g} s is not positive")
+    count = int((time[-1] - time[0]) // width)
+    if count < 1:
+        raise MeasureError(f"waveform of {time[-1] - time[0]:.3g} s is shorter than one {width:.3g} s window")
+    middles, swings = [], []
+    for number in range(count):
+        first = time[0] + number * width
+        inside = (time >= first) & (time < first + width)
+        if np.count_nonzero(inside) < 8:
+            raise MeasureError(f"window at {first:.4g} s has fewer than 8 samples")
+        middles.append(first + 0.5 * width)
+        swings.append(np.ptp(value[inside]))
+    return np.array(middles), np.array(swings)
+
+
 def settling_time(times, swings, final, tolerance=0.1):
     """First time after which every swing stays within the tolerance of the final one."""
     if final <= 0:

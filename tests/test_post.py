@@ -85,6 +85,8 @@ def wake_files(folder, release=20e-9, rise=30e-9, ready_at=380e-9, frequency=5.2
     time = np.arange(0, 450e-9, 3e-12)
     grow = np.clip((time - release - 40e-9) / rise, 0, 1)
     tank = (0.001 + 0.9 * grow) * np.sin(2 * np.pi * frequency * time)
+    # tank noise as the bench adds it, which crosses zero every few samples
+    tank += np.random.default_rng(7).normal(0, 0.3e-3, len(time))
     write(folder / "wake.txt", {
         "time": time, "tank": tank, "out": 0.6 * np.sign(tank) * grow / 2,
         "pd": np.where(time < release, 1.2, 0.0), "ready": np.where(time < ready_at, 0.0, 1.2),

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from meas.wave import (MeasureError, crossings, envelope, frequency, largest, read_table, settling_time, smallest,
-                       steps_pct)
+                       steps_pct, window_envelope)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -56,6 +56,19 @@ def test_envelope_is_peak_to_peak():
     time, value = sine(amplitude=0.45)
     _, swings = envelope(time, value)
     assert np.allclose(swings, 0.9, rtol=2e-3)
+
+
+def test_window_envelope_is_peak_to_peak():
+    time, value = sine(amplitude=0.45)
+    middles, swings = window_envelope(time, value, 1e-9)
+    assert np.allclose(swings, 0.9, rtol=2e-3)
+    assert middles[1] - middles[0] == pytest.approx(1e-9)
+
+
+def test_window_envelope_fails_on_sparse_samples():
+    time = np.linspace(0, 10e-9, 41)
+    with pytest.raises(MeasureError):
+        window_envelope(time, np.sin(time * 3e10), 1e-9)
 
 
 def test_settling_of_a_growing_envelope():
