@@ -1,0 +1,111 @@
+Design notes
+============
+
+These notes keep each design failure we met on the way to the first cut, with its cause and
+the fix that went in. Figures name the run that made them. ``signoff sim`` runs are single
+benches at one corner (``signoff sim signoff/vco.toml BENCH --corner CORNER --samples 0``), and
+the whole run is ``signoff run signoff/vco.toml``. All runs below were made on 2026-12-25 on the
+schematic netlists, with the estimated wire loads in place.
+
+First runs
+----------
+
+The wake bench at typ took 396 s of one ngspice thread, which is 10% over the 6 minutes that
+the plan allows for it. The deck asks for a 3.5 ps step limit, but the run wrote about 459,000
+time points for 450 ns, an average step near 1 ps. The tank noise source changes value every
+10 ps, and each change is a breakpoint after which ngspice restarts with small steps. A longer
+noise step with a matching standard deviation is the first thing to try if the whole run gets
+too slow. The figures of that run are settle_ns 38.4, ready_ns 359.1, f_ghz 5.275 (code 4),
+swing_mvpp 917 and idd_ma 6.66.
+
+The pd bench at fast_hot (finding R6 of the design review) gave i_ua 0.200 in 2.6 s, within the
+0.5 uA of the plan's budget and the 2 uA of the specification. The hv footers under the core
+tail, the reference branch and the buffer tail carry it (see below).
+
+Tail leakage in power-down
+--------------------------
+
+The first tail had lv devices all the way down, with the PD switches on the gates only. At
+fast_hot the off lv tail under the pair leaked well above the 0.5 uA of the budget. The fix is an sg13_hv_nmos footer
+under each tail half and under the reference branch, driven by the inverted PD. Its thicker
+oxide and longer channel leak far less than the lv tail.
+
+The buffer tail had no footer at first. With NBUF pulled to VSS the pair's tail was off, but
+the large lv tail device still leaked from the rppd loads at fast_hot. An hv footer (MFT) on the
+buffer's own inverted PD now sits under it.
+
+Slow bypass of the bias filter
+------------------------------
+
+The first FAST bypass was a single NMOS across the filter resistor. With its source near the
+filtered node (about 0.7 V) it had little overdrive, and the filter charged too slowly at
+slow_cold. The bypass is now a full transmission gate, with the PMOS well tied to NBUF so that
+its body never forward-biases while the node charges.
+
+A kick when FAST opens
+----------------------
+
+When FAST fell the charge of the bypass gates was dumped on the filtered node and the tail
+current jumped. The NMOS and PMOS of the bypass now have matched widths, so their gate charges
+cancel. At typ the swing moves by 0.6% for a few nanoseconds at 200 ns after PD falls (wake run
+at typ above).
+
+Slow VMID
+---------
+
+The first mid-rail divider for the bank was large and slow to settle after PD release, so the
+off units' bias lagged behind the tail. The divider is now two 10.7 kOhm rhigh resistors with a
+1 pF MIM capacitor at VMID.
+
+Bank gate inverters
+-------------------
+
+The lv inverters that drive the switch gates leaked at fast_hot and were too slow at slow_cold
+with minimum length. They are now sg13_hv devices, which also keeps their gates within rating
+when a unit's drain and source sit at VMID. The pass gate that takes an off unit's bias node to
+VMID was too weak with a single NMOS near mid-rail, and is now a transmission gate.
+
+Coff/Con at the fast corners
+----------------------------
+
+With a wide switch the off-state capacitance of the units was too large, so the effective LSB
+shrank and the top step grew. The switch is now 20 um at 0.13 um in five fingers, a compromise between
+its off-state capacitance and the on-resistance that sets the unit's Q.
+
+Band too high
+-------------
+
+The first assembled core ran from 5.56 to 6.34 GHz at typ, because the pair and the bank
+units were sized for less parasitic capacitance than they bring. We widened the pair to 200 um
+per device (which also gives the start-up margin of finding R1), scaled the bank units by 1.18
+and added a fixed 21 fF MIM pair across the tank. The tune run at typ now gives 4.929 to
+5.550 GHz with steps of 1.57% to 1.88%.
+
+Measurement faults
+------------------
+
+The kick bench judged growth against the first cycles, which are already large because the
+operating point leaves about 0.18 mA of differential current in the coil. That current is a
+hazard of every transient here: the 1 mV initial condition is across the capacitors only, and
+the coil starts with the bias point's current. Growth is now judged against the stated start,
+as a late mean swing above 100 times twice the initial voltage and above 0.1 V.
+
+The startup bench first swept too narrowly and missed the resonance of code 0 at the slow
+corners. It now sweeps 3 to 9 GHz in 601 points. Under the planted fault the pair conductance
+turned positive and the measurement stopped with an error, so the fault showed as a crash and
+not as a failed row. The ratio is now printed whatever its sign, and only a tank loss that is
+not positive is an error.
+
+The wake bench first took its envelope from zero crossings. The tank noise before PD release
+crosses zero every few samples, so the measurement stopped. The envelope there is now the
+peak-to-peak swing in windows of 1 ns, about five cycles.
+
+The pd bench first printed more than the plan's single figure. It now prints only i_ua.
+
+Bank code changes inside one run
+--------------------------------
+
+Stepping the bank by alter in one transient left stale vectors from the earlier analysis. The
+tune bench now drives the code pins from sources with 30 ns steps, so the codes change inside
+one transient, as the plan asks. Each frequency has settled within 4 ns of its step, and the
+measurement window starts 12 ns after it.
