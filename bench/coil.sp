@@ -1,7 +1,10 @@
 * coil: coil_sym under differential and single-ended drive at 5.2 GHz
 
-* differential drive, centre tap open
+* differential drive, centre tap on the supply as in the macro
+* The tap is a virtual ground under differential drive, so the source changes no figure, but
+* it gives the windings their operating point.
 Xdiff dp dn dct 0 coil_sym
+Vtap dct 0 {vdd}
 Idiff dn dp dc 0 ac 1
 
 * single-ended drive, TN grounded, centre tap open

@@ -30,8 +30,9 @@ Cready ready 0 10f
 Xmacro vdd 0 iref pd fast b0 b1 b2 outp outn vco_macro
 
 * tank noise: 4kTG of the tank loss at typ (1.5 to 1.8 mS by startup; 2 mS taken), white to
-* 50 GHz by the 10 ps step: sqrt(4kT * 2 mS * 50 GHz) = 1.3 uA rms; signoff supplies the seed
-Inoise xmacro.tp xmacro.tn dc 0 trrandom(2 10p 0 1.3u 0)
+* 12.5 GHz by the 40 ps step: sqrt(4kT * 2 mS * 12.5 GHz) = 0.64 uA rms; signoff supplies the seed
+* A shorter step adds a breakpoint every few time points and slows the run by a quarter.
+Inoise xmacro.tp xmacro.tn dc 0 trrandom(2 40p 0 0.64u 0)
 
 .ic v(xmacro.tp)={vdd+0.5m} v(xmacro.tn)={vdd-0.5m}
 

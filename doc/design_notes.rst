@@ -13,10 +13,17 @@ First runs
 The wake bench at typ took 396 s of one ngspice thread, which is 10% over the 6 minutes that
 the plan allows for it. The deck asks for a 3.5 ps step limit, but the run wrote about 459,000
 time points for 450 ns, an average step near 1 ps. The tank noise source changes value every
-10 ps, and each change is a breakpoint after which ngspice restarts with small steps. A longer
-noise step with a matching standard deviation is the first thing to try if the whole run gets
-too slow. The figures of that run are settle_ns 38.4, ready_ns 359.1, f_ghz 5.275 (code 4),
-swing_mvpp 917 and idd_ma 6.66.
+10 ps, and each change is a breakpoint after which ngspice restarts with small steps. The
+figures of that run are settle_ns 38.4, ready_ns 359.1, f_ghz 5.275 (code 4), swing_mvpp 917
+and idd_ma 6.66.
+
+The noise step is now 40 ps with 0.64 uA rms, the same density of 4kTG, white to 12.5 GHz and
+so still flat over the carrier. The same bench at typ then wrote 360,000 points, 22% fewer, and
+gave the same figures to three places (settle_ns 38.4, ready_ns 359.1, f_ghz 5.274, swing_mvpp
+917, idd_ma 6.64). That run took 538 s, but eight other ngspice runs of the whole sign-off shared
+the machine with it, so its time does not compare with the 396 s above. The point count does,
+and puts the run near 310 s on an idle core, if time follows the points. The average step is
+still about 1.25 ps against the 3.5 ps limit, and what sets it has not been looked into.
 
 The pd bench at fast_hot (finding R6 of the design review) gave i_ua 0.200 in 2.6 s, within the
 0.5 uA of the plan's budget and the 2 uA of the specification. The hv footers under the core

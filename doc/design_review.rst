@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was broken by working concrete cases through it at the worst corner, and each fault
+that could be shown was fixed in the plan before design started. The table keeps each finding
+with its failing case, its severity, the fix and the run that shows it handled. A second reading
+of the plan found one more case, which follows the table.
+
+Figures below come from the sign-off run of every row on 2026-12-25, on the schematic netlists
+with estimated wire loads (``signoff run signoff/vco.toml --only spec``, called the spec run
+here), unless another run is named. Every transistor row was met there at all five corners, and
+the rows that failed were exactly those on the pending list.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At slow_hot and code 0 the coil Q drops to about 6.6 and every bank switch is on, so
+       the tank loses about 3.1 mS. A pair with 12 mS of gm has a start-up ratio near 1.9.
+     - high
+     - Pair sized for at least 15 mS of gm minus gds per device at slow_hot and code 0, with
+       a 3 mA tail. The pair ended at 200 um per device.
+     - Rows startup and startup_mc. Spec run: worst gm_ratio 3.30 at slow_hot and
+       3.19 over the ten mismatch samples (slow_hot sample 7).
+   * - R2
+     - Sized from the lossless resonance, code 7 lands at 5.348 GHz at slow_hot, because coil
+       loss and harmonic pulling pull the simulated frequency down.
+     - high
+     - Band targets are simulated frequencies (4.92 and 5.55 GHz at typ).
+     - Rows tune_low, tune_high and their mismatch rows. Spec run: code 7 no lower than
+       5.405 GHz (fast_cold) and 5.393 GHz over mismatch, code 0 no higher than 5.029 GHz
+       (fast_hot) and 5.038 GHz over mismatch. Case 1 below still threatens this margin.
+   * - R3
+     - At the wcs corners the effective LSB grows more than the code-7 capacitance, and the
+       top step nears 2.5%.
+     - medium
+     - Steps of 1.6% to 1.95% at typ, with Coff/Con kept small by the switch size.
+     - Rows tune_step and tune_step_mc. Spec run: largest step 2.15% (slow_hot) and
+       2.16% over mismatch.
+   * - R4
+     - An off unit with drain and source at VDD and its gate at VSS sees 1.72 to 1.80 V
+       gate-drain at the fast corners and code 7, over the 1.65 V gate rating.
+     - high
+     - Off units are biased to VMID (about 0.6 V) from the tail, and PD pulls VMID down.
+     - The project's row stress on tune.stress_v at every corner. Spec run: largest lv
+       gate voltage 1.43 V (fast_cold).
+   * - R5
+     - The fast_cold crossing was missing, and code 0 is highest and the swing largest there.
+     - medium
+     - fast_cold is a corner of the locked limits.
+     - Every row runs at fast_cold in the spec run. Code 0 is not highest there in this
+       design, fast_hot is (5.029 GHz), and fast_cold has the largest swing (952 mVpp).
+   * - R6
+     - An lv tail off at ff and 125 C leaks about 80 nA/um, so the tails and the off buffer
+       tail leak microamperes in power-down.
+     - high
+     - Buffer input bias to VSS in PD, sg13_hv_nmos footers under the core tail, the reference
+       branch and the buffer tail.
+     - Row pd_current. The pd bench at fast_hot gave i_ua 0.200 as the first run of the first
+       cut (``signoff sim signoff/vco.toml pd --corner fast_hot --samples 0``), and the spec
+       run gave the same 0.200 uA at fast_hot as the worst corner.
+   * - R7
+     - With IREF pulled to VSS in PD, the bench's 1 MOhm from VDD carries 1.32 uA at fast_hot.
+     - medium
+     - A series switch opens IREF in PD, and the pd bench measures VDD and the reference
+       together.
+     - Row pd_current, spec run as for R6.
+   * - R8
+     - With 50 uA and up to 15 pF on the filtered node, the tail is still nearly off at 300 ns.
+     - high
+     - IREF of 100 uA, at most 6 pF on the filtered node, buffer tail on the unfiltered NBUF,
+       FAST falling 6 clock cycles after the synchronised release.
+     - Rows wake_settle and wake_order. Spec run: settling 54.4 ns at slow_cold as the
+       worst corner, and READY 304.6 ns after it.
+   * - R9
+     - vco_core did not carry the buffer's tail bias, so the buffer had none.
+     - high
+     - NBUF is a port of vco_tail, vco_core and vco_buffer.
+     - Rows swing and carrier_swing. Spec run: at least 860 mVpp from the tune bench
+       (slow_hot) and 864 mVpp after wake-up (fast_hot).
+   * - R10
+     - A 10 ns PD pulse between clock edges stops the tail, but a synchroniser that only
+       samples PD misses it and READY stays high without a carrier.
+     - medium
+     - PD resets both synchroniser flops, the counter and READY and sets FAST asynchronously.
+     - Still open. The reset is in the sequencer's logic, but the logic bench with the short
+       pulse and the run on transistors at typ are not built yet. Both are on the pending list.
+   * - R11
+     - vlnggen reorders scalar ports, so FAST and READY can swap in d_cosim.
+     - medium
+     - The wake_seq_cosim wrapper carries one input and one output vector.
+     - Wake bench, spec run: READY at 359.1 ns at every corner, inside the 350 to 375 ns
+       of 13 clock cycles, and settling well before it, which a swap of FAST and READY would
+       not give. The cross-check against the logic bench waits for that bench.
+   * - R12
+     - The Leeson noise factor was taken as 2, where 1 + gamma times the start-up ratio gives
+       3 to 5.
+     - low
+     - The budget now takes F from .noise and Ps from the simulated amplitude.
+     - Row phase_noise, not built yet and on the pending list.
+
+Second reading of the plan
+--------------------------
+
+1. No netlist cell matched the drawn core. vco_core held the coil model as well as the pair,
+   tail and bank, so a layout of the core could not pass LVS against it, and the TP and TN
+   wiring that joins pair and bank would have been in no extracted cell and no estimate. At
+   slow_hot code 7 has little margin, so about 20 fF per side of that wiring could push it under
+   5.35 GHz while the rows pass on the schematic. This case held for the plan. vco_core is now
+   exactly pair, tail and bank, and the coil sits in vco_macro beside the core and the buffer,
+   with estimated loads on TP, TN, NBUF and the outputs. The layout, its LVS against vco_core as
+   one cell and the extracted core in every bench are not built yet and stand on the pending
+   list. In the spec run the smallest code-7 margin is at fast_cold, 5.405 GHz or 1.0% above
+   5.35 GHz. With about 0.43 pF across the tank at code 7, that margin is near 18 fF per side
+   beyond the estimates already in place, so the extracted core must show it.

@@ -1,0 +1,103 @@
+# wenmere-vco
+
+wenmere-vco is a 5.2 GHz differential LC oscillator hard macro in IHP SG13G2 for the 5 GHz radio of a sensor-node chip that sleeps most of the time and must wake to a clean carrier on demand. An NMOS cross-coupled pair drives one centre-tapped symmetric coil, a 3-bit MIM bank sets the band, a cascode tail mirror sets the current and powers the core down, and a CML buffer drives the mixer input. A small SystemVerilog sequencer wakes the macro: on PD release it fast-charges the tail's bias filter and raises READY after a fixed count of the 40 MHz reference clock.
+
+The symmetric coil under differential drive is what sets the design apart. One centre-tapped coil replaces two single-ended ones, and its differential Q is higher than its single-ended Q, because under differential drive the substrate networks at its two terminals are in series and take less of the current.
+
+```
+                  VDD (centre tap)
+                       |
+            +------ coil_sym ------+           model, outside the drawn core
+            |                      |
+       TP --+--------+    +--------+-- TN -------------+
+            |        |    |        |                   |
+        vco_bank    vco_pair (cross-coupled)       vco_buffer --> OUTP, OUTN
+   (B0 B1 B2, VMID)      |                             |           150 fF each
+            |          TAIL                          NBUF
+            +----- VMID  |                             |
+                      vco_tail (IREF, PD, FAST) -------+
+                         |
+                        VSS            wake_seq (clk, pd) --> fast, ready
+```
+
+vco_core (pair, tail and bank) is the cell that will be drawn. vco_macro joins it to the coil model and the buffer.
+
+## Results
+
+Every figure below is labelled schematic unless it says model: it comes from the schematic netlists with estimated wire loads, in the sign-off run of every row on 2026-12-25 (`signoff run signoff/vco.toml --only spec`). The coil rows judge the coil model alone. Worst means the worst of the five corners (typ, slow_cold, slow_hot, fast_hot, fast_cold). Mismatch rows take four samples per corner for tuning and ten for start-up. No layout has been drawn, so no figure is from an extracted netlist yet.
+
+| row | limit | typ | worst | at | view |
+|---|---|---|---|---|---|
+| lowest frequency, code 0 | at most 5.15 GHz | 4.934 GHz | 5.029 GHz | fast_hot | schematic |
+| highest frequency, code 7 | at least 5.35 GHz | 5.557 GHz | 5.405 GHz | fast_cold | schematic |
+| largest step between codes | at most 2.5% | 1.88% | 2.15% | slow_hot | schematic |
+| smallest step, in code order | at least 0% | 1.57% | 1.40% | fast_cold | schematic |
+| code 0 and code 7 over mismatch | as above | | 5.038 and 5.393 GHz | fast_hot, fast_cold | schematic |
+| largest step over mismatch | at most 2.5% | | 2.16% | slow_hot | schematic |
+| buffer swing into 150 fF per side | at least 400 mVpp | 908 mVpp | 860 mVpp | slow_hot | schematic |
+| start-up ratio, pair over tank loss | at least 2 | 5.01 | 3.30 | slow_hot | schematic |
+| start-up ratio over mismatch | at least 2 | | 3.19 | slow_hot | schematic |
+| oscillates from a 1 mV start | 1 | 1 | 1 | every corner | schematic |
+| PD release to settled amplitude | at most 300 ns | 38.4 ns | 54.4 ns | slow_cold | schematic |
+| PD release to READY | at most 400 ns | 359.1 ns | 359.1 ns | every corner | schematic |
+| READY after settling | at least 0 ns | 320.6 ns | 304.6 ns | slow_cold | schematic |
+| carrier after wake-up, code 4 | 5.15 to 5.35 GHz | 5.274 GHz | | typ only | schematic |
+| carrier swing after wake-up | at least 400 mVpp | 917 mVpp | 864 mVpp | fast_hot | schematic |
+| supply current, VDD and IREF | at most 10 mA | 6.64 mA | | typ only | schematic |
+| power-down current, VDD and IREF | at most 2 uA | 0.007 uA | 0.200 uA | fast_hot | schematic |
+| supply pushing, code 4 (stretch) | at most 50 MHz/V | 33.1 MHz/V | 49.5 MHz/V | fast_hot | schematic |
+| largest lv gate voltage (own row) | at most 1.65 V | 1.32 V | 1.43 V | fast_cold | schematic |
+| coil inductance, differential (model) | 1.98 to 2.02 nH | 2.000 nH | 1.998 nH | slow_hot | model |
+| coil Q, differential (model) | 9.9 to 10.1 | 10.00 | | typ only | model |
+| coil Q, differential over single-ended (model) | at least 1 | 1.152 | | typ only | model |
+| phase noise at 1 MHz (model) | at most -105 dBc/Hz | not built | | |  |
+| model against transistors | at most 1% | not built | | |  |
+
+Rows still open stand in [signoff/pending](signoff/pending) with their reason. The phase-noise and model rows wait for the real-number model, the logic and flow rows for the sequencer's own bench and its OpenROAD flow, and the extracted figures for the layout of the core.
+
+## Set-up
+
+```
+make typ     # every bench at typ through signoff sim, printing its figures
+make test    # pytest of the measurement code, then signoff run on each configuration
+```
+
+Both build what they need first: the leaf netlists from xschem into build/, and the sequencer's d_cosim library with ngspice's vlnggen and Verilator. The project needs ngspice 45, xschem, Verilator, the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), Python 3 with NumPy and pytest, and the `signoff` command. `signoff` is the project's sign-off. It runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+## Ports
+
+vco_macro:
+
+| port | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.2 V (1.08 to 1.32 V) | supply, also the coil's centre tap |
+| VSS | supply | 0 V | ground |
+| IREF | input | 100 uA | reference current from the chip's bias generator, drawn into the pin; opened in power-down |
+| PD | input | 0 or VDD | power-down, active high; must be high while the supply comes up |
+| FAST | input | 0 or VDD | bypasses the tail's bias filter while high, driven by wake_seq |
+| B0, B1, B2 | input | 0 or VDD | band code, B2 the MSB; code 0 is the lowest frequency and 7 the highest |
+| OUTP, OUTN | output | differential, at least 400 mVpp | buffer outputs into the mixer, 150 fF per side |
+
+wake_seq:
+
+| port | direction | function |
+|---|---|---|
+| clk | input | 40 MHz reference clock |
+| pd | input | power-down; resets the sequencer asynchronously |
+| fast | output | high in power-down, falls 6 cycles after the synchronised release |
+| ready | output | rises 13 cycles after the synchronised release |
+
+In ngspice the sequencer runs through d_cosim as wake_seq_cosim, with in[1:0] = {pd, clk} and out[1:0] = {ready, fast}.
+
+## Layout of the sources
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf schematics (vco_pair, vco_tail, vco_bank, vco_buffer) and generate.py, which writes them |
+| spice/ | coil_sym, vco_core and vco_macro |
+| rtl/ | wake_seq and its d_cosim wrapper |
+| bench/ | ngspice decks |
+| meas/ | Python measurement code, run as the benches' post steps |
+| tests/ | pytest, tests/cases/ (own inputs) and tests/faults/ (planted faults) |
+| signoff/ | vco.toml, the locked vco.limits.toml and the pending list |
+| doc/ | design review table and design notes |
