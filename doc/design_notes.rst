@@ -116,3 +116,15 @@ Stepping the bank by alter in one transient left stale vectors from the earlier 
 tune bench now drives the code pins from sources with 30 ns steps, so the codes change inside
 one transient, as the plan asks. Each frequency has settled within 4 ns of its step, and the
 measurement window starts 12 ns after it.
+
+Coil bench without a supply
+---------------------------
+
+The first whole sign-off run gave no coil inductance at the corners other than typ. The coil
+deck drove the coil differentially with its centre tap open, so the windings had no DC path to
+ground and the operating point only converged through ngspice's transient fallback. The deck
+also never used the corner's supply, which every corner sets. The centre tap now sits on a
+supply source as it does in the macro. Under differential drive the tap is a virtual ground, so
+the figures at typ did not move (l_nh 1.9998, q_diff 9.9985, q_ratio 1.1519 from
+``signoff sim signoff/vco.toml coil --corner typ --samples 0``), and the inductance is 1.998 to
+2.001 nH over the five corners in the spec run of 2026-12-25.
