@@ -2,17 +2,11 @@
 
 .include spice/vco_macro.spice
 .include bench/drive.inc
+.include bench/pins.inc
 .param pd_start=1 t_on=1
 
 * FAST high as the sequencer holds it in PD, code 0
-Vfast fast_drive 0 {vdd}
-Rfast fast_drive fast 1k
-Vb0 b0_drive 0 0
-Rb0 b0_drive b0 1k
-Vb1 b1_drive 0 0
-Rb1 b1_drive b1 1k
-Vb2 b2_drive 0 0
-Rb2 b2_drive b2 1k
+.param fast=1 b0=0 b1=0 b2=0
 
 Xmacro vdd 0 iref pd fast b0 b1 b2 outp outn vco_macro
 

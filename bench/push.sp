@@ -2,17 +2,11 @@
 
 .include spice/vco_macro.spice
 .include bench/drive.inc
+.include bench/pins.inc
 .param pd_start=0 t_on=1u
 
 * FAST low, code 4
-Vfast fast_drive 0 0
-Rfast fast_drive fast 1k
-Vb0 b0_drive 0 0
-Rb0 b0_drive b0 1k
-Vb1 b1_drive 0 0
-Rb1 b1_drive b1 1k
-Vb2 b2_drive 0 {vdd}
-Rb2 b2_drive b2 1k
+.param fast=0 b0=0 b1=0 b2=1
 
 * the pushing step sits in series with the supply
 Vstep vdd_macro vdd 0

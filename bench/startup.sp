@@ -2,17 +2,8 @@
 
 .include spice/vco_macro.spice
 .include bench/drive.inc
-.param pd_start=0 t_on=1u b0=0 b1=0 b2=0
-
-* FAST low, code pins from b0 to b2
-Vfast fast_drive 0 0
-Rfast fast_drive fast 1k
-Vb0 b0_drive 0 {b0*vdd}
-Rb0 b0_drive b0 1k
-Vb1 b1_drive 0 {b1*vdd}
-Rb1 b1_drive b1 1k
-Vb2 b2_drive 0 {b2*vdd}
-Rb2 b2_drive b2 1k
+.include bench/pins.inc
+.param pd_start=0 t_on=1u fast=0 b0=0 b1=0 b2=0
 
 * whole macro at the crossing point, differential test current into the tank
 Xmacro vdd 0 iref pd fast b0 b1 b2 outp outn vco_macro

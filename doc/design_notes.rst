@@ -109,6 +109,14 @@ peak-to-peak swing in windows of 1 ns, about five cycles.
 
 The pd bench first printed more than the plan's single figure. It now prints only i_ua.
 
+A later reading of the wake measurement found that it gave a settling time to a tank that never
+starts. With only the power-down noise or a carrier of a few millivolts, the final swing is that
+small level, the windows sit inside 10% of it early, and settle_ns and ready_after_settle_ns
+came out as passes (64.5 ns and 295.5 ns for a 2 mV carrier in a synthetic waveform). Only the
+carrier swing row would have failed. The measurement now stops with an error unless the final
+swing is at least 0.1 V and 20 times the swing before release, and a test feeds it a dead tank.
+The figures of the wake runs did not move.
+
 Bank code changes inside one run
 --------------------------------
 

@@ -16,6 +16,7 @@ CODES = 8
 CODE_NS = 30.0
 PUSH_VOLTS = 0.05
 WAKE_WINDOW = 1e-9
+CARRIER_FLOOR = 0.1
 
 
 def show(name, value):
@@ -69,6 +70,15 @@ def wake(folder):
     # cycles stand in for cycles here
     middles, swings = window_envelope(time, data["tank"], WAKE_WINDOW)
     final = np.mean(swings[middles > end - 30e-9])
+
+    # A tank that never starts settles at once on its own noise, so settling means nothing
+    # unless the carrier has grown well above what the tank held in power-down.
+    before = swings[middles < release[0]]
+    if len(before) == 0:
+        raise MeasureError("no tank swing recorded before PD release")
+    floor = max(CARRIER_FLOOR, 20 * np.median(before))
+    if final < floor:
+        raise MeasureError(f"no carrier after release: final swing {final:.3g} V, at least {floor:.3g} V expected")
     settled = settling_time(middles[middles > release[0]], swings[middles > release[0]], final)
     settle_ns = (settled - release[0]) * 1e9
     ready_ns = (ready[0] - release[0]) * 1e9

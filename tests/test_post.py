@@ -81,10 +81,10 @@ def test_kick_that_decays_or_stays_small_does_not_oscillate(tmp_path, growth):
     assert figures(run("kick", tmp_path).stdout)["oscillates"] == 0
 
 
-def wake_files(folder, release=20e-9, rise=30e-9, ready_at=380e-9, frequency=5.2e9):
+def wake_files(folder, release=20e-9, rise=30e-9, ready_at=380e-9, frequency=5.2e9, amplitude=0.9):
     time = np.arange(0, 450e-9, 3e-12)
     grow = np.clip((time - release - 40e-9) / rise, 0, 1)
-    tank = (0.001 + 0.9 * grow) * np.sin(2 * np.pi * frequency * time)
+    tank = (0.001 + amplitude * grow) * np.sin(2 * np.pi * frequency * time)
     # tank noise as the bench adds it, which crosses zero every few samples
     tank += np.random.default_rng(7).normal(0, 0.3e-3, len(time))
     write(folder / "wake.txt", {
@@ -110,6 +110,13 @@ def test_wake_without_ready_fails(tmp_path):
     wake_files(tmp_path, ready_at=1.0)
     done = run("wake", tmp_path)
     assert done.returncode != 0 and "READY" in done.stderr
+
+
+@pytest.mark.parametrize("amplitude", [0.0, 0.002, 0.04])
+def test_wake_without_a_carrier_fails(tmp_path, amplitude):
+    wake_files(tmp_path, amplitude=amplitude)
+    done = run("wake", tmp_path)
+    assert done.returncode != 0 and "no carrier" in done.stderr
 
 
 def startup_files(folder, ratios):
