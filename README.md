@@ -24,7 +24,7 @@ vco_core (pair, tail and bank) is the cell that will be drawn. vco_macro joins i
 
 ## Results
 
-Every figure below is labelled schematic unless it says model: it comes from the schematic netlists with estimated wire loads, in the sign-off run of every row on 2026-12-25 (`signoff run signoff/vco.toml --only spec`). The coil rows judge the coil model alone. Worst means the worst of the five corners (typ, slow_cold, slow_hot, fast_hot, fast_cold). Mismatch rows take four samples per corner for tuning and ten for start-up. No layout has been drawn, so no figure is from an extracted netlist yet. The whole run of `.ci/run` on a clean clone, the same day, gave the same figures to the last digit and ended SIGNOFF OPEN after 1130 s on 8 cores, with the startup fault caught.
+Every figure below is labelled schematic unless it says model: it comes from the schematic netlists with estimated wire loads, in the sign-off run of every row on 2026-12-25 (`signoff run signoff/vco.toml --only spec`). The coil rows judge the coil model alone. Worst means the worst of the five corners (typ, slow_cold, slow_hot, fast_hot, fast_cold). Mismatch rows take four samples per corner for tuning and ten for start-up. No layout has been drawn, so no figure is from an extracted netlist yet. The whole run of `.ci/run` on a clean clone, the same day, gave the same figures to the last digit and ended SIGNOFF OPEN after 964 s on 8 cores, with the startup fault caught.
 
 | row | limit | typ | worst | at | view |
 |---|---|---|---|---|---|
