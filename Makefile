@@ -11,7 +11,7 @@ PYTHON ?= python3
 NETLISTS := $(BLOCKS:%=build/%.spice)
 COSIM := build/cosim/wake_seq_cosim.so
 
-.PHONY: all netlist cosim typ test clean
+.PHONY: all netlist cosim typ corners mismatch test clean
 
 all: netlist cosim
 
@@ -31,10 +31,16 @@ $(COSIM): rtl/wake_seq_cosim.sv rtl/wake_seq.sv
 	cd build/cosim && ngspice vlnggen -- --top-module wake_seq_cosim $(abspath $^) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
+# every bench side by side, one ngspice thread each, so the wake bench alone sets the time
 typ: netlist cosim
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/vco.toml $$bench --corner typ --samples 0 || exit 1; \
-	done
+	signoff sim signoff/vco.toml $(BENCHES) --corner typ --samples 0 -j $(words $(BENCHES))
+
+# outside CI: both write their section of doc/corners.rst
+corners: netlist cosim
+	$(PYTHON) bench/crossings.py crossings
+
+mismatch: netlist cosim
+	$(PYTHON) bench/crossings.py mismatch
 
 test: netlist cosim
 	$(PYTHON) -m pytest -q tests

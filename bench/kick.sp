@@ -10,7 +10,7 @@
 
 Xmacro vdd 0 iref pd fast b0 b1 b2 outp outn vco_macro
 
-.ic v(xmacro.tp)={vdd+0.5m} v(xmacro.tn)={vdd-0.5m}
+.include bench/start.inc
 
 * only the tank is kept
 .save v(xmacro.tp) v(xmacro.tn)
@@ -18,6 +18,10 @@ Xmacro vdd 0 iref pd fast b0 b1 b2 outp outn vco_macro
 .control
 set wr_singlescale
 set wr_vecnames
+
+* start from the operating point
+.include bench/start_op.inc
+
 tran 3.5p 60n 0 3.5p
 let tank = v(xmacro.tp) - v(xmacro.tn)
 wrdata kick.txt tank

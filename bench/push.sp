@@ -9,10 +9,11 @@
 .param fast=0 b0=0 b1=0 b2=1
 
 * the pushing step sits in series with the supply
-Vstep vdd_macro vdd 0
+Vstep vdd_macro vdd {step}
+.param step=0
 Xmacro vdd_macro 0 iref pd fast b0 b1 b2 outp outn vco_macro
 
-.ic v(xmacro.tp)={vdd+0.5m} v(xmacro.tn)={vdd-0.5m}
+.include bench/start.inc
 
 * only the tank is kept
 .save v(xmacro.tp) v(xmacro.tn)
@@ -20,10 +21,14 @@ Xmacro vdd_macro 0 iref pd fast b0 b1 b2 outp outn vco_macro
 .control
 set wr_singlescale
 set wr_vecnames
+.include bench/start_op.inc
 tran 1p 50n 0 1p
 let tank = v(xmacro.tp) - v(xmacro.tn)
 wrdata push_low.txt tank
-alter vstep dc = 0.05
+
+* the second start is taken at the raised supply
+alterparam step = 0.05
+.include bench/start_op.inc
 tran 1p 50n 0 1p
 let tank = v(xmacro.tp) - v(xmacro.tn)
 wrdata push_high.txt tank

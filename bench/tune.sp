@@ -16,7 +16,7 @@ Rb2 b2_drive b2 1k
 
 Xmacro vdd 0 iref pd fast b0 b1 b2 outp outn vco_macro
 
-.ic v(xmacro.tp)={vdd+0.5m} v(xmacro.tn)={vdd-0.5m}
+.include bench/start.inc
 
 * tank, output, and the terminals of the lv devices that see the swing
 .save v(xmacro.tp) v(xmacro.tn) v(outp) v(outn) v(xmacro.xcore.tail)
@@ -31,6 +31,7 @@ Xmacro vdd 0 iref pd fast b0 b1 b2 outp outn vco_macro
 .control
 set wr_singlescale
 set wr_vecnames
+.include bench/start_op.inc
 tran 3.5p 240n 0 3.5p
 let tank = v(xmacro.tp) - v(xmacro.tn)
 let out = v(outp) - v(outn)

@@ -34,7 +34,7 @@ Xmacro vdd 0 iref pd fast b0 b1 b2 outp outn vco_macro
 * A shorter step adds a breakpoint every few time points and slows the run by a quarter.
 Inoise xmacro.tp xmacro.tn dc 0 trrandom(2 40p 0 0.64u 0)
 
-.ic v(xmacro.tp)={vdd+0.5m} v(xmacro.tn)={vdd-0.5m}
+.include bench/start.inc
 
 * only what the figures need is kept
 .save v(xmacro.tp) v(xmacro.tn) v(outp) v(outn) v(pd) v(ready) i(vsup)
@@ -42,6 +42,7 @@ Inoise xmacro.tp xmacro.tn dc 0 trrandom(2 40p 0 0.64u 0)
 .control
 set wr_singlescale
 set wr_vecnames
+.include bench/start_op.inc
 tran 3.5p 450n 0 3.5p
 let tank = v(xmacro.tp) - v(xmacro.tn)
 let out = v(outp) - v(outn)

@@ -17,6 +17,10 @@ CODE_NS = 30.0
 PUSH_VOLTS = 0.05
 WAKE_WINDOW = 1e-9
 CARRIER_FLOOR = 0.1
+FM_WINDOW = 20e-9
+FM_OFFSET = 1e6
+KICK_GROWTH = 10
+START_LOW, START_HIGH = 0.5e-3, 2e-3
 
 
 def show(name, value):
@@ -27,14 +31,16 @@ def kick(folder):
     data = read_table(folder / "kick.txt", ["time", "tank"])
     time, tank = data["time"], data["tank"]
     end = time[-1]
+    if not START_LOW <= abs(tank[0]) <= START_HIGH:
+        raise MeasureError(f"the run starts from {abs(tank[0]) * 1e3:.3g} mV across the tank, not from 1 mV")
     middles, swings = envelope(time, tank)
     late = swings[middles > end - 20e-9]
     if len(late) < 10:
         raise MeasureError("too few cycles at the end of the kick run")
-    # grown against the stated start, as peak-to-peak; the first half-cycles are already large
-    start = 2 * abs(tank[0])
+
+    # growth is judged against the first whole cycle, since the tank gains about 4x a cycle
     steady = np.ptp(late) < 0.05 * np.mean(late)
-    grown = np.mean(late) > 100 * start and np.mean(late) > 0.1
+    grown = np.mean(late) > KICK_GROWTH * swings[0] and np.mean(late) > CARRIER_FLOOR
     show("oscillates", int(bool(steady and grown)))
     show("f_ghz", frequency(time, tank, start=end - 20e-9) / 1e9)
 
@@ -118,7 +124,33 @@ def startup(folder):
     show("gm_ratio", smallest(ratios, "ratio"))
 
 
-BENCHES = {"kick": kick, "tune": tune, "wake": wake, "push": push, "startup": startup}
+def tail_fm(folder):
+    low = read_table(folder / "fm_low.txt", ["time", "tank", "tail"])
+    high = read_table(folder / "fm_high.txt", ["time", "tank", "tail"])
+    noise = read_table(folder / "fm_noise.txt", ["frequency", "noise"], min_rows=5)
+    start = low["time"][-1] - FM_WINDOW
+    shift = frequency(high["time"], high["tank"], start) - frequency(low["time"], low["tank"], start)
+    step = np.mean(high["tail"]) - np.mean(low["tail"])
+    if step <= 0:
+        raise MeasureError(f"the reference step moves the tail by {step * 1e6:.3g} uA, a rise expected")
+    slope = shift / step
+
+    spectrum = noise["frequency"]
+    if not spectrum[0] <= FM_OFFSET <= spectrum[-1]:
+        raise MeasureError(f"noise sweep {spectrum[0]:.3g} to {spectrum[-1]:.3g} Hz misses {FM_OFFSET:.3g} Hz")
+    if np.any(noise["noise"] <= 0):
+        raise MeasureError("noise spectrum is not positive")
+    current = np.exp(np.interp(np.log(FM_OFFSET), np.log(spectrum), np.log(noise["noise"])))
+
+    # narrowband FM: the tail's noise current moves the carrier by slope * current per rtHz
+    show("fm_1m_dbc", 20 * np.log10(abs(slope) * current / (np.sqrt(2) * FM_OFFSET)))
+    show("k_i_mhz_per_ma", slope / 1e9)
+    show("i_n_pa", current * 1e12)
+    show("tail_ma", np.mean(low["tail"]) * 1e3)
+
+
+BENCHES = {"kick": kick, "tune": tune, "wake": wake, "push": push, "startup": startup,
+           "tail_fm": tail_fm}
 
 
 def main():

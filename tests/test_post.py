@@ -60,9 +60,9 @@ def test_tune_reports_a_step_down(tmp_path):
     assert found["step_min_pct"] == pytest.approx(100 * (5.05 - 5.09) / 5.09, abs=0.02)
 
 
-def kick_file(folder, growth):
+def kick_file(folder, growth, start=1e-3):
     time = np.arange(0, 60e-9, 3e-12)
-    amplitude = np.minimum(1e-3 * np.exp(growth * time), 1.1)
+    amplitude = np.minimum(start * np.exp(growth * time), 1.1)
     write(folder / "kick.txt", {"time": time, "tank": amplitude * np.cos(2 * np.pi * 5.0e9 * time)})
 
 
@@ -79,6 +79,14 @@ def test_kick_grows_to_a_steady_carrier(tmp_path):
 def test_kick_that_decays_or_stays_small_does_not_oscillate(tmp_path, growth):
     kick_file(tmp_path, growth=growth)
     assert figures(run("kick", tmp_path).stdout)["oscillates"] == 0
+
+
+@pytest.mark.parametrize("start", [0.1e-3, 50e-3])
+def test_kick_refuses_a_start_other_than_1_mv(tmp_path, start):
+    kick_file(tmp_path, growth=5e8, start=start)
+    done = run("kick", tmp_path)
+    assert done.returncode != 0
+    assert "not from 1 mV" in done.stderr
 
 
 def wake_files(folder, release=20e-9, rise=30e-9, ready_at=380e-9, frequency=5.2e9, amplitude=0.9):
