@@ -17,7 +17,7 @@ CODE_NS = 30.0
 PUSH_VOLTS = 0.05
 WAKE_WINDOW = 1e-9
 CARRIER_FLOOR = 0.1
-FM_WINDOW = 20e-9
+FM_WINDOW = 15e-9
 FM_OFFSET = 1e6
 KICK_GROWTH = 10
 START_LOW, START_HIGH = 0.5e-3, 2e-3
@@ -110,16 +110,21 @@ def push(folder):
 def startup(folder):
     ratios = []
     for code in range(CODES):
-        data = read_table(folder / f"startup_{code}.txt", ["frequency", "tank_re", "tank_im", "pair_re"], min_rows=5)
+        biased = read_table(folder / f"startup_on_{code}.txt", ["frequency", "tank_re", "tank_im"], min_rows=5)
+        idle = read_table(folder / f"startup_off_{code}.txt", ["frequency", "tank_re"], min_rows=5)
+        if not np.array_equal(biased["frequency"], idle["frequency"]):
+            raise MeasureError(f"code {code}: the two sweeps have different frequencies")
+
         # resonance where the whole tank's susceptance rises through zero
-        edge = crossings(data["frequency"], data["tank_im"])
+        edge = crossings(biased["frequency"], biased["tank_im"])
         if len(edge) != 1:
             raise MeasureError(f"code {code}: {len(edge)} resonances in the sweep, one expected")
+
         # a pair that gives no negative conductance gives a ratio at or below zero
-        pair = -np.interp(edge[0], data["frequency"], data["pair_re"])
-        loss = np.interp(edge[0], data["frequency"], data["tank_re"]) + pair
+        loss = np.interp(edge[0], idle["frequency"], idle["tank_re"])
         if loss <= 0:
-            raise MeasureError(f"code {code}: tank loss {loss:.3g} S without the pair, not a passive tank")
+            raise MeasureError(f"code {code}: tank loss {loss:.3g} S with the pair off, not a passive tank")
+        pair = loss - np.interp(edge[0], biased["frequency"], biased["tank_re"])
         ratios.append(pair / loss)
     show("gm_ratio", smallest(ratios, "ratio"))
 

@@ -132,9 +132,10 @@ def startup_files(folder, ratios):
     for code, ratio in enumerate(ratios):
         resonance = 4.9e9 + code * 0.09e9
         loss = 2.5e-3
-        write(folder / f"startup_{code}.txt", {
+        write(folder / f"startup_on_{code}.txt", {
             "frequency": frequency, "tank_re": np.full_like(frequency, loss - ratio * loss),
-            "tank_im": (frequency - resonance) * 1e-12, "pair_re": np.full_like(frequency, -ratio * loss)})
+            "tank_im": (frequency - resonance) * 1e-12})
+        write(folder / f"startup_off_{code}.txt", {"frequency": frequency, "tank_re": np.full_like(frequency, loss)})
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -144,6 +145,22 @@ def test_startup_picks_smallest_ratio(tmp_path, order):
     done = run("startup", tmp_path)
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["gm_ratio"] == pytest.approx(2.2)
+
+
+def test_startup_refuses_an_idle_tank_with_gain(tmp_path):
+    startup_files(tmp_path, [3.0] * 8)
+    frequency = np.linspace(4.4e9, 6.0e9, 81)
+    write(tmp_path / "startup_off_5.txt", {"frequency": frequency, "tank_re": np.full_like(frequency, -1e-4)})
+    done = run("startup", tmp_path)
+    assert done.returncode != 0
+    assert "not a passive tank" in done.stderr
+
+
+def test_startup_refuses_sweeps_that_differ(tmp_path):
+    startup_files(tmp_path, [3.0] * 8)
+    frequency = np.linspace(4.4e9, 6.1e9, 81)
+    write(tmp_path / "startup_off_2.txt", {"frequency": frequency, "tank_re": np.full_like(frequency, 2.5e-3)})
+    assert run("startup", tmp_path).returncode != 0
 
 
 def test_startup_with_a_lossy_pair_gives_a_negative_ratio(tmp_path):
@@ -158,6 +175,41 @@ def test_push_is_a_magnitude(tmp_path):
     write(tmp_path / "push_low.txt", {"time": time, "tank": np.sin(2 * np.pi * 5.2e9 * time)})
     write(tmp_path / "push_high.txt", {"time": time, "tank": np.sin(2 * np.pi * (5.2e9 - 2e6) * time)})
     assert figures(run("push", tmp_path).stdout)["mhz_per_v"] == pytest.approx(40, rel=0.02)
+
+
+def tail_fm_files(folder, shift=-9.3e6, tails=(3.0e-3, 3.06e-3), noise_1m=0.2e-9):
+    time = np.arange(0, 30e-9, 1e-12)
+    for name, frequency, tail in (("fm_low", 5.2e9, tails[0]), ("fm_high", 5.2e9 + shift, tails[1])):
+        write(folder / f"{name}.txt", {"time": time, "tank": np.sin(2 * np.pi * frequency * time),
+                                       "tail": np.full_like(time, tail)})
+    # flicker below 100 kHz, white above
+    spectrum = np.logspace(4, 7, 31)
+    noise = noise_1m * np.sqrt(1 + 1e5 / spectrum) / np.sqrt(1.1)
+    write(folder / "fm_noise.txt", {"frequency": spectrum, "noise": noise})
+
+
+def test_tail_fm_figures(tmp_path):
+    tail_fm_files(tmp_path)
+    done = run("tail_fm", tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    # 155 MHz/mA times 0.2 nA/rtHz is 31 Hz/rtHz of deviation, -93.2 dBc/Hz at 1 MHz
+    assert found["k_i_mhz_per_ma"] == pytest.approx(-155, rel=2e-3)
+    assert found["i_n_pa"] == pytest.approx(200, rel=1e-3)
+    assert found["fm_1m_dbc"] == pytest.approx(20 * np.log10(155e9 * 0.2e-9 / (np.sqrt(2) * 1e6)), abs=0.02)
+    assert found["tail_ma"] == pytest.approx(3.0)
+
+
+def test_tail_fm_needs_a_rising_tail(tmp_path):
+    tail_fm_files(tmp_path, tails=(3.06e-3, 3.0e-3))
+    done = run("tail_fm", tmp_path)
+    assert done.returncode != 0 and "rise expected" in done.stderr
+
+
+def test_tail_fm_garbled_noise_fails(tmp_path):
+    tail_fm_files(tmp_path)
+    (tmp_path / "fm_noise.txt").write_text((ROOT / "tests" / "cases" / "garbled.txt").read_text())
+    assert run("tail_fm", tmp_path).returncode != 0
 
 
 @pytest.mark.parametrize("bench", sorted(post.BENCHES))

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 SHEET = Path(__file__).resolve().parent / "vco_bank.sch"
-PLATE_SIDE = "5.56e-6"
+PLATE_SIDE = "6.04e-6"
 FORMAT = 'format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"'
 lines = []
 for unit in range(7):
@@ -14,8 +14,7 @@ for unit in range(7):
     a, b, bias, gate = f"unit{unit}_a", f"unit{unit}_b", f"bias{bit}", f"gate{bit}"
     note = ("bottom plates on TP and TN keep their C out of Coff\n"
             "MSW: Ron for unit Q near 40, Coff/Con under 0.25\n"
-            "RA, RB: about 24k, settle against off-state loss\n"
-            "CWA, CWB: wire load") if unit == 0 else f"as unit 0, on bit {bit}"
+            "RA, RB: about 24k, settle against off-state loss") if unit == 0 else f"as unit 0, on bit {bit}"
     lines += [
         f"T {{{note}}} {x - 130} 40 0 0 0.2 0.2 {{}}",
         f"N {x} -400 {x} -370 {{lab=TP}}",
@@ -36,14 +35,10 @@ for unit in range(7):
         f"C {{sg13g2_pr/cap_cmim.sym}} {x} -100 0 0 {{name=CN{unit} model=cap_cmim w={PLATE_SIDE} l={PLATE_SIDE} m=1 spiceprefix=X}}",
         f"C {{sg13g2_pr/rhigh.sym}} {x + 240} -320 2 1 {{name=RA{unit} w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}}",
         f"C {{sg13g2_pr/rhigh.sym}} {x + 240} -155 0 0 {{name=RB{unit} w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}}",
-        f"C {{sg13g2_pr/cap_cpara.sym}} {x + 150} -260 0 0 {{name=CWA{unit} model=cparasitic C=1f spiceprefix=X}}",
-        f"C {{sg13g2_pr/cap_cpara.sym}} {x + 150} -155 0 0 {{name=CWB{unit} model=cparasitic C=1f spiceprefix=X}}",
         f"C {{lab_pin.sym}} {x - 80} -230 0 0 {{name=lu{unit}_1 sig_type=std_logic lab={gate}}}",
         f"C {{lab_pin.sym}} {x + 70} -230 2 0 {{name=lu{unit}_2 sig_type=std_logic lab=VSS}}",
         f"C {{lab_pin.sym}} {x + 240} -350 0 0 {{name=lu{unit}_3 sig_type=std_logic lab={bias}}}",
         f"C {{lab_pin.sym}} {x + 240} -125 0 0 {{name=lu{unit}_4 sig_type=std_logic lab={bias}}}",
-        f"C {{lab_pin.sym}} {x + 150} -230 2 0 {{name=lu{unit}_5 sig_type=std_logic lab=VSS}}",
-        f"C {{lab_pin.sym}} {x + 150} -125 0 0 {{name=lu{unit}_6 sig_type=std_logic lab=VSS}}",
         f"C {{lab_wire.sym}} {x + 185} -290 0 0 {{name=lu{unit}_7 sig_type=std_logic lab={a}}}",
         f"C {{lab_wire.sym}} {x + 185} -185 0 0 {{name=lu{unit}_8 sig_type=std_logic lab={b}}}",
     ]

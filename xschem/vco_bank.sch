@@ -6,9 +6,7 @@ S {}
 E {}
 T {3-bit binary MIM band bank} -160 -560 0 0 0.4 0.4 {}
 T {Units 0 to 6 are a regular array, typed by xschem/bank_units.py. Bit k switches 2^k units.} -160 -490 0 0 0.2 0.2 {}
-T {bank bus, about 80 um of top metal} -25 -335 0 0 0.2 0.2 {}
-T {bank bus, about 80 um of top metal} -25 25 0 0 0.2 0.2 {}
-T {21 fF, sets code 7 near 5.55 GHz at typ} 7215 -180 0 0 0.2 0.2 {}
+T {fixed part, trims the band on the extracted core} 7215 -180 0 0 0.2 0.2 {}
 T {matches CFA, two plates each way keep
 the bottom-plate load symmetric} 7615 -180 0 0 0.2 0.2 {}
 N -160 -400 -40 -400 {lab=TP}
@@ -43,12 +41,8 @@ C {ipin.sym} 2240 350 0 0 {name=p5 lab=B2}
 C {ipin.sym} 3240 290 0 1 {name=p6 lab=VMID}
 C {iopin.sym} -160 240 0 1 {name=p7 lab=VDD}
 C {iopin.sym} -160 460 0 1 {name=p8 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 7200 -220 0 0 {name=CFA model=cap_cmim w=3.8e-6 l=3.8e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 7600 -220 2 1 {name=CFB model=cap_cmim w=3.8e-6 l=3.8e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -40 -370 0 0 {name=CW_TP model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} -40 -340 0 0 {name=l1 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -40 -10 0 0 {name=CW_TN model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} -40 20 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 7200 -220 0 0 {name=CFA model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 7600 -220 2 1 {name=CFB model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
 T {hv against PD leakage, wide
 for a 2 ns gate edge} 10 190 0 0 0.2 0.2 {}
 T {hv, drives the pass gate only} 290 190 0 0 0.2 0.2 {}
@@ -57,8 +51,6 @@ T {well on VMID, no body effect at 0.6 V} 780 295 0 0 0.2 0.2 {}
 T {hv against PD leakage} 10 445 0 0 0.2 0.2 {}
 T {hv, drives the pass gate only} 290 445 0 0 0.2 0.2 {}
 T {bias net to VSS, full gate drive} 930 500 0 0 0.2 0.2 {}
-T {wire load} 135 400 0 0 0.2 0.2 {}
-T {wire load} 655 460 0 0 0.2 0.2 {}
 N -160 350 -60 350 {lab=B0}
 N -40 300 -60 300 {lab=B0}
 N -60 300 -60 350 {lab=B0}
@@ -122,8 +114,6 @@ as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 460 0 0 {name=MN_LOW0 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {sg13g2_pr/cap_cpara.sym} 120 380 0 0 {name=CW_GATE0 model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 640 440 0 0 {name=CW_BIAS0 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 280 240 0 0 {name=lb0_1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 460 0 0 {name=lb0_2 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 60 350 0 0 {name=lb0_3 sig_type=std_logic lab=gate0}
@@ -134,8 +124,6 @@ C {lab_wire.sym} 640 290 0 0 {name=lb0_7 sig_type=std_logic lab=VMID}
 C {lab_wire.sym} 840 410 0 0 {name=lb0_8 sig_type=std_logic lab=bias0}
 C {lab_pin.sym} 860 460 0 0 {name=lb0_9 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 920 520 0 0 {name=lb0_10 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 120 410 0 0 {name=lb0_11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 640 470 0 0 {name=lb0_12 sig_type=std_logic lab=VSS}
 T {hv against PD leakage, wide
 for a 2 ns gate edge} 1210 190 0 0 0.2 0.2 {}
 T {hv, drives the pass gate only} 1490 190 0 0 0.2 0.2 {}
@@ -144,8 +132,6 @@ T {well on VMID, no body effect at 0.6 V} 1980 295 0 0 0.2 0.2 {}
 T {hv against PD leakage} 1210 445 0 0 0.2 0.2 {}
 T {hv, drives the pass gate only} 1490 445 0 0 0.2 0.2 {}
 T {bias net to VSS, full gate drive} 2130 500 0 0 0.2 0.2 {}
-T {wire load} 1335 400 0 0 0.2 0.2 {}
-T {wire load} 1855 460 0 0 0.2 0.2 {}
 N 1040 350 1140 350 {lab=B1}
 N 1160 300 1140 300 {lab=B1}
 N 1140 300 1140 350 {lab=B1}
@@ -207,8 +193,6 @@ as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 460 0 0 {name=MN_LOW1 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {sg13g2_pr/cap_cpara.sym} 1320 380 0 0 {name=CW_GATE1 model=cparasitic C=4f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1840 440 0 0 {name=CW_BIAS1 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 1200 240 0 0 {name=lb1_0 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1200 460 0 0 {name=lb1_13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 240 0 0 {name=lb1_1 sig_type=std_logic lab=VDD}
@@ -221,8 +205,6 @@ C {lab_wire.sym} 1840 290 0 0 {name=lb1_7 sig_type=std_logic lab=VMID}
 C {lab_wire.sym} 2040 410 0 0 {name=lb1_8 sig_type=std_logic lab=bias1}
 C {lab_pin.sym} 2060 460 0 0 {name=lb1_9 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 2120 520 0 0 {name=lb1_10 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 410 0 0 {name=lb1_11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1840 470 0 0 {name=lb1_12 sig_type=std_logic lab=VSS}
 T {hv against PD leakage, wide
 for a 2 ns gate edge} 2410 190 0 0 0.2 0.2 {}
 T {hv, drives the pass gate only} 2690 190 0 0 0.2 0.2 {}
@@ -231,8 +213,6 @@ T {well on VMID, no body effect at 0.6 V} 3230 330 0 0 0.2 0.2 {}
 T {hv against PD leakage} 2410 445 0 0 0.2 0.2 {}
 T {hv, drives the pass gate only} 2690 445 0 0 0.2 0.2 {}
 T {bias net to VSS, full gate drive} 3330 500 0 0 0.2 0.2 {}
-T {wire load} 2535 400 0 0 0.2 0.2 {}
-T {wire load} 3055 460 0 0 0.2 0.2 {}
 N 2240 350 2340 350 {lab=B2}
 N 2360 300 2340 300 {lab=B2}
 N 2340 300 2340 350 {lab=B2}
@@ -295,8 +275,6 @@ as=5.44p ad=5.44p ps=32.68u pd=32.68u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 460 0 0 {name=MN_LOW2 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {sg13g2_pr/cap_cpara.sym} 2520 380 0 0 {name=CW_GATE2 model=cparasitic C=8f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 3040 440 0 0 {name=CW_BIAS2 model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 2400 240 0 0 {name=lb2_0 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2400 460 0 0 {name=lb2_13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2680 240 0 0 {name=lb2_1 sig_type=std_logic lab=VDD}
@@ -308,12 +286,9 @@ C {lab_pin.sym} 3100 350 0 0 {name=lb2_6 sig_type=std_logic lab=gate2}
 C {lab_wire.sym} 3240 410 0 0 {name=lb2_8 sig_type=std_logic lab=bias2}
 C {lab_pin.sym} 3260 460 0 0 {name=lb2_9 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 3320 520 0 0 {name=lb2_10 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2520 410 0 0 {name=lb2_11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3040 470 0 0 {name=lb2_12 sig_type=std_logic lab=VSS}
 T {bottom plates on TP and TN keep their C out of Coff
 MSW: Ron for unit Q near 40, Coff/Con under 0.25
-RA, RB: about 24k, settle against off-state loss
-CWA, CWB: wire load} 70 40 0 0 0.2 0.2 {}
+RA, RB: about 24k, settle against off-state loss} 70 40 0 0 0.2 0.2 {}
 N 200 -400 200 -370 {lab=TP}
 N 200 -310 200 -290 {lab=unit0_a}
 N 200 -290 200 -260 {lab=unit0_a}
@@ -326,21 +301,17 @@ N 200 -185 200 -130 {lab=unit0_b}
 N 200 -185 350 -185 {lab=unit0_b}
 N 350 -185 440 -185 {lab=unit0_b}
 N 200 -70 200 -40 {lab=TN}
-C {sg13g2_pr/cap_cmim.sym} 200 -340 2 1 {name=CP0 model=cap_cmim w=5.56e-6 l=5.56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -340 2 1 {name=CP0 model=cap_cmim w=6.04e-6 l=6.04e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 -230 0 0 {name=MSW0 w=20u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.4p ad=4.4p ps=26.2u pd=26.2u}
-C {sg13g2_pr/cap_cmim.sym} 200 -100 0 0 {name=CN0 model=cap_cmim w=5.56e-6 l=5.56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -100 0 0 {name=CN0 model=cap_cmim w=6.04e-6 l=6.04e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 440 -320 2 1 {name=RA0 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 440 -155 0 0 {name=RB0 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 350 -260 0 0 {name=CWA0 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 350 -155 0 0 {name=CWB0 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 120 -230 0 0 {name=lu0_1 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 270 -230 2 0 {name=lu0_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 -350 0 0 {name=lu0_3 sig_type=std_logic lab=bias0}
 C {lab_pin.sym} 440 -125 0 0 {name=lu0_4 sig_type=std_logic lab=bias0}
-C {lab_pin.sym} 350 -230 2 0 {name=lu0_5 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 350 -125 0 0 {name=lu0_6 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 385 -290 0 0 {name=lu0_7 sig_type=std_logic lab=unit0_a}
 C {lab_wire.sym} 385 -185 0 0 {name=lu0_8 sig_type=std_logic lab=unit0_b}
 T {as unit 0, on bit 1} 1070 40 0 0 0.2 0.2 {}
@@ -356,21 +327,17 @@ N 1200 -185 1200 -130 {lab=unit1_b}
 N 1200 -185 1350 -185 {lab=unit1_b}
 N 1350 -185 1440 -185 {lab=unit1_b}
 N 1200 -70 1200 -40 {lab=TN}
-C {sg13g2_pr/cap_cmim.sym} 1200 -340 2 1 {name=CP1 model=cap_cmim w=5.56e-6 l=5.56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 -340 2 1 {name=CP1 model=cap_cmim w=6.04e-6 l=6.04e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -230 0 0 {name=MSW1 w=20u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.4p ad=4.4p ps=26.2u pd=26.2u}
-C {sg13g2_pr/cap_cmim.sym} 1200 -100 0 0 {name=CN1 model=cap_cmim w=5.56e-6 l=5.56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 -100 0 0 {name=CN1 model=cap_cmim w=6.04e-6 l=6.04e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1440 -320 2 1 {name=RA1 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1440 -155 0 0 {name=RB1 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 1350 -260 0 0 {name=CWA1 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1350 -155 0 0 {name=CWB1 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1120 -230 0 0 {name=lu1_1 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 1270 -230 2 0 {name=lu1_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1440 -350 0 0 {name=lu1_3 sig_type=std_logic lab=bias1}
 C {lab_pin.sym} 1440 -125 0 0 {name=lu1_4 sig_type=std_logic lab=bias1}
-C {lab_pin.sym} 1350 -230 2 0 {name=lu1_5 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1350 -125 0 0 {name=lu1_6 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1385 -290 0 0 {name=lu1_7 sig_type=std_logic lab=unit1_a}
 C {lab_wire.sym} 1385 -185 0 0 {name=lu1_8 sig_type=std_logic lab=unit1_b}
 T {as unit 0, on bit 1} 2070 40 0 0 0.2 0.2 {}
@@ -386,21 +353,17 @@ N 2200 -185 2200 -130 {lab=unit2_b}
 N 2200 -185 2350 -185 {lab=unit2_b}
 N 2350 -185 2440 -185 {lab=unit2_b}
 N 2200 -70 2200 -40 {lab=TN}
-C {sg13g2_pr/cap_cmim.sym} 2200 -340 2 1 {name=CP2 model=cap_cmim w=5.56e-6 l=5.56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 -340 2 1 {name=CP2 model=cap_cmim w=6.04e-6 l=6.04e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -230 0 0 {name=MSW2 w=20u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.4p ad=4.4p ps=26.2u pd=26.2u}
-C {sg13g2_pr/cap_cmim.sym} 2200 -100 0 0 {name=CN2 model=cap_cmim w=5.56e-6 l=5.56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 -100 0 0 {name=CN2 model=cap_cmim w=6.04e-6 l=6.04e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 2440 -320 2 1 {name=RA2 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 2440 -155 0 0 {name=RB2 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 2350 -260 0 0 {name=CWA2 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2350 -155 0 0 {name=CWB2 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 2120 -230 0 0 {name=lu2_1 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 2270 -230 2 0 {name=lu2_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2440 -350 0 0 {name=lu2_3 sig_type=std_logic lab=bias1}
 C {lab_pin.sym} 2440 -125 0 0 {name=lu2_4 sig_type=std_logic lab=bias1}
-C {lab_pin.sym} 2350 -230 2 0 {name=lu2_5 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2350 -125 0 0 {name=lu2_6 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 2385 -290 0 0 {name=lu2_7 sig_type=std_logic lab=unit2_a}
 C {lab_wire.sym} 2385 -185 0 0 {name=lu2_8 sig_type=std_logic lab=unit2_b}
 T {as unit 0, on bit 2} 3070 40 0 0 0.2 0.2 {}
@@ -416,21 +379,17 @@ N 3200 -185 3200 -130 {lab=unit3_b}
 N 3200 -185 3350 -185 {lab=unit3_b}
 N 3350 -185 3440 -185 {lab=unit3_b}
 N 3200 -70 3200 -40 {lab=TN}
-C {sg13g2_pr/cap_cmim.sym} 3200 -340 2 1 {name=CP3 model=cap_cmim w=5.56e-6 l=5.56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3200 -340 2 1 {name=CP3 model=cap_cmim w=6.04e-6 l=6.04e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3180 -230 0 0 {name=MSW3 w=20u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.4p ad=4.4p ps=26.2u pd=26.2u}
-C {sg13g2_pr/cap_cmim.sym} 3200 -100 0 0 {name=CN3 model=cap_cmim w=5.56e-6 l=5.56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3200 -100 0 0 {name=CN3 model=cap_cmim w=6.04e-6 l=6.04e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 3440 -320 2 1 {name=RA3 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 3440 -155 0 0 {name=RB3 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 3350 -260 0 0 {name=CWA3 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 3350 -155 0 0 {name=CWB3 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 3120 -230 0 0 {name=lu3_1 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 3270 -230 2 0 {name=lu3_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3440 -350 0 0 {name=lu3_3 sig_type=std_logic lab=bias2}
 C {lab_pin.sym} 3440 -125 0 0 {name=lu3_4 sig_type=std_logic lab=bias2}
-C {lab_pin.sym} 3350 -230 2 0 {name=lu3_5 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3350 -125 0 0 {name=lu3_6 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 3385 -290 0 0 {name=lu3_7 sig_type=std_logic lab=unit3_a}
 C {lab_wire.sym} 3385 -185 0 0 {name=lu3_8 sig_type=std_logic lab=unit3_b}
 T {as unit 0, on bit 2} 4070 40 0 0 0.2 0.2 {}
@@ -446,21 +405,17 @@ N 4200 -185 4200 -130 {lab=unit4_b}
 N 4200 -185 4350 -185 {lab=unit4_b}
 N 4350 -185 4440 -185 {lab=unit4_b}
 N 4200 -70 4200 -40 {lab=TN}
-C {sg13g2_pr/cap_cmim.sym} 4200 -340 2 1 {name=CP4 model=cap_cmim w=5.56e-6 l=5.56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4200 -340 2 1 {name=CP4 model=cap_cmim w=6.04e-6 l=6.04e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4180 -230 0 0 {name=MSW4 w=20u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.4p ad=4.4p ps=26.2u pd=26.2u}
-C {sg13g2_pr/cap_cmim.sym} 4200 -100 0 0 {name=CN4 model=cap_cmim w=5.56e-6 l=5.56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4200 -100 0 0 {name=CN4 model=cap_cmim w=6.04e-6 l=6.04e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 4440 -320 2 1 {name=RA4 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 4440 -155 0 0 {name=RB4 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 4350 -260 0 0 {name=CWA4 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 4350 -155 0 0 {name=CWB4 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 4120 -230 0 0 {name=lu4_1 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 4270 -230 2 0 {name=lu4_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4440 -350 0 0 {name=lu4_3 sig_type=std_logic lab=bias2}
 C {lab_pin.sym} 4440 -125 0 0 {name=lu4_4 sig_type=std_logic lab=bias2}
-C {lab_pin.sym} 4350 -230 2 0 {name=lu4_5 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4350 -125 0 0 {name=lu4_6 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 4385 -290 0 0 {name=lu4_7 sig_type=std_logic lab=unit4_a}
 C {lab_wire.sym} 4385 -185 0 0 {name=lu4_8 sig_type=std_logic lab=unit4_b}
 T {as unit 0, on bit 2} 5070 40 0 0 0.2 0.2 {}
@@ -476,21 +431,17 @@ N 5200 -185 5200 -130 {lab=unit5_b}
 N 5200 -185 5350 -185 {lab=unit5_b}
 N 5350 -185 5440 -185 {lab=unit5_b}
 N 5200 -70 5200 -40 {lab=TN}
-C {sg13g2_pr/cap_cmim.sym} 5200 -340 2 1 {name=CP5 model=cap_cmim w=5.56e-6 l=5.56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5200 -340 2 1 {name=CP5 model=cap_cmim w=6.04e-6 l=6.04e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5180 -230 0 0 {name=MSW5 w=20u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.4p ad=4.4p ps=26.2u pd=26.2u}
-C {sg13g2_pr/cap_cmim.sym} 5200 -100 0 0 {name=CN5 model=cap_cmim w=5.56e-6 l=5.56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5200 -100 0 0 {name=CN5 model=cap_cmim w=6.04e-6 l=6.04e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 5440 -320 2 1 {name=RA5 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 5440 -155 0 0 {name=RB5 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 5350 -260 0 0 {name=CWA5 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 5350 -155 0 0 {name=CWB5 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 5120 -230 0 0 {name=lu5_1 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 5270 -230 2 0 {name=lu5_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5440 -350 0 0 {name=lu5_3 sig_type=std_logic lab=bias2}
 C {lab_pin.sym} 5440 -125 0 0 {name=lu5_4 sig_type=std_logic lab=bias2}
-C {lab_pin.sym} 5350 -230 2 0 {name=lu5_5 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5350 -125 0 0 {name=lu5_6 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 5385 -290 0 0 {name=lu5_7 sig_type=std_logic lab=unit5_a}
 C {lab_wire.sym} 5385 -185 0 0 {name=lu5_8 sig_type=std_logic lab=unit5_b}
 T {as unit 0, on bit 2} 6070 40 0 0 0.2 0.2 {}
@@ -506,20 +457,16 @@ N 6200 -185 6200 -130 {lab=unit6_b}
 N 6200 -185 6350 -185 {lab=unit6_b}
 N 6350 -185 6440 -185 {lab=unit6_b}
 N 6200 -70 6200 -40 {lab=TN}
-C {sg13g2_pr/cap_cmim.sym} 6200 -340 2 1 {name=CP6 model=cap_cmim w=5.56e-6 l=5.56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6200 -340 2 1 {name=CP6 model=cap_cmim w=6.04e-6 l=6.04e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6180 -230 0 0 {name=MSW6 w=20u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.4p ad=4.4p ps=26.2u pd=26.2u}
-C {sg13g2_pr/cap_cmim.sym} 6200 -100 0 0 {name=CN6 model=cap_cmim w=5.56e-6 l=5.56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6200 -100 0 0 {name=CN6 model=cap_cmim w=6.04e-6 l=6.04e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 6440 -320 2 1 {name=RA6 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 6440 -155 0 0 {name=RB6 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 6350 -260 0 0 {name=CWA6 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 6350 -155 0 0 {name=CWB6 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 6120 -230 0 0 {name=lu6_1 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 6270 -230 2 0 {name=lu6_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 6440 -350 0 0 {name=lu6_3 sig_type=std_logic lab=bias2}
 C {lab_pin.sym} 6440 -125 0 0 {name=lu6_4 sig_type=std_logic lab=bias2}
-C {lab_pin.sym} 6350 -230 2 0 {name=lu6_5 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 6350 -125 0 0 {name=lu6_6 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 6385 -290 0 0 {name=lu6_7 sig_type=std_logic lab=unit6_a}
 C {lab_wire.sym} 6385 -185 0 0 {name=lu6_8 sig_type=std_logic lab=unit6_b}

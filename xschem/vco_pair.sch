@@ -5,12 +5,9 @@ V {}
 S {}
 E {}
 T {Cross-coupled NMOS pair} -320 -260 0 0 0.4 0.4 {}
-T {200u for gm - gds margin at slow_hot,
-its gate C is part of the tank} -340 70 0 0 0.2 0.2 {}
+T {144u keeps gm - gds margin at slow_hot,
+its gate C sets the top of the band} -340 70 0 0 0.2 0.2 {}
 T {matches M1} 140 70 0 0 0.2 0.2 {}
-T {wire load} -335 -80 0 0 0.2 0.2 {}
-T {wire load} 235 -80 0 0 0.2 0.2 {}
-T {wire load} 235 170 0 0 0.2 0.2 {}
 N -320 -140 -220 -140 {lab=TP}
 N -220 -140 -120 -140 {lab=TP}
 N -120 -140 -120 -80 {lab=TP}
@@ -32,7 +29,6 @@ N 0 60 120 60 {lab=TAIL}
 N 0 60 0 120 {lab=TAIL}
 N 0 120 220 120 {lab=TAIL}
 N 220 120 320 120 {lab=TAIL}
-N 220 180 220 220 {lab=VSS}
 N 220 220 320 220 {lab=VSS}
 N -120 0 -200 0 {lab=VSS}
 N 120 0 200 0 {lab=VSS}
@@ -40,16 +36,12 @@ C {iopin.sym} -320 -140 0 1 {name=p1 lab=TP}
 C {iopin.sym} 320 -140 0 0 {name=p2 lab=TN}
 C {iopin.sym} 320 120 0 0 {name=p3 lab=TAIL}
 C {iopin.sym} 320 220 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 0 0 1 {name=M1 w=200u l=0.13u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 0 0 1 {name=M1 w=144u l=0.13u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=38.6p ad=38p ps=242.6u pd=238u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M2 w=200u l=0.13u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X
+as=27.96p ad=27.36p ps=175.96u pd=171.36u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M2 w=144u l=0.13u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=38.6p ad=38p ps=242.6u pd=238u}
+as=27.96p ad=27.36p ps=175.96u pd=171.36u}
 C {lab_pin.sym} -200 0 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 200 0 2 0 {name=l2 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -220 -110 0 1 {name=CWTP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -220 -80 2 0 {name=l3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 220 -110 0 0 {name=CWTN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 220 -80 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 220 150 0 0 {name=CWTAIL model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 220 220 0 0 {name=l3 sig_type=std_logic lab=VSS}

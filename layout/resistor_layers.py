@@ -1,0 +1,17 @@
+"""Adds EXTBlock (111/0) over rhigh and rppd, and nSD (7/0) over rhigh, copied from their pSD, because Magic writes neither."""
+import sys
+
+import klayout.db as db
+
+layout = db.Layout()
+layout.read(sys.argv[1])
+psd = layout.layer(14, 0)
+nsd = layout.layer(7, 0)
+extblock = layout.layer(111, 0)
+for cell in layout.each_cell():
+    if cell.name.startswith(("rhigh", "rppd")):
+        region = db.Region(cell.shapes(psd))
+        cell.shapes(extblock).insert(region)
+        if cell.name.startswith("rhigh"):
+            cell.shapes(nsd).insert(region)
+layout.write(sys.argv[1])
