@@ -4,24 +4,54 @@ SHELL := bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS := vco_pair vco_tail vco_bank vco_buffer
-BENCHES := coil startup kick tune wake pd push
+BENCHES := coil startup kick tune wake pd push tail_fm
+LEAVES := vco_pair vco_tail vco_bank
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
 NETLISTS := $(BLOCKS:%=build/%.spice)
 COSIM := build/cosim/wake_seq_cosim.so
 
-.PHONY: all netlist cosim typ corners mismatch test clean
+.PHONY: all netlist cosim layout extract pex typ corners mismatch test clean
 
-all: netlist cosim
+all: netlist cosim extract
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/vco_core.spice
+
+# the drawn core and its three leaves in one netlist, for LVS and the schematic view
+build/vco_core.spice: spice/vco_core.spice $(LEAVES:%=build/%.spice)
+	cat $^ > $@
 
 # xschem wants a ~/.xschem folder, and undo in memory when several start at once
 build/%.spice: xschem/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+# Magic writes no error status, so each GDS is removed first and must reappear
+build/layout/%.gds: layout/%.tcl layout/resistor_layers.py
+	@mkdir -p build/layout && rm -f $@
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "error: Magic wrote no $@"; exit 1; }
+	$(PYTHON) layout/resistor_layers.py $@
+
+build/layout/vco_core.gds: $(LEAVES:%=build/layout/%.gds)
+
+layout: build/layout/vco_core.gds
+
+# Magic's extraction of the core, and the same with each device's fingers merged back
+# into one instance, which simulates about four times faster
+EXTRACTED := build/extracted/vco_core_merged.spice
+$(EXTRACTED): build/layout/vco_core.gds build/vco_core.spice layout/merge_fingers.py
+	signoff extract signoff/vco_core.toml vco_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice $@
+
+extract: $(EXTRACTED)
+
+# extracted core at typ in every bench
+pex: netlist cosim extract
+	signoff sim signoff/vco.toml $(BENCHES) --corner typ --samples 0 -j $(words $(BENCHES))
 
 cosim: $(COSIM)
 
@@ -32,7 +62,7 @@ $(COSIM): rtl/wake_seq_cosim.sv rtl/wake_seq.sv
 	mv build/cosim/.so $@
 
 # every bench side by side, one ngspice thread each, so the wake bench alone sets the time
-typ: netlist cosim
+typ: netlist cosim extract
 	signoff sim signoff/vco.toml $(BENCHES) --corner typ --samples 0 -j $(words $(BENCHES))
 
 # outside CI: both write their section of doc/corners.rst
@@ -42,7 +72,7 @@ corners: netlist cosim
 mismatch: netlist cosim
 	$(PYTHON) bench/crossings.py mismatch
 
-test: netlist cosim
+test: netlist cosim extract
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \

@@ -3,6 +3,9 @@
 .include spice/vco_macro.spice
 .include bench/drive.inc
 .include bench/pins.inc
+
+* the replica below is the tail's schematic, since the macro's core is its extraction
+.include build/vco_tail.spice
 .param pd_start=0 t_on=1u
 
 * FAST low, code 4

@@ -3,8 +3,8 @@
 # the west side and TN plates on the east, each side the mirror of the other.
 
 # Unit and fixed-pair plate sides (um); the fixed pair re-centres the band
-set unit_side 6.04
-set fixed_side 3.1
+set unit_side 5.85
+set fixed_side 6.3
 
 file mkdir build/layout
 drc off
@@ -67,6 +67,9 @@ for {set k 0} {$k < 7} {incr k} {
     # switch drains (unit_a) and sources (unit_b)
     rect m3 -3.6 [expr {$y + 3.5}] 0.9 [expr {$y + 5.0}]
     rect m3 -0.9 [expr {$y + 1.55}] 3.6 [expr {$y + 3.1}]
+    label unit${k}_b c metal3
+    rect m3 -3.6 [expr {$y + 3.5}] 0.9 [expr {$y + 5.0}]
+    label unit${k}_a c metal3
     foreach i {0 1 2 3 4 5} {
         set sx [expr {-1.275 + 0.51 * $i}]
         if {$i % 2 == 0} {

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 SHEET = Path(__file__).resolve().parent / "vco_bank.sch"
-PLATE_SIDE = "6.04e-6"
+PLATE_SIDE = "5.85e-6"
 FORMAT = 'format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"'
 lines = []
 for unit in range(7):

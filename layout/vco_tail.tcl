@@ -1,0 +1,529 @@
+# Tail bias: the 1:30 cascode mirror as one row of columns about the core
+# axis (x = 0), bias periphery to the west and the bias filter east.
+
+# Periphery sizes (um) that follow the schematic
+set rf_length 730.0
+set cf_side 30.0
+set cf_units 4
+set cv_side 26.0
+set rb_length 11.54
+set rv_length 3.2
+
+file mkdir build/layout
+drc off
+load vco_tail
+
+proc um {value} {
+    return [format %.3fum [expr $value]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# A box and its mirror image about the axis
+proc pair {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
+}
+
+proc place {device name x y args} {
+    set params [dict merge [sg13g2::${device}_defaults] $args {doports 0}]
+    set params [sg13g2::${device}_check $params]
+    set cell [magic::gencell_makecell sg13g2::$device {*}$params]
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell
+    identify $name
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port $name make $index
+}
+
+proc via {layer x y {half 0.2}} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Array floorplan
+# Every unit is placed by the lower left corner of its diffusion and gate
+# poly. Source strips are the even ones and drain strips the odd ones.
+set pitch 7.84
+set half_columns 15
+set mirror_half 3.67
+set cascode_half 1.68
+set footer_half 0.98
+set y_footer 3.0
+set y_mirror 16.8
+set y_cascode 20.8
+set mirror {w 2 l 0.5 nf 8 topc 1 botc 0 conn_gates 1 viasrc 80 viadrn 80}
+set cascode {w 2 l 0.13 nf 6 topc 1 botc 0 conn_gates 1}
+set footer {w 12 l 0.45 nf 2 topc 1 botc 0 conn_gates 1 viasrc 80 viadrn 80}
+set dummy {w 2 l 0.5 nf 2 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
+set array_x [expr {$half_columns * $pitch + $mirror_half}]
+set dummy_x [expr {$array_x + 0.5}]
+set dummy_w 2.06
+set ring_x [expr {$dummy_x + $dummy_w + 0.5}]
+set ring_w 0.8
+set ring_top 26.6
+set edge_top [expr {$ring_top + $ring_w}]
+
+# Columns
+for {set k -$half_columns} {$k <= $half_columns} {incr k} {
+    set xc [expr {$k * $pitch}]
+    set tag [expr {$k < 0 ? "w[expr {-$k}]" : ($k == 0 ? "ref" : "e$k")}]
+    place sg13_lv_nmos cas_$tag [expr {$xc - $cascode_half}] $y_cascode {*}$cascode
+    place sg13_lv_nmos mir_$tag [expr {$xc - $mirror_half}] $y_mirror {*}$mirror
+    place sg13_hv_nmos foot_$tag [expr {$xc - $footer_half}] $y_footer {*}$footer
+
+    for {set i 0} {$i <= 8} {incr i} {
+        set sx [expr {$xc - $mirror_half + 0.15 + 0.88 * $i}]
+        if {$i % 2 == 0} {
+            rect via2 [expr {$sx - 0.1}] [expr {$y_mirror + 0.45}] [expr {$sx + 0.1}] [expr {$y_mirror + 0.9}]
+        } else {
+            rect via2 [expr {$sx - 0.1}] [expr {$y_mirror + 1.35}] [expr {$sx + 0.1}] [expr {$y_mirror + 1.8}]
+        }
+    }
+    for {set i 0} {$i <= 6} {incr i} {
+        set sx [expr {$xc - $cascode_half + 0.15 + 0.51 * $i}]
+        if {$i % 2 == 0} {
+            rect via2 [expr {$sx - 0.1}] [expr {$y_cascode + 0.45}] [expr {$sx + 0.1}] [expr {$y_cascode + 0.9}]
+        } else {
+            rect via2 [expr {$sx - 0.1}] [expr {$y_cascode + 1.45}] [expr {$sx + 0.1}] [expr {$y_cascode + 1.95}]
+        }
+    }
+    rect via2 [expr {$xc - 0.1}] [expr {$y_footer + 5.5}] [expr {$xc + 0.1}] [expr {$y_footer + 10.8}]
+
+    # footer sources straight down to the ring on Metal1
+    foreach sx [list [expr {$xc - 0.83}] [expr {$xc + 0.83}]] {
+        rect m1 [expr {$sx - 0.15}] $ring_w [expr {$sx + 0.15}] [expr {$y_footer + 0.4}]
+    }
+}
+
+# Mirror dummies, gate, source and drain on one sheet of Metal1 to the ring
+place sg13_lv_nmos dummy_w [expr {-$dummy_x - $dummy_w}] $y_mirror {*}$dummy
+place sg13_lv_nmos dummy_e $dummy_x $y_mirror {*}$dummy
+pair m1 $dummy_x $y_mirror $ring_x [expr {$y_mirror + 2.55}]
+
+# Gate bars
+# Cascode and footer gates are common to every column, so their bars run
+# the whole row. The mirror bar stops either side of the reference unit.
+set gate_end [expr {$ring_x + $ring_w + 1.0}]
+set west_cascode -127.6
+set west_filter -128.8
+set west_pd -130.0
+rect m2 [expr {$west_cascode - 0.8}] [expr {$y_cascode + 2.255}] [expr {$array_x - 2.0}] [expr {$y_cascode + 2.545}]
+rect m2 [expr {$west_pd - 0.8}] [expr {$y_footer + 12.255}] [expr {$array_x - 2.8}] [expr {$y_footer + 12.545}]
+rect m2 [expr {$west_filter - 0.8}] [expr {$y_mirror + 2.255}] [expr {3.52 - $pitch}] [expr {$y_mirror + 2.545}]
+
+# Metal3 sheets, one per net, broken at the reference column
+set inner [expr {$pitch - $mirror_half}]
+set sheet_x [expr {$half_columns * $pitch + $cascode_half}]
+set notch_x 6.3
+pair m3 $inner [expr {$y_cascode + 1.4}] $sheet_x [expr {$y_cascode + 4.2}]
+rect m3 -$inner [expr {$y_cascode + 2.35}] $inner [expr {$y_cascode + 4.2}]
+pair m3 $inner [expr {$y_mirror + 1.3}] $array_x [expr {$y_mirror + 1.85}]
+pair m3 $notch_x [expr {$y_mirror + 1.85}] $array_x [expr {$y_cascode + 0.95}]
+pair m3 $inner [expr {$y_mirror + 2.95}] $notch_x [expr {$y_cascode + 0.95}]
+pair m3 $inner [expr {$y_footer + 5.4}] $array_x [expr {$y_mirror + 0.95}]
+
+# Reference column: ref_drain, ref_source and NBUF islands
+# NBUF runs down the west side of the column on Metal4, picking up the
+# cascode drain and the mirror gate, and on to the bottom edge.
+rect m3 -$mirror_half [expr {$y_mirror + 1.3}] $mirror_half [expr {$y_mirror + 1.85}]
+rect m3 -2.0 [expr {$y_mirror + 1.85}] $mirror_half [expr {$y_cascode + 0.95}]
+rect m3 -$mirror_half [expr {$y_footer + 5.4}] $mirror_half [expr {$y_mirror + 0.95}]
+set nbuf_x -2.7
+rect m3 -3.0 [expr {$y_cascode + 1.3}] 1.4 [expr {$y_cascode + 2.05}]
+via via3 $nbuf_x [expr {$y_cascode + 1.65}]
+rect m3 -3.5 [expr {$y_mirror + 2.15}] -2.3 [expr {$y_mirror + 2.65}]
+rect via2 -3.45 [expr {$y_mirror + 2.3}] -3.1 [expr {$y_mirror + 2.5}]
+via via3 $nbuf_x [expr {$y_mirror + 2.4}]
+rect m4 [expr {$nbuf_x - 0.3}] 0 [expr {$nbuf_x + 0.3}] [expr {$y_cascode + 2.05}]
+
+# Bridges over the reference column on Metal5
+# filtered_gate leaves each mirror bar through a notch in the tail_drain sheet.
+set gate_y [expr {$y_mirror + 2.4}]
+pair m3 4.4 [expr {$gate_y - 0.25}] 6.0 [expr {$gate_y + 0.25}]
+pair via2 4.45 [expr {$gate_y - 0.1}] 4.85 [expr {$gate_y + 0.1}]
+pair via3 5.2 [expr {$gate_y - 0.2}] 5.6 [expr {$gate_y + 0.2}]
+pair m4 5.1 [expr {$gate_y - 0.25}] 6.8 [expr {$gate_y + 0.25}]
+pair via4 6.3 [expr {$gate_y - 0.2}] 6.7 [expr {$gate_y + 0.2}]
+rect m5 -6.8 [expr {$gate_y - 0.25}] 6.8 [expr {$gate_y + 0.25}]
+foreach {low high} [list [expr {$y_mirror + 3.3}] [expr {$y_cascode + 0.7}] \
+                        [expr {$y_footer + 7.0}] [expr {$y_footer + 9.0}]] {
+    pair m4 4.5 $low 6.8 $high
+    pair via3 4.6 [expr {$low + 0.1}] 5.2 [expr {$high - 0.1}]
+    pair via4 6.1 [expr {$low + 0.1}] 6.7 [expr {$high - 0.1}]
+    rect m5 -6.8 $low 6.8 $high
+}
+
+# West periphery: one device row with source and drain tracks below it and
+# gate tracks above it, on Metal3
+# Nets local to the bias branch share a slot with a net that ends at the
+# pin lanes. Each track runs only between its own first and last contact.
+set row_y 13.0
+set below {{pd_inv bias_sink} {pd_buf bias_foot} {fast_inv replica_source} {fast_buf replica_gate}
+           cascode_gate filtered_gate VMID NBUF IREF divider_top VDD VSS}
+set above {{PD NBUF} pd_inv {FAST replica_gate} {fast_inv bias_sink} pd_buf fast_buf}
+for {set i 0} {$i < [llength $below]} {incr i} {
+    foreach net [lindex $below $i] {
+        set track_low($net) [expr {$row_y - 1.3 - 0.9 * $i}]
+    }
+}
+for {set i 0} {$i < [llength $above]} {incr i} {
+    foreach net [lindex $above $i] {
+        set track_high($net) [expr {$row_y + 3.0 + 0.9 * $i}]
+    }
+}
+
+proc reach {side net x} {
+    global span
+    lappend span($side,$net) $x
+}
+
+proc drop {x net} {
+    global track_low row_y
+    set t $track_low($net)
+    rect via1 [expr {$x - 0.1}] [expr {$row_y + 0.115}] [expr {$x + 0.1}] [expr {$row_y + 0.315}]
+    rect m2 [expr {$x - 0.1}] [expr {$t - 0.25}] [expr {$x + 0.1}] [expr {$row_y + 0.365}]
+    rect via2 [expr {$x - 0.1}] [expr {$t - 0.2}] [expr {$x + 0.1}] [expr {$t + 0.2}]
+    reach low $net $x
+}
+
+proc rise {x top net} {
+    global track_high
+    set t $track_high($net)
+    rect m2 [expr {$x - 0.1}] [expr {$top - 0.15}] [expr {$x + 0.1}] [expr {$t + 0.25}]
+    rect via2 [expr {$x - 0.1}] [expr {$t - 0.2}] [expr {$x + 0.1}] [expr {$t + 0.2}]
+    reach high $net $x
+}
+
+proc tap {x net} {
+    global row_y track_low
+    set t $track_low($net)
+    rect nsd $x $row_y [expr {$x + 1.0}] [expr {$row_y + 1.0}]
+    rect nsc [expr {$x + 0.2}] [expr {$row_y + 0.2}] [expr {$x + 0.8}] [expr {$row_y + 0.8}]
+    rect via1 [expr {$x + 0.3}] [expr {$row_y + 0.3}] [expr {$x + 0.7}] [expr {$row_y + 0.7}]
+    rect m2 [expr {$x + 0.3}] [expr {$t - 0.25}] [expr {$x + 0.7}] [expr {$row_y + 0.7}]
+    rect via2 [expr {$x + 0.3}] [expr {$t - 0.2}] [expr {$x + 0.7}] [expr {$t + 0.2}]
+    reach low $net [expr {$x + 0.5}]
+}
+
+# Metal4 from a gate track down to the same net's track below the row
+proc link {x net} {
+    global track_low track_high
+    via via3 $x $track_high($net)
+    via via3 $x $track_low($net)
+    rect m4 [expr {$x - 0.2}] [expr {$track_low($net) - 0.2}] [expr {$x + 0.2}] [expr {$track_high($net) + 0.2}]
+    reach low $net $x
+    reach high $net $x
+}
+
+# A transistor with its right edge at x and its diffusion from row_y up,
+# source on the even strips
+# The kit's own source and drain vias are left off: on devices under 2 um
+# their Metal2 ends too close to the gate bar (M2.b).
+proc mos {device name w l nf x source drain gate} {
+    global row_y center
+    set pmos [string match *pmos* $device]
+    set margin [expr {$pmos ? 0.31 : 0.0}]
+    set width [expr {0.3 + $nf * ($l + 0.38) + 2 * $margin}]
+    set left [expr {$x - $width}]
+    place $device $name $left [expr {$row_y - ($pmos ? 0.31 : 0.18)}] w $w l $l nf $nf \
+        topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0
+    for {set i 0} {$i <= $nf} {incr i} {
+        drop [expr {$left + $margin + 0.15 + $i * ($l + 0.38)}] [expr {$i % 2 ? $drain : $source}]
+    }
+    set bar [expr {$row_y + $w + 0.365}]
+    rect m2 [expr {$left + $margin + 0.15}] [expr {$bar - 0.29}] [expr {$x - $margin - 0.15}] [expr {$bar + 0.3}]
+    set center($name) [expr {$left + $width / 2.0}]
+    rise $center($name) $bar $gate
+    return $left
+}
+
+# Resistors stand on res_y, their pads dropping or rising to the tracks
+set res_y 1.4
+proc resistor {device name xc w l bottom top} {
+    global res_y track_low
+    place $device $name [expr {$xc - $w / 2.0}] $res_y w $w l $l bar 0 guard 0
+    set low [expr {$res_y + 0.19}]
+    set high [expr {$res_y + $l + 0.67}]
+    foreach pad [list $low $high] net [list $bottom $top] {
+        set t $track_low($net)
+        rect m2 [expr {$xc - 0.15}] [expr {min($pad, $t) - 0.25}] [expr {$xc + 0.15}] [expr {max($pad, $t) + 0.25}]
+        rect via2 [expr {$xc - 0.1}] [expr {$t - 0.2}] [expr {$xc + 0.1}] [expr {$t + 0.2}]
+        reach low $net $xc
+    }
+}
+
+# Bypass, clamps and inverters, east of the pin lanes
+set gap 0.8
+set x [expr {$west_pd - 1.2}]
+set well_right $x
+tap [expr {$x - 1.4}] NBUF
+set x [mos sg13_lv_pmos mbp 2 0.13 12 [expr {$x - 1.8}] NBUF filtered_gate fast_inv]
+rect nwell [expr {$x - 0.3}] [expr {$row_y - 0.62}] $well_right [expr {$row_y + 2.62}]
+set x [expr {$x - 2.0}]
+set x [mos sg13_lv_nmos mbn 2 0.13 12 $x NBUF filtered_gate fast_buf]
+foreach name {mpd4 mpd2 mpd1} net {VMID NBUF cascode_gate} {
+    set x [mos sg13_lv_nmos $name 1 0.13 1 [expr {$x - $gap}] VSS $net pd_buf]
+}
+foreach name {min4 min3 min2 min1} w {0.5 0.5 0.5 1} out {fast_buf fast_inv pd_buf pd_inv} in {fast_inv FAST pd_inv PD} {
+    set x [mos sg13_lv_nmos $name $w 0.13 1 [expr {$x - $gap}] VSS $out $in]
+}
+set x [expr {$x - 2.0}]
+set well_right $x
+set x [mos sg13_lv_pmos mvh 2 0.5 4 $x VDD divider_top pd_buf]
+foreach name {mip4 mip3 mip2 mip1} w {1 1 1 2} nf {1 1 1 2} out {fast_buf fast_inv pd_buf pd_inv} in {fast_inv FAST pd_inv PD} {
+    set x [mos sg13_lv_pmos $name $w 0.5 $nf [expr {$x - $gap}] VDD $out $in]
+}
+set x [expr {$x - 1.4}]
+tap $x VDD
+rect nwell [expr {$x - 0.4}] [expr {$row_y - 0.62}] $well_right [expr {$row_y + 2.62}]
+
+# Metal4 lanes: inverter jumpers, supplies and the bottom-edge inputs
+# The lanes are fixed, because the core joins IREF, PD and FAST below them.
+set lane_right -185.42
+if {$x - 1.2 < $lane_right} {
+    puts "error: the inverters run into the pin lanes"
+    quit -noprompt
+}
+proc lane {index from to} {
+    global lane_right
+    set lx [expr {$lane_right - 0.9 * $index}]
+    rect m4 [expr {$lx - 0.2}] [expr {$from - 0.2}] [expr {$lx + 0.2}] [expr {$to + 0.2}]
+    return $lx
+}
+foreach net {pd_inv pd_buf fast_inv fast_buf} index {0 1 2 3} {
+    set lx [lane $index $track_low($net) $track_high($net)]
+    via via3 $lx $track_low($net)
+    via via3 $lx $track_high($net)
+    reach low $net $lx
+    reach high $net $lx
+}
+foreach net {PD FAST} index {4 5} {
+    set lx [lane $index 0.2 $track_high($net)]
+    via via3 $lx $track_high($net)
+    reach high $net $lx
+    set port_x($net) $lx
+}
+set lx [lane 6 0.2 $track_low(IREF)]
+via via3 $lx $track_low(IREF)
+reach low IREF $lx
+set port_x(IREF) $lx
+set vmid_y 25.4
+set lx [lane 7 $track_low(VMID) $vmid_y]
+via via3 $lx $track_low(VMID)
+reach low VMID $lx
+set lx [lane 8 $track_low(VDD) 24.4]
+via via3 $lx $track_low(VDD)
+reach low VDD $lx
+via via4 $lx 24.4
+rect m5 [expr {$lx - 0.2}] 24.2 [expr {$lx + 0.2}] 26.0
+set rail_left [expr {$lx - 1.0}]
+
+# Pass gate and cascode bias, west of the lanes
+# The well needs a tap between MPB1 and MPB2 as well as at its ends (LU.a).
+# MPB1 and MRR are diodes and MBS takes NBUF, so each of their gate tracks
+# is linked down to its net below the row on Metal4.
+set x [expr {$lx - 1.4}]
+set well_right $x
+tap [expr {$x - 1.4}] VDD
+set x [mos sg13_lv_pmos mswp 2 0.13 8 [expr {$x - 1.8}] IREF NBUF pd_buf]
+set x [mos sg13_lv_pmos mpu 1 0.13 1 [expr {$x - $gap}] VDD bias_sink pd_inv]
+set x [mos sg13_lv_pmos mpb1 2 2 10 [expr {$x - $gap}] VDD bias_sink bias_sink]
+link [expr {$center(mpb1) + 1.19}] bias_sink
+set x [expr {$x - 1.4}]
+tap $x VDD
+set x [mos sg13_lv_pmos mpb2 2 2 10 [expr {$x - 0.4}] VDD cascode_gate bias_sink]
+set x [expr {$x - 1.4}]
+tap $x VDD
+rect nwell [expr {$x - 0.4}] [expr {$row_y - 0.62}] $well_right [expr {$row_y + 2.62}]
+set x [expr {$x - 2.0}]
+set x [mos sg13_lv_nmos mswn 2 0.13 4 $x NBUF IREF pd_inv]
+set x [mos sg13_lv_nmos mbs 1.6 0.5 5 [expr {$x - $gap}] bias_foot bias_sink NBUF]
+link [expr {$center(mbs) + 0.88}] NBUF
+
+# MFS and MFC share one thick-oxide area (TGO.e)
+set x [mos sg13_hv_nmos mfs 2.4 0.45 5 [expr {$x - 1.0}] VSS bias_foot pd_inv]
+set x [mos sg13_hv_nmos mfc 2.4 0.45 5 [expr {$x - 0.4}] VSS replica_source pd_inv]
+set x [mos sg13_lv_nmos mrr 1.6 0.5 5 [expr {$x - 1.0}] replica_source replica_gate replica_gate]
+link [expr {$center(mrr) + 0.88}] replica_gate
+set x [expr {$x - 1.5}]
+resistor rppd rb $x 0.5 $rb_length cascode_gate replica_gate
+
+# Divider resistors
+set x [expr {$x - 2.0}]
+resistor rhigh rvt $x 0.5 $rv_length divider_top VMID
+resistor rhigh rvb [expr {$x - 2.0}] 0.5 $rv_length VSS VMID
+set tracks_left [expr {$x - 3.0}]
+
+# Array nets at the west ring, and VSS on the ring
+reach low NBUF $nbuf_x
+reach low VSS [expr {-$ring_x - 0.4}]
+via via3 $nbuf_x $track_low(NBUF)
+set vss_y $track_low(VSS)
+rect via1 [expr {-$ring_x - 0.7}] [expr {$vss_y - 0.15}] [expr {-$ring_x - 0.1}] [expr {$vss_y + 0.15}]
+rect via2 [expr {-$ring_x - 0.7}] [expr {$vss_y - 0.15}] [expr {-$ring_x - 0.1}] [expr {$vss_y + 0.15}]
+foreach vx [list $west_cascode $west_filter $west_pd] \
+        bar [list [expr {$y_cascode + 2.4}] [expr {$y_mirror + 2.4}] [expr {$y_footer + 12.4}]] \
+        net {cascode_gate filtered_gate pd_inv} {
+    rect m3 [expr {$vx - 0.8}] [expr {$bar - 0.25}] [expr {$vx + 0.25}] [expr {$bar + 0.25}]
+    rect via2 [expr {$vx - 0.75}] [expr {$bar - 0.1}] [expr {$vx - 0.35}] [expr {$bar + 0.1}]
+    via via3 $vx $bar
+    rect m4 [expr {$vx - 0.2}] [expr {$track_low($net) - 0.2}] [expr {$vx + 0.2}] [expr {$bar + 0.2}]
+    via via3 $vx $track_low($net)
+    reach low $net $vx
+}
+
+# Tracks
+foreach key [lsort [array names span]] {
+    lassign [split $key ,] side net
+    set y [expr {$side eq "low" ? $track_low($net) : $track_high($net)}]
+    set xs [lsort -real $span($key)]
+    set x1 [expr {[lindex $xs 0] - 0.25}]
+    set x2 [expr {[lindex $xs end] + 0.25}]
+    if {[info exists taken($side,$y)]} {
+        foreach {other low high} $taken($side,$y) {
+            if {$x1 < $high + 0.3 && $x2 > $low - 0.3} {
+                puts "error: tracks $net and $other overlap at y = $y"
+                quit -noprompt
+            }
+        }
+    }
+    lappend taken($side,$y) $net $x1 $x2
+    rect m3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+}
+
+# CV west of the ring: bottom plate on the ring, top plate to the VMID wire
+set west_ring [expr {$tracks_left - 1.5}]
+set cv_bb [expr {$cv_side + 1.2}]
+set cv_right [expr {$west_ring - 1.5}]
+set cv_left [expr {$cv_right - $cv_bb}]
+place cap_cmim cv $cv_left 0.1 w $cv_side l $cv_side
+rect m5 $cv_right 10.0 [expr {$west_ring + 0.8}] 13.0
+foreach layer {via1 via2 via3 via4} {
+    rect $layer [expr {$west_ring + 0.1}] 10.2 [expr {$west_ring + 0.7}] 12.8
+}
+set strap [expr {$cv_left + $cv_bb / 2.0}]
+rect m6 $strap 19.0 [expr {$cv_right + 2.9}] 21.0
+rect m5 [expr {$cv_right + 1.4}] 19.2 [expr {$cv_right + 3.4}] 20.8
+rect via5 [expr {$cv_right + 1.7}] 19.69 [expr {$cv_right + 2.32}] 20.31
+via via4 [expr {$cv_right + 3.0}] 20.0
+rect m4 [expr {$cv_right + 2.8}] 19.8 [expr {$cv_right + 3.2}] [expr {$vmid_y + 0.2}]
+
+# VMID and VDD to the top edge where the bank takes them
+set vmid_x -12.3
+set vdd_x -11.5
+rect m4 [expr {$cv_right + 2.8}] [expr {$vmid_y - 0.2}] [expr {$vmid_x + 0.2}] [expr {$vmid_y + 0.2}]
+rect m4 [expr {$vmid_x - 0.2}] [expr {$vmid_y - 0.2}] [expr {$vmid_x + 0.2}] $edge_top
+set rail_bottom 25.9
+rect m5 $rail_left $rail_bottom [expr {$ring_x + $ring_w}] $edge_top
+rect m4 [expr {$vdd_x - 0.2}] $rail_bottom [expr {$vdd_x + 0.2}] $edge_top
+via via4 $vdd_x 26.65
+
+# Bias filter east of the ring: CF in one row flush with the top edge,
+# which takes the cell below y = 0, and RF folded underneath on Metal2
+# joins. RF starts under the first unit with filtered_gate at its top pad.
+set cf_bb [expr {$cf_side + 1.2}]
+set cf_left [expr {$gate_end + 4.5}]
+set cf_y [expr {$edge_top - $cf_bb}]
+set edge_bottom $cf_y
+set gate_y [expr {$y_mirror + 2.4}]
+for {set j 0} {$j < $cf_units} {incr j} {
+    set x0 [expr {$cf_left + $j * ($cf_bb + 1.4)}]
+    place cap_cmim cf$j $x0 $cf_y w $cf_side l $cf_side
+    if {$j > 0} {
+        rect m5 [expr {$x0 - 1.4}] 3.0 $x0 7.0
+    }
+}
+set cf_right [expr {$x0 + $cf_bb}]
+set stack [expr {$gate_end + 0.6}]
+rect m3 [expr {$stack - 0.5}] [expr {$gate_y - 0.3}] [expr {$stack + 1.0}] [expr {$gate_y + 0.3}]
+rect via2 [expr {$stack - 0.4}] [expr {$gate_y - 0.1}] [expr {$stack}] [expr {$gate_y + 0.1}]
+via via3 [expr {$stack + 0.6}] $gate_y
+rect m4 [expr {$stack + 0.3}] [expr {$gate_y - 0.3}] [expr {$stack + 2.0}] [expr {$gate_y + 0.3}]
+via via4 [expr {$stack + 1.6}] $gate_y
+rect m5 [expr {$stack + 1.2}] [expr {$gate_y - 0.8}] [expr {$stack + 3.0}] [expr {$gate_y + 0.8}]
+rect via5 [expr {$stack + 2.2}] [expr {$gate_y - 0.31}] [expr {$stack + 2.82}] [expr {$gate_y + 0.31}]
+rect m6 [expr {$stack + 1.7}] [expr {$gate_y - 1.0}] [expr {$cf_right - $cf_bb / 2.0}] [expr {$gate_y + 1.0}]
+rect m5 [expr {$ring_x}] 3.0 $cf_left 7.0
+foreach layer {via1 via2 via3 via4} {
+    rect $layer [expr {$ring_x + 0.1}] 3.2 [expr {$ring_x + 0.7}] 6.8
+}
+
+# RF segments on a 0.01 um grid, the remainder spread over the first ones
+set rf_span [expr {$cf_side - 0.8}]
+set rf_segments [expr {int(ceil($rf_length / $rf_span - 1e-6))}]
+set hundredths [expr {round($rf_length * 100)}]
+set rf_pitch 2.0
+set rf_left [expr {$cf_left + 1.0}]
+for {set j 0} {$j < $rf_segments} {incr j} {
+    set length [expr {($hundredths / $rf_segments + ($j < $hundredths % $rf_segments)) / 100.0}]
+    set xc [expr {$rf_left + $j * $rf_pitch}]
+    set y0 [expr {$cf_y + ($cf_bb - $length - 0.86) / 2.0}]
+    place rhigh rf$j [expr {$xc - 0.25}] $y0 w 0.5 l $length bar 0 guard 0
+    set pad_low($j) [expr {$y0 + 0.19}]
+    set pad_high($j) [expr {$y0 + $length + 0.67}]
+    if {$j > 0} {
+        set join [expr {$j % 2 ? $pad_low($j) : $pad_high($j)}]
+        rect m2 [expr {$xc - $rf_pitch - 0.18}] [expr {$join - 0.185}] [expr {$xc + 0.18}] [expr {$join + 0.185}]
+    }
+}
+
+# filtered_gate: the mirror bar carries on east to the top of the first segment
+rect m2 [expr {$pitch - 3.52}] [expr {$y_mirror + 2.255}] [expr {$rf_left + 0.15}] [expr {$y_mirror + 2.545}]
+rect m2 [expr {$rf_left - 0.15}] [expr {$y_mirror + 2.255}] [expr {$rf_left + 0.15}] [expr {$pad_high(0) + 0.185}]
+
+# NBUF: Metal4 from the reference column to the free pad of the last segment
+set last [expr {$rf_segments - 1}]
+set nbuf_end [expr {$rf_left + $last * $rf_pitch}]
+set nbuf_pad [expr {$last % 2 ? $pad_high($last) : $pad_low($last)}]
+set nbuf_y 1.3
+rect m4 [expr {$nbuf_x - 0.3}] [expr {$nbuf_y - 0.2}] [expr {$nbuf_end + 0.2}] [expr {$nbuf_y + 0.2}]
+via via3 $nbuf_end $nbuf_y
+rect m3 [expr {$nbuf_end - 0.25}] [expr {$nbuf_y - 0.25}] [expr {$nbuf_end + 0.95}] [expr {$nbuf_y + 0.25}]
+rect via2 [expr {$nbuf_end + 0.5}] [expr {$nbuf_y - 0.1}] [expr {$nbuf_end + 0.7}] [expr {$nbuf_y + 0.1}]
+rect m2 [expr {$nbuf_end - 0.15}] [expr {$nbuf_y - 0.15}] [expr {$nbuf_end + 0.75}] [expr {$nbuf_y + 0.15}]
+rect m2 [expr {$nbuf_end - 0.15}] [expr {min($nbuf_pad, $nbuf_y) - 0.185}] [expr {$nbuf_end + 0.15}] [expr {max($nbuf_pad, $nbuf_y) + 0.15}]
+
+# Substrate ring: the array and the west periphery
+set east_ring [expr {$ring_x + $ring_w}]
+foreach {x1 y1 x2 y2} [list $west_ring $ring_top $east_ring $edge_top \
+                            $west_ring 0 $east_ring $ring_w \
+                            $west_ring 0 [expr {$west_ring + $ring_w}] $edge_top \
+                            [expr {-$ring_x - $ring_w}] 0 -$ring_x $edge_top \
+                            $ring_x 0 $east_ring $edge_top] {
+    rect psd $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+}
+
+# TAIL to the top edge on the axis
+set tail_half 4.0
+rect m3 -$tail_half [expr {$y_cascode + 3.0}] $tail_half $edge_top
+
+# Port labels
+# The filter row reaches below y = 0, so the bottom-edge inputs carry on
+# down to the cell's bottom edge.
+set port_x(NBUF) $nbuf_x
+foreach net {IREF PD FAST NBUF} {
+    set half [expr {$net eq "NBUF" ? 0.3 : 0.2}]
+    rect m4 [expr {$port_x($net) - $half}] $edge_bottom [expr {$port_x($net) + $half}] 1.0
+}
+pin VDD metal5 $rail_left $rail_bottom [expr {$rail_left + 2.0}] $edge_top 1
+pin VSS metal1 $west_ring $ring_top $east_ring $edge_top 2
+pin IREF metal4 [expr {$port_x(IREF) - 0.2}] $edge_bottom [expr {$port_x(IREF) + 0.2}] 1.0 3
+pin PD metal4 [expr {$port_x(PD) - 0.2}] $edge_bottom [expr {$port_x(PD) + 0.2}] 1.0 4
+pin FAST metal4 [expr {$port_x(FAST) - 0.2}] $edge_bottom [expr {$port_x(FAST) + 0.2}] 1.0 5
+pin TAIL metal3 -$tail_half $ring_top $tail_half $edge_top 6
+pin NBUF metal4 [expr {$nbuf_x - 0.3}] $edge_bottom [expr {$nbuf_x + 0.3}] 1.0 7
+pin VMID metal4 [expr {$vmid_x - 0.2}] $ring_top [expr {$vmid_x + 0.2}] $edge_top 8
+
+select top cell
+puts "vco_tail bbox [box values]"
+gds write build/layout/vco_tail.gds
+quit -noprompt
