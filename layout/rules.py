@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 import klayout.db as db
@@ -129,13 +130,38 @@ def wide_spacing(layout, top, layer, width_um, run_um, space_um):
     return count
 
 
+def check_ports(layout, top, netlist):
+    """The netlist's subcircuit must be this cell, with every port labelled in the layout's top cell."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise RuleError(f"{netlist}: no such netlist")
+    ports = None
+    for line in path.read_text(errors="replace").splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == top.name:
+            ports = fields[2:]
+    if ports is None:
+        raise RuleError(f"{netlist}: no subcircuit {top.name}")
+    labels = set()
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels.add(shape.text_string)
+    missing = [port for port in ports if port not in labels]
+    if missing:
+        raise RuleError(f"ports {' '.join(missing)} of {top.name} have no label in the layout")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell, when the file holds more than one")
+    parser.add_argument("--netlist", help="netlist whose subcircuit this layout must be")
     arguments = parser.parse_args()
     try:
         layout, top = load(arguments.gds, arguments.cell)
+        if arguments.netlist:
+            check_ports(layout, top, arguments.netlist)
         distance = tie_distance(layout, top)
         violations = 0
         for name, layer, width, run, space in SPACING:

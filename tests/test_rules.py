@@ -63,3 +63,21 @@ def test_layout_without_ties_fails(tmp_path):
     done, _ = measure(path)
     assert done.returncode != 0
     assert "no substrate tie" in done.stderr
+
+
+def test_netlist_of_another_cell_fails(cases, tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt other A B\n.ends\n")
+    done = subprocess.run([sys.executable, str(ROOT / "layout" / "rules.py"), str(cases["rules_clean"]),
+                           "--netlist", str(netlist)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "no subcircuit rule_case" in done.stderr
+
+
+def test_netlist_port_without_label_fails(cases, tmp_path):
+    netlist = tmp_path / "case.spice"
+    netlist.write_text(".subckt rule_case A B\n.ends\n")
+    done = subprocess.run([sys.executable, str(ROOT / "layout" / "rules.py"), str(cases["rules_clean"]),
+                           "--netlist", str(netlist)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "no label" in done.stderr
