@@ -13,7 +13,8 @@ from meas.wave import (MeasureError, crossings, envelope, frequency, largest, re
                        settling_time, smallest, steps_pct, window, window_envelope)
 
 CODES = 8
-CODE_NS = 30.0
+CODE_NS = 22.0
+CODE_SETTLE_NS = 10.0
 PUSH_VOLTS = 0.05
 WAKE_WINDOW = 1e-9
 CARRIER_FLOOR = 0.1
@@ -50,7 +51,7 @@ def tune(folder):
     time = data["time"]
     frequencies, swings = [], []
     for code in range(CODES):
-        start, stop = (code * CODE_NS + 12) * 1e-9, (code + 1) * CODE_NS * 1e-9
+        start, stop = (code * CODE_NS + CODE_SETTLE_NS) * 1e-9, (code + 1) * CODE_NS * 1e-9
         frequencies.append(frequency(time, data["tank"], start, stop))
         _, out = window(time, data["out"], start, stop)
         swings.append(np.ptp(out))

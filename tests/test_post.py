@@ -26,8 +26,8 @@ def figures(text):
 
 
 def tune_files(folder, frequencies, swings, stress_peak=1.3):
-    time = np.arange(0, 240e-9, 2e-12)
-    code = np.minimum((time / 30e-9).astype(int), 7)
+    time = np.arange(0, 8 * post.CODE_NS * 1e-9, 2e-12)
+    code = np.minimum((time / (post.CODE_NS * 1e-9)).astype(int), 7)
     phase = 2 * np.pi * np.cumsum(np.asarray(frequencies)[code]) * 2e-12
     tank = 0.9 * np.sin(phase)
     out = 0.5 * np.asarray(swings)[code] * np.sin(phase)
