@@ -13,7 +13,7 @@ PYTHON ?= python3
 NETLISTS := $(BLOCKS:%=build/%.spice)
 COSIM := build/cosim/wake_seq_cosim.so
 
-.PHONY: all netlist cosim layout extract pex typ corners mismatch test clean
+.PHONY: all netlist cosim layout extract figures pex typ corners mismatch test clean
 
 all: netlist cosim extract
 
@@ -48,6 +48,11 @@ $(EXTRACTED): build/layout/vco_core.gds build/vco_core.spice layout/merge_finger
 	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice $@
 
 extract: $(EXTRACTED)
+
+# the drawn core for the docs, from its GDS
+figures: build/layout/vco_core.gds
+	@mkdir -p doc/figures
+	$(PYTHON) layout/plot.py $< doc/figures/vco_core.png
 
 # extracted core at typ in every bench
 pex: netlist cosim extract

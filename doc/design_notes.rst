@@ -1,11 +1,12 @@
 Design notes
 ============
 
-These notes keep each design failure we met on the way to the first cut, with its cause and
-the fix that went in. Figures name the run that made them. ``signoff sim`` runs are single
+These notes keep each design failure we met, with its cause and the fix that went in. The
+first part covers the first cut on schematics, the second the repairs, the drawn core and the
+corners. Figures name the run that made them. ``signoff sim`` runs are single
 benches at one corner (``signoff sim signoff/vco.toml BENCH --corner CORNER --samples 0``), and
-the whole run is ``signoff run signoff/vco.toml``. All runs below were made on 2026-12-25 on the
-schematic netlists, with the estimated wire loads in place.
+the whole run is ``signoff run signoff/vco.toml``. All runs were made on 2026-12-25. Those of
+the first part ran on the schematic netlists with the estimated wire loads in place.
 
 First runs
 ----------
@@ -136,3 +137,105 @@ supply source as it does in the macro. Under differential drive the tap is a vir
 the figures at typ did not move (l_nh 1.9998, q_diff 9.9985, q_ratio 1.1519 from
 ``signoff sim signoff/vco.toml coil --corner typ --samples 0``), and the inductance is 1.998 to
 2.001 nH over the five corners in the spec run of 2026-12-25.
+
+Repairs and the drawn core
+==========================
+
+Runs in this part name their command. ``--out`` folders under /tmp were scratch runs; every
+figure that the README or the datasheet quotes comes from a run in build/.
+
+The start that was not 1 mV
+---------------------------
+
+With ``.ic`` on TP and TN the operating point itself was clamped, so the coil carried only what
+the clamps allowed and the pair's current came from the clamps (finding R15). Every transient
+now runs an ``op`` first, whose solution ``.ic`` does not clamp, sets the clamps to that
+solution plus and minus 0.5 mV, and resets (bench/start.inc and bench/start_op.inc). At typ
+the kick run now starts from 1.000 mV across the tank at the true bias point. Its first whole
+cycle is still 113 mVpp, because the tank grows about four times a cycle at a start-up ratio
+near 5, so the kick measurement now judges growth against that first cycle (at least ten
+times) and refuses a run whose first sample is not near 1 mV. Pushing at typ moved from
+33.1 to 46.5 MHz/V on the schematic of the first cut
+(``signoff sim signoff/vco.toml push --corner typ --samples 0``), because the second run no
+longer starts with the clamps forcing 18 mA into the coil. Tune and wake at typ did not move.
+
+The extracted core pulled the band down by 11%
+-----------------------------------------------
+
+The first layouts of the pair (200 um a device) and the bank, simulated in place of their
+schematics, moved code 7 at typ from 5.557 to 4.927 GHz and code 0 from 4.934 to 4.549 GHz,
+with steps of only 1.08% to 1.22% (a scratch tune run on the extracted leaves). The pair's
+extraction held 43 fF between TP and TN, 44 fF from each to TAIL and 18 fF from each to VSS,
+about 74 fF of differential tank capacitance. Full-width Metal3 drain sheets and two Metal5
+buses that ran over both rows caused most of it. We cut the pair to 144 um a device, redrew
+it with each net's straps in the gaps between quarters and its bus over its own quarters only
+(32.8 fF differential, of which 21 fF is the fingers' own strip coupling), grew the bank
+units and trimmed the band with the fixed MIM pair (6.3 um a side). The 20 fF per side that
+the plan allows for TP and TN wiring is not met: the pair alone brings 54 fF per side, 36 fF
+of it in the device strips, which no routing can remove.
+
+Rings that overlapped
+---------------------
+
+The first core script let the substrate rings of pair and bank overlap. Their contacts sit
+on different pitches, and KLayout found 244 Cnt.b errors along the overlap. The rings now stand
+1 um apart and are joined by Metal1 at both sides.
+
+A label lookup that returned the outline
+----------------------------------------
+
+vco_core.tcl finds each leaf's terminals by its port labels. Magic's ``findlabel`` leaves the
+box where it was when a selection is still active, so every terminal came back as the last
+cell's outline and the wires were drawn over the whole pair. The script now clears the
+selection and the box before each lookup and refuses a terminal with no area.
+
+TopMetal1 pads too narrow for the TopVia2
+-----------------------------------------
+
+The joins between the bank's TopMetal2 buses and the pair's TopMetal1 terminals were first
+drawn over the label rectangle only, 1.1 um tall. That broke TM1.a and left the pair's TN side
+unconnected, which LVS reported as two unmatched nets. The joins now cover 3 um of the pad.
+
+Probes into the extracted core
+------------------------------
+
+The tune bench probed the bank's switch nets by their schematic names, which the flat
+extraction does not have, so ngspice stopped. Names inside a leaf are lost when signoff
+flattens the core, and only unit 0 came back with its schematic name. The core script now
+labels every unit net in the top cell with the flat name (xbank_unit1_a), and the tune bench
+probes those names.
+
+Slow simulation of the extraction
+---------------------------------
+
+Magic extracts every finger as a device, so the core became 867 transistors, and tune at typ
+ran for more than 13 minutes where the schematic took about 3. layout/merge_fingers.py joins
+the parallel fingers of Magic's extraction back into 61 devices with summed widths and
+junctions and keeps every capacitor, and the sign-off simulates that netlist. The same tune
+run then took 3 min 55 s. The tune bench also dwells 22 ns on each code instead of 30 ns: the
+frequency in the window from 10 to 22 ns differs by at most 123 ppm from the one from 12 to
+30 ns in the tune run at typ.
+
+Tail noise on the carrier
+-------------------------
+
+The tail's FM term (finding R14) was -90.5 to -97.5 dBc/Hz on the first cut. Three recorded
+attempts followed, each with fm_1m_dbc from ``signoff sim CONFIG tail_fm --corner CORNER``
+on a scratch configuration that pointed the tail at the trial netlist.
+
+1. A 2.2 MOhm filter resistor, four 30 um MIM units and a separate cascode-bias branch for the
+   IREF headroom: -96.1 to -101.1 dBc/Hz. The new bias branch brought noise of its own onto
+   the cascode gate, and the mirror sits barely in saturation, so that gate moves the tail.
+2. An RC on the cascode gate alone raised K_I by 15%, because a capacitor straight on the gate
+   holds it still at twice the carrier. With 1 kOhm between the gate and its capacitor, a 6.6
+   MOhm filter resistor, eight MIM units, a bias branch at 100 uA and a fast-charge block that
+   stops below the diode voltage, the worst corner reached -106.4 dBc/Hz. Halved footers
+   shifted NBUF by 21 mV, which moves the buffer's current, so they were put back.
+3. The same with the footers at their first density: -105.5 dBc/Hz at fast_cold and -106.4 to
+   -109.4 elsewhere, on the schematic pair. The mirror's own flicker and thermal noise (about
+   30 pA/rtHz at 1 MHz) is now the floor, so the -115 dBc/Hz aim would need about 11 pA/rtHz
+   and is out of reach with this mirror.
+
+On the extracted core the carrier moves less with the tail current (-119 MHz/mA at typ against
+-171 on the schematic pair), because the narrower pair and its lighter wiring bring less
+amplitude-dependent capacitance.

@@ -122,3 +122,75 @@ Second reading of the plan
    list. In the spec run the smallest code-7 margin is at fast_cold, 5.405 GHz or 1.0% above
    5.35 GHz. With about 0.43 pF across the tank at code 7, that margin is near 18 fF per side
    beyond the estimates already in place, so the extracted core must show it.
+
+Findings on the first cut
+-------------------------
+
+The first cut met every transistor row at all five corners on the schematic. A reading of its
+netlists, logs and waveforms found the faults below. The runs named here are those of
+2026-12-25 on the drawn core, with its extraction in every bench: the typ run is
+``make typ``, the corner runs are ``signoff sim signoff/vco.toml BENCH --corner CORNER
+--samples 0`` and the sign-off run is ``signoff run signoff/vco.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - vco_core held the coil model, so no netlist cell matched the drawn core.
+     - high
+     - vco_core is exactly pair, tail and bank, and the coil sits in vco_macro.
+     - LVS of vco_core as one cell in ``signoff run signoff/vco_core.toml`` (match), and
+       every bench of vco.toml on its extraction.
+   * - R14
+     - At typ and code 4 the carrier moved by about 150 MHz per mA of tail, and the bias
+       filter's own resistor noise gave 0.20 nA/rtHz in the tail at 1 MHz, about -93 dBc/Hz.
+     - high
+     - The tail_fm bench prints the FM term from K_I and the tail's .noise. The filter is now
+       6.6 MOhm and 10.8 pF with a fast-charge block, the cascode gate has its own isolated
+       RC, and the bias branch runs at 100 uA. Three recorded attempts are in the design
+       notes, and the mirror's own noise limits the term near -110 dBc/Hz.
+     - The project's row tail_fm (at most -105 dBc/Hz) at every corner.
+   * - R15
+     - ``.ic`` clamped TP and TN during the operating point, so the transients did not start
+       from 1 mV at the bias point.
+     - medium
+     - Each transient runs an op first and clamps to that solution plus 0.5 mV each side.
+       The kick measurement refuses a start that is not near 1 mV and judges growth against
+       the first cycle.
+     - Row oscillates at every corner. Kick at typ starts from 1.000 mV.
+   * - R16
+     - The start-up ratio over mismatch took the pair's conductance from a second pair with
+       its own draw.
+     - medium
+     - The startup bench runs each code twice on the same macro and sample, with the
+       reference on and off, and the pair's conductance is the difference.
+     - Rows startup and startup_mc.
+   * - R17
+     - Code 7 cleared 5.35 GHz by only 1.0% at fast_cold before extraction.
+     - medium
+     - The pair was narrowed to 144 um and redrawn, the bank units grown to 5.85 um and the
+       band trimmed with the fixed MIM pair (6.3 um) on the extracted core.
+     - Rows tune_low, tune_high and their mismatch rows, and the 30-sample runs in
+       doc/corners.rst.
+   * - R18
+     - IREF sat 0.16 V below VDD at slow_cold, at the edge of triode for the chip's PMOS
+       source, and the bench's ideal source hid it.
+     - low
+     - The cascode gate has its own bias branch, and IREF reaches the diode through a pass
+       gate. The benches model the generator as a 1:10 kit PMOS mirror.
+     - IREF at 0.711 V with VDD at 1.08 V at slow_cold (0.369 V below) in the operating point
+       of the tail_fm bench on the schematic tail, and every wake and pd run through the
+       PMOS generator.
+   * - R19
+     - The leaf schematics were a script's grid of devices with a label on every pin.
+     - high
+     - The four sheets are drawn. Only the bank's seven identical units are typed, by
+       xschem/bank_units.py. The sorted device lines of the redrawn netlists matched the old
+       ones before any size changed.
+     - The netlist comparison, and LVS of the drawn core against these sheets.

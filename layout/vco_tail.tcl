@@ -1,13 +1,18 @@
 # Tail bias: the 1:30 cascode mirror as one row of columns about the core
-# axis (x = 0), bias periphery to the west and the bias filter east.
+# axis (x = 0), bias periphery to the west and the bias filters east.
 
 # Periphery sizes (um) that follow the schematic
-set rf_length 730.0
+set rf_length 2190.0
+set rc_length 2190.0
 set cf_side 30.0
-set cf_units 4
+set cf_units 8
 set cv_side 26.0
-set rb_length 11.54
+set rb_length 5.77
 set rv_length 3.2
+set rd_length 192.0
+set rg_length 57.7
+set ri_length 3.85
+set cch_units 6
 
 file mkdir build/layout
 drc off
@@ -74,7 +79,8 @@ set edge_top [expr {$ring_top + $ring_w}]
 for {set k -$half_columns} {$k <= $half_columns} {incr k} {
     set xc [expr {$k * $pitch}]
     set tag [expr {$k < 0 ? "w[expr {-$k}]" : ($k == 0 ? "ref" : "e$k")}]
-    place sg13_lv_nmos cas_$tag [expr {$xc - $cascode_half}] $y_cascode {*}$cascode
+    set gate_via [expr {$k == 0 ? 0 : 100}]
+    place sg13_lv_nmos cas_$tag [expr {$xc - $cascode_half}] $y_cascode {*}$cascode viagate $gate_via
     place sg13_lv_nmos mir_$tag [expr {$xc - $mirror_half}] $y_mirror {*}$mirror
     place sg13_hv_nmos foot_$tag [expr {$xc - $footer_half}] $y_footer {*}$footer
 
@@ -108,13 +114,24 @@ place sg13_lv_nmos dummy_e $dummy_x $y_mirror {*}$dummy
 pair m1 $dummy_x $y_mirror $ring_x [expr {$y_mirror + 2.55}]
 
 # Gate bars
-# Cascode and footer gates are common to every column, so their bars run
-# the whole row. The mirror bar stops either side of the reference unit.
+# Footer gates are common to every column, so their bar runs the whole row.
+# The cascode bar does too, but the reference cascode has no gate via and its
+# gate rises on Metal1 to the cascode_raw line above. Without the gate via
+# that unit's drain and source strips reach higher, so the bar steps up over
+# it (M2.b). The mirror bar stops either side of the reference unit.
 set gate_end [expr {$ring_x + $ring_w + 1.0}]
+set west_raw -126.4
 set west_cascode -127.6
 set west_filter -128.8
 set west_pd -130.0
-rect m2 [expr {$west_cascode - 0.8}] [expr {$y_cascode + 2.255}] [expr {$array_x - 2.0}] [expr {$y_cascode + 2.545}]
+set raw_y [expr {$y_cascode + 3.5}]
+set east_via 120.3
+rect m2 [expr {$west_cascode - 0.8}] [expr {$y_cascode + 2.255}] -1.9 [expr {$y_cascode + 2.545}]
+rect m2 1.9 [expr {$y_cascode + 2.255}] [expr {$east_via + 0.3}] [expr {$y_cascode + 2.545}]
+rect m2 -2.3 [expr {$y_cascode + 2.37}] 2.3 [expr {$y_cascode + 2.66}]
+rect m2 [expr {$west_raw - 0.8}] [expr {$raw_y - 0.25}] [expr {$east_via + 0.3}] [expr {$raw_y + 0.25}]
+rect m1 -0.15 [expr {$y_cascode + 2.3}] 0.15 [expr {$raw_y + 0.25}]
+rect via1 -0.1 [expr {$raw_y - 0.1}] 0.1 [expr {$raw_y + 0.1}]
 rect m2 [expr {$west_pd - 0.8}] [expr {$y_footer + 12.255}] [expr {$array_x - 2.8}] [expr {$y_footer + 12.545}]
 rect m2 [expr {$west_filter - 0.8}] [expr {$y_mirror + 2.255}] [expr {3.52 - $pitch}] [expr {$y_mirror + 2.545}]
 
@@ -162,15 +179,18 @@ foreach {low high} [list [expr {$y_mirror + 3.3}] [expr {$y_cascode + 0.7}] \
 
 # West periphery: one device row with source and drain tracks below it and
 # gate tracks above it, on Metal3
-# Nets local to the bias branch share a slot with a net that ends at the
-# pin lanes. Each track runs only between its own first and last contact.
+# Nets local to the bias branch or the fast charge share a slot with nets
+# that end before them. Each track runs only between its own first and last
+# contact.
 set row_y 13.0
-set below {{pd_inv bias_sink} {pd_buf bias_foot} {fast_inv replica_source} {fast_buf replica_gate}
-           cascode_gate filtered_gate VMID NBUF IREF divider_top VDD VSS}
-set above {{PD NBUF} pd_inv {FAST replica_gate} {fast_inv bias_sink} pd_buf fast_buf}
+set below {{pd_inv bias_sink boost_mid} {pd_buf bias_foot boost_supply}
+           {fast_inv replica_source detect} {fast_buf replica_gate charge_gate}
+           cascode_gate filtered_gate cascode_raw VMID {NBUF cascode_cap} IREF divider_top VDD VSS}
+set above {{PD NBUF charge_gate} pd_inv {FAST replica_gate detect} fast_inv pd_buf
+           {fast_buf bias_sink cascode_cap} filtered_gate}
 for {set i 0} {$i < [llength $below]} {incr i} {
     foreach net [lindex $below $i] {
-        set track_low($net) [expr {$row_y - 1.3 - 0.9 * $i}]
+        set track_low($net) [expr {$row_y - 1.3 - 0.85 * $i}]
     }
 }
 for {set i 0} {$i < [llength $above]} {incr i} {
@@ -196,7 +216,7 @@ proc drop {x net} {
 proc rise {x top net} {
     global track_high
     set t $track_high($net)
-    rect m2 [expr {$x - 0.1}] [expr {$top - 0.15}] [expr {$x + 0.1}] [expr {$t + 0.25}]
+    rect m2 [expr {$x - 0.1}] [expr {min($top - 0.15, $t - 0.25)}] [expr {$x + 0.1}] [expr {max($top - 0.15, $t + 0.25)}]
     rect via2 [expr {$x - 0.1}] [expr {$t - 0.2}] [expr {$x + 0.1}] [expr {$t + 0.2}]
     reach high $net $x
 }
@@ -259,15 +279,45 @@ proc resistor {device name xc w l bottom top} {
     }
 }
 
+# N-well over a device group up to the tallest of its devices
+proc well {left right height} {
+    global row_y
+    rect nwell $left [expr {$row_y - 0.62}] $right [expr {$row_y + $height + 0.62}]
+}
+
+# A long rppd as series segments standing on res_y, westward from x. An even
+# count puts both free ends at the bottom, next to the tracks.
+proc folded {name x count length first last} {
+    global res_y track_low
+    set hundredths [expr {round($length * 100)}]
+    for {set j 0} {$j < $count} {incr j} {
+        set piece [expr {($hundredths / $count + ($j < $hundredths % $count)) / 100.0}]
+        set xc [expr {$x - 2.0 * $j}]
+        place rppd $name$j [expr {$xc - 0.25}] $res_y w 0.5 l $piece bar 0 guard 0
+        if {$j > 0} {
+            set join [expr {$j % 2 ? $res_y + $piece + 0.67 : $res_y + 0.19}]
+            rect m2 [expr {$xc - 0.18}] [expr {$join - 0.185}] [expr {$xc + 2.18}] [expr {$join + 0.185}]
+        }
+    }
+    foreach j [list 0 [expr {$count - 1}]] net [list $first $last] {
+        set xc [expr {$x - 2.0 * $j}]
+        set t $track_low($net)
+        rect m2 [expr {$xc - 0.15}] [expr {$res_y - 0.06}] [expr {$xc + 0.15}] [expr {$t + 0.25}]
+        rect via2 [expr {$xc - 0.1}] [expr {$t - 0.2}] [expr {$xc + 0.1}] [expr {$t + 0.2}]
+        reach low $net $xc
+    }
+    return [expr {$x - 2.0 * ($count - 1)}]
+}
+
 # Bypass, clamps and inverters, east of the pin lanes
 set gap 0.8
 set x [expr {$west_pd - 1.2}]
 set well_right $x
 tap [expr {$x - 1.4}] NBUF
-set x [mos sg13_lv_pmos mbp 2 0.13 12 [expr {$x - 1.8}] NBUF filtered_gate fast_inv]
-rect nwell [expr {$x - 0.3}] [expr {$row_y - 0.62}] $well_right [expr {$row_y + 2.62}]
+set x [mos sg13_lv_pmos mbp 8 0.13 12 [expr {$x - 1.8}] NBUF filtered_gate fast_inv]
+well [expr {$x - 0.3}] $well_right 8
 set x [expr {$x - 2.0}]
-set x [mos sg13_lv_nmos mbn 2 0.13 12 $x NBUF filtered_gate fast_buf]
+set x [mos sg13_lv_nmos mbn 8 0.13 12 $x NBUF filtered_gate fast_buf]
 foreach name {mpd4 mpd2 mpd1} net {VMID NBUF cascode_gate} {
     set x [mos sg13_lv_nmos $name 1 0.13 1 [expr {$x - $gap}] VSS $net pd_buf]
 }
@@ -277,12 +327,12 @@ foreach name {min4 min3 min2 min1} w {0.5 0.5 0.5 1} out {fast_buf fast_inv pd_b
 set x [expr {$x - 2.0}]
 set well_right $x
 set x [mos sg13_lv_pmos mvh 2 0.5 4 $x VDD divider_top pd_buf]
-foreach name {mip4 mip3 mip2 mip1} w {1 1 1 2} nf {1 1 1 2} out {fast_buf fast_inv pd_buf pd_inv} in {fast_inv FAST pd_inv PD} {
+foreach name {mip4 mip3 mip2 mip1} w {1 1 1 8} nf {1 1 1 2} out {fast_buf fast_inv pd_buf pd_inv} in {fast_inv FAST pd_inv PD} {
     set x [mos sg13_lv_pmos $name $w 0.5 $nf [expr {$x - $gap}] VDD $out $in]
 }
 set x [expr {$x - 1.4}]
 tap $x VDD
-rect nwell [expr {$x - 0.4}] [expr {$row_y - 0.62}] $well_right [expr {$row_y + 2.62}]
+well [expr {$x - 0.4}] $well_right 8
 
 # Metal4 lanes: inverter jumpers, supplies and the bottom-edge inputs
 # The lanes are fixed, because the core joins IREF, PD and FAST below them.
@@ -334,32 +384,70 @@ set well_right $x
 tap [expr {$x - 1.4}] VDD
 set x [mos sg13_lv_pmos mswp 2 0.13 8 [expr {$x - 1.8}] IREF NBUF pd_buf]
 set x [mos sg13_lv_pmos mpu 1 0.13 1 [expr {$x - $gap}] VDD bias_sink pd_inv]
-set x [mos sg13_lv_pmos mpb1 2 2 10 [expr {$x - $gap}] VDD bias_sink bias_sink]
+set x [mos sg13_lv_pmos mpb1 4 2 10 [expr {$x - $gap}] VDD bias_sink bias_sink]
 link [expr {$center(mpb1) + 1.19}] bias_sink
 set x [expr {$x - 1.4}]
 tap $x VDD
-set x [mos sg13_lv_pmos mpb2 2 2 10 [expr {$x - 0.4}] VDD cascode_gate bias_sink]
+set x [mos sg13_lv_pmos mpb2 4 2 10 [expr {$x - 0.4}] VDD cascode_raw bias_sink]
 set x [expr {$x - 1.4}]
 tap $x VDD
-rect nwell [expr {$x - 0.4}] [expr {$row_y - 0.62}] $well_right [expr {$row_y + 2.62}]
+well [expr {$x - 0.4}] $well_right 4
 set x [expr {$x - 2.0}]
 set x [mos sg13_lv_nmos mswn 2 0.13 4 $x NBUF IREF pd_inv]
-set x [mos sg13_lv_nmos mbs 1.6 0.5 5 [expr {$x - $gap}] bias_foot bias_sink NBUF]
+set x [mos sg13_lv_nmos mbs 3.2 0.5 5 [expr {$x - $gap}] bias_foot bias_sink NBUF]
 link [expr {$center(mbs) + 0.88}] NBUF
 
 # MFS and MFC share one thick-oxide area (TGO.e)
-set x [mos sg13_hv_nmos mfs 2.4 0.45 5 [expr {$x - 1.0}] VSS bias_foot pd_inv]
-set x [mos sg13_hv_nmos mfc 2.4 0.45 5 [expr {$x - 0.4}] VSS replica_source pd_inv]
-set x [mos sg13_lv_nmos mrr 1.6 0.5 5 [expr {$x - 1.0}] replica_source replica_gate replica_gate]
+set x [mos sg13_hv_nmos mfs 4.8 0.45 5 [expr {$x - 1.0}] VSS bias_foot pd_inv]
+set x [mos sg13_hv_nmos mfc 4.8 0.45 5 [expr {$x - 0.4}] VSS replica_source pd_inv]
+set x [mos sg13_lv_nmos mrr 3.2 0.5 5 [expr {$x - 1.0}] replica_source replica_gate replica_gate]
 link [expr {$center(mrr) + 0.88}] replica_gate
 set x [expr {$x - 1.5}]
-resistor rppd rb $x 0.5 $rb_length cascode_gate replica_gate
+resistor rppd rb $x 0.5 $rb_length cascode_raw replica_gate
 
 # Divider resistors
 set x [expr {$x - 2.0}]
 resistor rhigh rvt $x 0.5 $rv_length divider_top VMID
 resistor rhigh rvb [expr {$x - 2.0}] 0.5 $rv_length VSS VMID
-set tracks_left [expr {$x - 3.0}]
+
+# Fast charge: enable, chargers and the cascode bypass in one well
+set x [expr {$x - 4.0}]
+set well_right $x
+tap [expr {$x - 1.4}] VDD
+set x [mos sg13_lv_pmos mbc 2 0.13 2 [expr {$x - 1.8}] cascode_raw cascode_gate fast_inv]
+set x [mos sg13_lv_pmos mep 2 0.5 10 [expr {$x - $gap}] VDD boost_mid pd_buf]
+set x [expr {$x - 1.4}]
+tap $x VDD
+set x [mos sg13_lv_pmos mef 2 0.13 10 [expr {$x - 0.4}] boost_mid boost_supply fast_inv]
+set x [mos sg13_lv_pmos mch 2 0.5 5 [expr {$x - $gap}] boost_supply filtered_gate charge_gate]
+set x [mos sg13_lv_pmos mcc 2 0.5 1 [expr {$x - $gap}] boost_supply cascode_cap charge_gate]
+set x [expr {$x - 1.4}]
+tap $x VDD
+well [expr {$x - 0.4}] $well_right 2
+
+# Detector and charger gate pull-up
+set x [folded rd [expr {$x - 2.5}] 10 $rd_length boost_supply detect]
+set x [mos sg13_lv_nmos mdt 4 0.5 1 [expr {$x - 1.0}] VSS detect filtered_gate]
+set x [expr {$x - 1.0}]
+link $x detect
+set x [expr {$x - 1.2}]
+link $x filtered_gate
+set x [mos sg13_lv_nmos miv 2 0.13 1 [expr {$x - 1.0}] VSS charge_gate detect]
+set x [expr {$x - 1.0}]
+link $x charge_gate
+set x [folded rg [expr {$x - 1.5}] 4 $rg_length VDD charge_gate]
+
+# Cascode gate capacitor: RI and the thick-oxide MOS units
+set x [expr {$x - 2.5}]
+resistor rppd ri $x 1.0 $ri_length cascode_cap cascode_gate
+set x [expr {$x - 1.5}]
+link $x cascode_cap
+set x [expr {$x - 1.5}]
+for {set k 1} {$k <= $cch_units} {incr k} {
+    set x [mos sg13_hv_nmos cch$k 10 10 1 $x VSS VSS cascode_cap]
+    set x [expr {$x - 0.4}]
+}
+set tracks_left [expr {$x - 2.6}]
 
 # Array nets at the west ring, and VSS on the ring
 reach low NBUF $nbuf_x
@@ -368,9 +456,9 @@ via via3 $nbuf_x $track_low(NBUF)
 set vss_y $track_low(VSS)
 rect via1 [expr {-$ring_x - 0.7}] [expr {$vss_y - 0.15}] [expr {-$ring_x - 0.1}] [expr {$vss_y + 0.15}]
 rect via2 [expr {-$ring_x - 0.7}] [expr {$vss_y - 0.15}] [expr {-$ring_x - 0.1}] [expr {$vss_y + 0.15}]
-foreach vx [list $west_cascode $west_filter $west_pd] \
-        bar [list [expr {$y_cascode + 2.4}] [expr {$y_mirror + 2.4}] [expr {$y_footer + 12.4}]] \
-        net {cascode_gate filtered_gate pd_inv} {
+foreach vx [list $west_raw $west_cascode $west_filter $west_pd] \
+        bar [list $raw_y [expr {$y_cascode + 2.4}] [expr {$y_mirror + 2.4}] [expr {$y_footer + 12.4}]] \
+        net {cascode_raw cascode_gate filtered_gate pd_inv} {
     rect m3 [expr {$vx - 0.8}] [expr {$bar - 0.25}] [expr {$vx + 0.25}] [expr {$bar + 0.25}]
     rect via2 [expr {$vx - 0.75}] [expr {$bar - 0.1}] [expr {$vx - 0.35}] [expr {$bar + 0.1}]
     via via3 $vx $bar
@@ -426,8 +514,9 @@ rect m4 [expr {$vdd_x - 0.2}] $rail_bottom [expr {$vdd_x + 0.2}] $edge_top
 via via4 $vdd_x 26.65
 
 # Bias filter east of the ring: CF in one row flush with the top edge,
-# which takes the cell below y = 0, and RF folded underneath on Metal2
-# joins. RF starts under the first unit with filtered_gate at its top pad.
+# which takes the cell below y = 0, and RF then RC folded underneath on
+# Metal2 joins. RF starts under the first unit with filtered_gate at its top
+# pad. The cascode nets reach RC on Metal3 lines over RF.
 set cf_bb [expr {$cf_side + 1.2}]
 set cf_left [expr {$gate_end + 4.5}]
 set cf_y [expr {$edge_top - $cf_bb}]
@@ -455,33 +544,50 @@ foreach layer {via1 via2 via3 via4} {
     rect $layer [expr {$ring_x + 0.1}] 3.2 [expr {$ring_x + 0.7}] 6.8
 }
 
-# RF segments on a 0.01 um grid, the remainder spread over the first ones
-set rf_span [expr {$cf_side - 0.8}]
-set rf_segments [expr {int(ceil($rf_length / $rf_span - 1e-6))}]
-set hundredths [expr {round($rf_length * 100)}]
-set rf_pitch 2.0
+# Segments on a 0.01 um grid, the remainder spread over the first ones.
+# RC takes an even count, so both of its free pads are at the top.
+set segment_span [expr {$cf_side - 0.8}]
+set segment_pitch 1.6
+set segment_y [expr {$cf_y + ($cf_bb - $segment_span - 0.86) / 2.0}]
 set rf_left [expr {$cf_left + 1.0}]
-for {set j 0} {$j < $rf_segments} {incr j} {
-    set length [expr {($hundredths / $rf_segments + ($j < $hundredths % $rf_segments)) / 100.0}]
-    set xc [expr {$rf_left + $j * $rf_pitch}]
-    set y0 [expr {$cf_y + ($cf_bb - $length - 0.86) / 2.0}]
-    place rhigh rf$j [expr {$xc - 0.25}] $y0 w 0.5 l $length bar 0 guard 0
-    set pad_low($j) [expr {$y0 + 0.19}]
-    set pad_high($j) [expr {$y0 + $length + 0.67}]
-    if {$j > 0} {
-        set join [expr {$j % 2 ? $pad_low($j) : $pad_high($j)}]
-        rect m2 [expr {$xc - $rf_pitch - 0.18}] [expr {$join - 0.185}] [expr {$xc + 0.18}] [expr {$join + 0.185}]
+proc segments {name length count left} {
+    global segment_pitch segment_y pad_low pad_high
+    set hundredths [expr {round($length * 100)}]
+    for {set j 0} {$j < $count} {incr j} {
+        set piece [expr {($hundredths / $count + ($j < $hundredths % $count)) / 100.0}]
+        set xc [expr {$left + $j * $segment_pitch}]
+        place rhigh $name$j [expr {$xc - 0.25}] $segment_y w 0.5 l $piece bar 0 guard 0
+        set pad_low($name,$j) [expr {$segment_y + 0.19}]
+        set pad_high($name,$j) [expr {$segment_y + $piece + 0.67}]
+        if {$j > 0} {
+            set join [expr {$j % 2 ? $pad_low($name,$j) : $pad_high($name,$j)}]
+            rect m2 [expr {$xc - $segment_pitch - 0.18}] [expr {$join - 0.185}] [expr {$xc + 0.18}] [expr {$join + 0.185}]
+        }
     }
+}
+set rf_segments [expr {int(ceil($rf_length / $segment_span - 1e-6))}]
+segments rf $rf_length $rf_segments $rf_left
+set rc_segments [expr {2 * int(ceil($rc_length / $segment_span / 2.0 - 1e-6))}]
+set rc_left [expr {$rf_left + $rf_segments * $segment_pitch}]
+segments rc $rc_length $rc_segments $rc_left
+
+# cascode_gate to the first RC pad and cascode_raw to the last
+foreach line [list [expr {$y_cascode + 2.4}] $raw_y] j [list 0 [expr {$rc_segments - 1}]] {
+    set xc [expr {$rc_left + $j * $segment_pitch}]
+    rect via2 [expr {$east_via - 0.1}] [expr {$line - 0.2}] [expr {$east_via + 0.1}] [expr {$line + 0.2}]
+    rect m3 [expr {$east_via - 0.4}] [expr {$line - 0.25}] [expr {$xc + 0.25}] [expr {$line + 0.25}]
+    rect via2 [expr {$xc - 0.1}] [expr {$line - 0.2}] [expr {$xc + 0.1}] [expr {$line + 0.2}]
+    rect m2 [expr {$xc - 0.15}] [expr {$line - 0.25}] [expr {$xc + 0.15}] [expr {$pad_high(rc,$j) + 0.185}]
 }
 
 # filtered_gate: the mirror bar carries on east to the top of the first segment
 rect m2 [expr {$pitch - 3.52}] [expr {$y_mirror + 2.255}] [expr {$rf_left + 0.15}] [expr {$y_mirror + 2.545}]
-rect m2 [expr {$rf_left - 0.15}] [expr {$y_mirror + 2.255}] [expr {$rf_left + 0.15}] [expr {$pad_high(0) + 0.185}]
+rect m2 [expr {$rf_left - 0.15}] [expr {$y_mirror + 2.255}] [expr {$rf_left + 0.15}] [expr {$pad_high(rf,0) + 0.185}]
 
 # NBUF: Metal4 from the reference column to the free pad of the last segment
 set last [expr {$rf_segments - 1}]
-set nbuf_end [expr {$rf_left + $last * $rf_pitch}]
-set nbuf_pad [expr {$last % 2 ? $pad_high($last) : $pad_low($last)}]
+set nbuf_end [expr {$rf_left + $last * $segment_pitch}]
+set nbuf_pad [expr {$last % 2 ? $pad_high(rf,$last) : $pad_low(rf,$last)}]
 set nbuf_y 1.3
 rect m4 [expr {$nbuf_x - 0.3}] [expr {$nbuf_y - 0.2}] [expr {$nbuf_end + 0.2}] [expr {$nbuf_y + 0.2}]
 via via3 $nbuf_end $nbuf_y

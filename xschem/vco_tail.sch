@@ -14,45 +14,49 @@ T {1 pF takes the charge
 of a code step} -990 -320 0 0 0.2 0.2 {}
 T {PD clamp} -670 -320 0 0 0.2 0.2 {}
 T {cascode bias: a replica of NBUF plus 0.3 V,
-from a 50 uA copy of the reference} -560 -800 0 0 0.25 0.25 {}
+from a 100 uA copy of the reference} -560 -800 0 0 0.25 0.25 {}
 T {turns the PMOS mirror
 off in PD} -760 -690 0 0 0.2 0.2 {}
 T {PMOS mirror diode, long L for low gm,
 so little of its noise reaches
 the cascode gate} -300 -700 0 0 0.2 0.2 {}
 T {matches MPB1} -20 -690 0 0 0.2 0.2 {}
-T {half of MREF, 50 uA} -330 -215 0 0 0.2 0.2 {}
+T {copy of MREF, 100 uA} -330 -215 0 0 0.2 0.2 {}
 T {footer, matches MBS} -330 -55 0 0 0.2 0.2 {}
-T {6 kOhm at 50 uA puts the
-cascode gate 0.3 V
+T {3 kOhm, 0.3 V
 above the replica} -175 -525 0 0 0.2 0.2 {}
 T {replica of MREF at
 the same density} -30 -215 0 0 0.2 0.2 {}
 T {footer, matches MRR} -30 -55 0 0 0.2 0.2 {}
 T {opens IREF in PD,
 NMOS half of the pass gate} 90 -780 0 0 0.2 0.2 {}
-T {PMOS half, carries IREF at slow_cold
+T {PMOS half, carries the current at slow_cold
 where the NMOS has little drive} 590 -740 0 0 0.2 0.2 {}
-T {cascode unit, 1/30 of the tail cascode} 210 -375 0 0 0.2 0.2 {}
+T {cascode unit, gate on the unfiltered bias,
+so the diode works from the first
+nanoseconds of a wake-up} 210 -385 0 0 0.2 0.2 {}
 T {reference unit, 100 uA} 210 -215 0 0 0.2 0.2 {}
 T {footer unit, 1/30 of the tail footer} 210 -55 0 0 0.2 0.2 {}
 T {PD clamp} 840 -665 0 0 0.2 0.2 {}
 T {PD clamp} 660 -345 0 0 0.2 0.2 {}
 T {bypass, width matched to MBP
-to cancel the FAST kick} 680 -300 0 0 0.2 0.2 {}
+to cancel the FAST kick, wide to
+settle 12 pF before FAST falls} 680 -300 0 0 0.2 0.2 {}
 T {bypass, own well at NBUF,
 width matched to MBN} 1160 -300 0 0 0.2 0.2 {}
-T {2.2 MOhm, corner near 10 kHz,
+T {6.6 MOhm, corner near 2 kHz,
 folded in the layout} 1295 -360 0 0 0.2 0.2 {}
 T {PD holds the filtered node through
 the bypass, which FAST closes} 860 -240 0 0 0.25 0.25 {}
-T {four 1.35 pF units as in the layout,
-5.4 pF in all} 1400 -190 0 0 0.2 0.2 {}
+T {eight 1.35 pF units as in the layout,
+10.8 pF in all, MIM because thin-oxide
+MOS would leak tens of nA through RF
+at fast_hot} 1400 0 0 0 0.2 0.2 {}
 T {cascode 30 units, Vov near 0.11 V} 2130 -610 0 0 0.2 0.2 {}
 T {mirror 30 units, 3 mA} 2130 -215 0 0 0.2 0.2 {}
 T {hv footer, cuts PD leakage, 30 units} 2130 -55 0 0 0.2 0.2 {}
 T {two halves for the layout} 2460 -100 0 0 0.2 0.2 {}
-T {drives the hv footer gates,
+T {wide for a quiet footer gate,
 long L for PD leakage} -500 0 0 0 0.2 0.2 {}
 T {long L for PD leakage} -220 20 0 0 0.2 0.2 {}
 T {inverter} -470 255 0 0 0.2 0.2 {}
@@ -61,6 +65,35 @@ T {long L for PD leakage} -500 320 0 0 0.2 0.2 {}
 T {long L for PD leakage} -220 320 0 0 0.2 0.2 {}
 T {inverter} -470 555 0 0 0.2 0.2 {}
 T {inverter} -190 555 0 0 0.2 0.2 {}
+T {cascode gate filter and its bypass} 800 -930 0 0 0.25 0.25 {}
+T {closed while
+FAST is high} 820 -720 0 0 0.2 0.2 {}
+T {6.6 MOhm, folded in the layout,
+the gate draws only leakage,
+so the offset stays small} 1270 -815 0 0 0.2 0.2 {}
+T {1 kOhm, without it the capacitor holds
+the cascode gate still at twice the
+carrier and K_I rises from 172 to
+199 MHz/mA at typ} 1740 -715 0 0 0.2 0.2 {}
+T {hv MOS capacitors, thick oxide for low gate leakage,
+about 3.8 fF/um2 at 0.8 V, 2.3 pF in all} 1800 -930 0 0 0.2 0.2 {}
+T {fast charge, enabled while FAST is high and PD is low} 200 100 0 0 0.25 0.25 {}
+T {PD side of the enable,
+long L for PD leakage} 460 225 0 0 0.2 0.2 {}
+T {FAST side of the enable} 460 345 0 0 0.2 0.2 {}
+T {charger of the filtered node,
+about 0.5 mA at the start} 560 540 0 0 0.2 0.2 {}
+T {charger of the cascode
+gate capacitor} 960 540 0 0 0.2 0.2 {}
+T {100 kOhm
+detector load} 1230 410 0 0 0.2 0.2 {}
+T {detector, trips below the diode voltage
+because it runs at about a quarter
+of the mirror density} 1240 610 0 0 0.2 0.2 {}
+T {30 kOhm, holds the charger gates
+at VDD when the detector trips
+or the enable opens} 1720 110 0 0 0.2 0.2 {}
+T {inverts the detector} 1720 400 0 0 0.2 0.2 {}
 N -1300 -620 -1160 -620 {lab=VDD}
 N -1160 -620 -1160 -590 {lab=VDD}
 N -1160 -560 -1160 -590 {lab=VDD}
@@ -95,11 +128,11 @@ N -340 -180 -340 -130 {lab=bias_foot}
 N -380 -100 -420 -100 {lab=pd_inv}
 N -340 -100 -340 -70 {lab=VSS}
 N -340 -70 -340 -20 {lab=VSS}
-N -40 -570 -40 -540 {lab=cascode_gate}
-N -40 -540 -40 -510 {lab=cascode_gate}
-N -40 -540 60 -540 {lab=cascode_gate}
-N 60 -540 60 -420 {lab=cascode_gate}
-N 60 -420 160 -420 {lab=cascode_gate}
+N -40 -570 -40 -540 {lab=cascode_raw}
+N -40 -540 -40 -510 {lab=cascode_raw}
+N -40 -540 60 -540 {lab=cascode_raw}
+N 60 -540 60 -420 {lab=cascode_raw}
+N 60 -420 160 -420 {lab=cascode_raw}
 N -40 -450 -40 -350 {lab=replica_gate}
 N -40 -350 -40 -290 {lab=replica_gate}
 N -80 -260 -120 -260 {lab=replica_gate}
@@ -139,7 +172,8 @@ N -40 -20 200 -20 {lab=VSS}
 N 200 -20 2120 -20 {lab=VSS}
 N 2120 -20 2360 -20 {lab=VSS}
 N 680 -550 820 -550 {lab=cascode_gate}
-N 820 -550 2060 -550 {lab=cascode_gate}
+N 820 -550 1300 -550 {lab=cascode_gate}
+N 1300 -550 2060 -550 {lab=cascode_gate}
 N 820 -570 820 -550 {lab=cascode_gate}
 N 780 -600 760 -600 {lab=pd_buf}
 N 820 -600 820 -630 {lab=VSS}
@@ -162,7 +196,8 @@ N 1280 -460 1280 -440 {lab=NBUF}
 N 1280 -380 1280 -320 {lab=filtered_gate}
 N 860 -320 1140 -320 {lab=filtered_gate}
 N 1140 -320 1280 -320 {lab=filtered_gate}
-N 1280 -320 1380 -320 {lab=filtered_gate}
+N 1280 -320 1330 -320 {lab=filtered_gate}
+N 1330 -320 1380 -320 {lab=filtered_gate}
 N 1380 -320 1550 -320 {lab=filtered_gate}
 N 1380 -260 1380 -230 {lab=VSS}
 N 1550 -320 1720 -320 {lab=filtered_gate}
@@ -259,6 +294,80 @@ N -260 520 -240 520 {lab=fast_inv}
 N -200 470 0 470 {lab=fast_buf}
 N -560 580 -480 580 {lab=VSS}
 N -480 580 -200 580 {lab=VSS}
+N 800 -830 960 -830 {lab=cascode_raw}
+N 960 -830 1160 -830 {lab=cascode_raw}
+N 960 -830 960 -800 {lab=cascode_raw}
+N 1160 -830 1160 -800 {lab=cascode_raw}
+N 920 -770 880 -770 {lab=fast_inv}
+N 960 -770 1040 -770 {lab=VDD}
+N 960 -740 960 -700 {lab=cascode_gate}
+N 1160 -740 1160 -700 {lab=cascode_gate}
+N 960 -700 1160 -700 {lab=cascode_gate}
+N 1160 -700 1300 -700 {lab=cascode_gate}
+N 1300 -700 1720 -700 {lab=cascode_gate}
+N 1300 -700 1300 -550 {lab=cascode_gate}
+N 1720 -740 1720 -700 {lab=cascode_gate}
+N 1720 -800 1720 -860 {lab=cascode_cap}
+N 1720 -860 1820 -860 {lab=cascode_cap}
+N 1790 -820 1820 -820 {lab=VSS}
+N 1820 -820 1850 -820 {lab=VSS}
+N 1850 -820 1890 -820 {lab=VSS}
+N 1820 -860 1920 -860 {lab=cascode_cap}
+N 1890 -820 1920 -820 {lab=VSS}
+N 1920 -820 1950 -820 {lab=VSS}
+N 1950 -820 1990 -820 {lab=VSS}
+N 1920 -860 2020 -860 {lab=cascode_cap}
+N 1990 -820 2020 -820 {lab=VSS}
+N 2020 -820 2050 -820 {lab=VSS}
+N 2050 -820 2090 -820 {lab=VSS}
+N 2020 -860 2120 -860 {lab=cascode_cap}
+N 2090 -820 2120 -820 {lab=VSS}
+N 2120 -820 2150 -820 {lab=VSS}
+N 2150 -820 2190 -820 {lab=VSS}
+N 2120 -860 2220 -860 {lab=cascode_cap}
+N 2190 -820 2220 -820 {lab=VSS}
+N 2220 -820 2250 -820 {lab=VSS}
+N 2250 -820 2290 -820 {lab=VSS}
+N 2220 -860 2320 -860 {lab=cascode_cap}
+N 2290 -820 2320 -820 {lab=VSS}
+N 2320 -820 2350 -820 {lab=VSS}
+N 1330 -320 1330 -160 {lab=filtered_gate}
+N 1330 -160 1380 -160 {lab=filtered_gate}
+N 1380 -100 1380 -70 {lab=VSS}
+N 1380 -160 1550 -160 {lab=filtered_gate}
+N 1550 -100 1550 -70 {lab=VSS}
+N 1550 -160 1720 -160 {lab=filtered_gate}
+N 1720 -100 1720 -70 {lab=VSS}
+N 1720 -160 1890 -160 {lab=filtered_gate}
+N 1890 -100 1890 -70 {lab=VSS}
+N 200 180 320 180 {lab=VDD}
+N 320 180 1700 180 {lab=VDD}
+N 320 180 320 210 {lab=VDD}
+N 320 240 320 210 {lab=VDD}
+N 280 240 240 240 {lab=pd_buf}
+N 320 270 320 300 {lab=boost_mid}
+N 280 330 240 330 {lab=fast_inv}
+N 320 330 400 330 {lab=VDD}
+N 320 360 320 400 {lab=boost_supply}
+N 320 400 640 400 {lab=boost_supply}
+N 640 400 1040 400 {lab=boost_supply}
+N 1040 400 1340 400 {lab=boost_supply}
+N 640 400 640 410 {lab=boost_supply}
+N 600 440 560 440 {lab=charge_gate}
+N 640 440 720 440 {lab=VDD}
+N 640 470 640 500 {lab=filtered_gate}
+N 1040 400 1040 410 {lab=boost_supply}
+N 1000 440 960 440 {lab=charge_gate}
+N 1040 440 1120 440 {lab=VDD}
+N 1040 470 1040 500 {lab=cascode_cap}
+N 1340 460 1340 490 {lab=detect}
+N 1300 520 1260 520 {lab=filtered_gate}
+N 1340 520 1420 520 {lab=VSS}
+N 1340 550 1340 580 {lab=VSS}
+N 1700 240 1700 300 {lab=charge_gate}
+N 1660 330 1620 330 {lab=detect}
+N 1700 330 1780 330 {lab=VSS}
+N 1700 360 1700 390 {lab=VSS}
 C {iopin.sym} -1300 -620 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -700 -20 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -700 -720 0 0 {name=p3 lab=IREF}
@@ -285,33 +394,33 @@ C {lab_pin.sym} -940 -340 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -640 -600 0 1 {name=MPU w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} -320 -600 0 1 {name=MPB1 w=20u l=2u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 -600 0 1 {name=MPB1 w=40u l=2u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.4p ad=3.8p ps=28.4u pd=23.8u}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 -600 0 0 {name=MPB2 w=20u l=2u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+as=8.8p ad=7.6p ps=56.8u pd=47.6u}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -600 0 0 {name=MPB2 w=40u l=2u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.4p ad=3.8p ps=28.4u pd=23.8u}
+as=8.8p ad=7.6p ps=56.8u pd=47.6u}
 C {lab_pin.sym} -720 -630 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -580 -600 2 0 {name=l8 sig_type=std_logic lab=pd_inv}
 C {lab_wire.sym} -600 -540 0 0 {name=l9 sig_type=std_logic lab=bias_sink}
-C {sg13g2_pr/sg13_lv_nmos.sym} -360 -260 0 0 {name=MBS w=8u l=0.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -360 -260 0 0 {name=MBS w=16u l=0.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.76p ad=1.76p ps=11.8u pd=11.8u}
-C {sg13g2_pr/sg13_hv_nmos.sym} -360 -100 0 0 {name=MFS w=12u l=0.45u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X
+as=3.52p ad=3.52p ps=23.6u pd=23.6u}
+C {sg13g2_pr/sg13_hv_nmos.sym} -360 -100 0 0 {name=MFS w=24u l=0.45u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.64p ad=2.64p ps=16.6u pd=16.6u}
+as=5.28p ad=5.28p ps=33.2u pd=33.2u}
 C {lab_pin.sym} -420 -260 0 0 {name=l10 sig_type=std_logic lab=NBUF}
 C {lab_pin.sym} -300 -260 2 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -340 -180 0 0 {name=l12 sig_type=std_logic lab=bias_foot}
 C {lab_pin.sym} -420 -100 0 0 {name=l13 sig_type=std_logic lab=pd_inv}
-C {sg13g2_pr/rppd.sym} -40 -480 0 0 {name=RB w=0.5e-6 l=11.54e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 -260 0 0 {name=MRR w=8u l=0.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/rppd.sym} -40 -480 0 0 {name=RB w=0.5e-6 l=5.77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 -260 0 0 {name=MRR w=16u l=0.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.76p ad=1.76p ps=11.8u pd=11.8u}
-C {sg13g2_pr/sg13_hv_nmos.sym} -60 -100 0 0 {name=MFC w=12u l=0.45u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X
+as=3.52p ad=3.52p ps=23.6u pd=23.6u}
+C {sg13g2_pr/sg13_hv_nmos.sym} -60 -100 0 0 {name=MFC w=24u l=0.45u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.64p ad=2.64p ps=16.6u pd=16.6u}
-C {lab_wire.sym} -30 -540 0 0 {name=l14 sig_type=std_logic lab=cascode_gate}
+as=5.28p ad=5.28p ps=33.2u pd=33.2u}
+C {lab_wire.sym} -30 -540 0 0 {name=l14 sig_type=std_logic lab=cascode_raw}
 C {lab_wire.sym} -115 -350 0 0 {name=l15 sig_type=std_logic lab=replica_gate}
 C {lab_pin.sym} 0 -260 2 0 {name=l16 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 -180 0 0 {name=l17 sig_type=std_logic lab=replica_source}
@@ -352,13 +461,13 @@ C {lab_pin.sym} 760 -600 0 0 {name=l30 sig_type=std_logic lab=pd_buf}
 C {lab_pin.sym} 820 -630 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 590 -400 0 0 {name=l32 sig_type=std_logic lab=pd_buf}
 C {lab_pin.sym} 650 -370 0 0 {name=l33 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -390 2 1 {name=MBN w=24u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -390 2 1 {name=MBN w=96u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.16p ad=4.56p ps=33.16u pd=28.56u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -390 0 0 {name=MBP w=24u l=0.13u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
+as=20.64p ad=18.24p ps=132.6u pd=114.2u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -390 0 0 {name=MBP w=96u l=0.13u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.16p ad=4.56p ps=33.16u pd=28.56u}
-C {sg13g2_pr/rhigh.sym} 1280 -410 0 0 {name=RF w=0.5e-6 l=730e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+as=20.64p ad=18.24p ps=132.6u pd=114.2u}
+C {sg13g2_pr/rhigh.sym} 1280 -410 0 0 {name=RF w=0.5e-6 l=2190e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -390 0 0 {name=l34 sig_type=std_logic lab=fast_buf}
 C {lab_pin.sym} 940 -390 2 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1080 -390 0 0 {name=l36 sig_type=std_logic lab=fast_inv}
@@ -397,9 +506,9 @@ C {lab_pin.sym} 2440 -260 2 0 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2300 -100 0 0 {name=l47 sig_type=std_logic lab=pd_inv}
 C {lab_wire.sym} 2200 -350 0 0 {name=l48 sig_type=std_logic lab=tail_drain}
 C {lab_wire.sym} 2200 -190 0 0 {name=l49 sig_type=std_logic lab=tail_source}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 120 0 0 {name=MIP1 w=4u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 120 0 0 {name=MIP1 w=16u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+as=5.44p ad=3.04p ps=37.44u pd=19.04u}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 220 0 0 {name=MIN1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -429,3 +538,80 @@ C {lab_pin.sym} -560 360 0 0 {name=l54 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -560 580 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} -320 470 0 0 {name=l56 sig_type=std_logic lab=fast_inv}
 C {lab_pin.sym} 0 470 2 0 {name=l57 sig_type=std_logic lab=fast_buf}
+C {lab_pin.sym} 800 -830 0 0 {name=l58 sig_type=std_logic lab=cascode_raw}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 -770 0 0 {name=MBC w=4u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {lab_pin.sym} 880 -770 0 0 {name=l59 sig_type=std_logic lab=fast_inv}
+C {lab_pin.sym} 1040 -770 2 0 {name=l60 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rhigh.sym} 1160 -770 0 0 {name=RC w=0.5e-6 l=2190e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 1500 -700 0 0 {name=l61 sig_type=std_logic lab=cascode_gate}
+C {sg13g2_pr/rppd.sym} 1720 -770 0 0 {name=RI w=1e-6 l=3.85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 -840 1 0 {name=CCH1 w=10u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 -840 1 0 {name=CCH2 w=10u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 -840 1 0 {name=CCH3 w=10u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2120 -840 1 0 {name=CCH4 w=10u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2220 -840 1 0 {name=CCH5 w=10u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2320 -840 1 0 {name=CCH6 w=10u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {lab_pin.sym} 2350 -820 2 0 {name=l62 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1770 -860 0 0 {name=l63 sig_type=std_logic lab=cascode_cap}
+C {sg13g2_pr/cap_cmim.sym} 1380 -130 0 0 {name=CF5 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1380 -70 0 0 {name=l64 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1550 -130 0 0 {name=CF6 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1550 -70 0 0 {name=l65 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1720 -130 0 0 {name=CF7 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1720 -70 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1890 -130 0 0 {name=CF8 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1890 -70 0 0 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 200 180 0 0 {name=l68 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 240 0 0 {name=MEP w=20u l=0.5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.4p ad=3.8p ps=28.4u pd=23.8u}
+C {lab_pin.sym} 240 240 0 0 {name=l69 sig_type=std_logic lab=pd_buf}
+C {lab_wire.sym} 320 285 0 0 {name=l70 sig_type=std_logic lab=boost_mid}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 330 0 0 {name=MEF w=20u l=0.13u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.4p ad=3.8p ps=28.4u pd=23.8u}
+C {lab_pin.sym} 240 330 0 0 {name=l71 sig_type=std_logic lab=fast_inv}
+C {lab_pin.sym} 400 330 2 0 {name=l72 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 450 400 0 0 {name=l73 sig_type=std_logic lab=boost_supply}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 440 0 0 {name=MCH w=10u l=0.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.9p ad=2.9p ps=22u pd=22u}
+C {lab_pin.sym} 560 440 0 0 {name=l74 sig_type=std_logic lab=charge_gate}
+C {lab_pin.sym} 720 440 2 0 {name=l75 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 640 500 0 0 {name=l76 sig_type=std_logic lab=filtered_gate}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 440 0 0 {name=MCC w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 960 440 0 0 {name=l77 sig_type=std_logic lab=charge_gate}
+C {lab_pin.sym} 1120 440 2 0 {name=l78 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1040 500 0 0 {name=l79 sig_type=std_logic lab=cascode_cap}
+C {sg13g2_pr/rppd.sym} 1340 430 0 0 {name=RD w=0.5e-6 l=192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 1340 475 0 0 {name=l80 sig_type=std_logic lab=detect}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 520 0 0 {name=MDT w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1260 520 0 0 {name=l81 sig_type=std_logic lab=filtered_gate}
+C {lab_pin.sym} 1420 520 2 0 {name=l82 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1340 580 2 0 {name=l83 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 1700 210 0 0 {name=RG w=0.5e-6 l=57.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 1700 270 0 0 {name=l84 sig_type=std_logic lab=charge_gate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 330 0 0 {name=MIV w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1620 330 0 0 {name=l85 sig_type=std_logic lab=detect}
+C {lab_pin.sym} 1780 330 2 0 {name=l86 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 390 2 0 {name=l87 sig_type=std_logic lab=VSS}
