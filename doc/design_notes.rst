@@ -210,11 +210,24 @@ Slow simulation of the extraction
 
 Magic extracts every finger as a device, so the core became 867 transistors, and tune at typ
 ran for more than 13 minutes where the schematic took about 3. layout/merge_fingers.py joins
-the parallel fingers of Magic's extraction back into 61 devices with summed widths and
-junctions and keeps every capacitor, and the sign-off simulates that netlist. The same tune
-run then took 3 min 55 s. The tune bench also dwells 22 ns on each code instead of 30 ns: the
-frequency in the window from 10 to 22 ns differs by at most 123 ppm from the one from 12 to
-30 ns in the tune run at typ.
+the parallel fingers of Magic's extraction back into one device each, with summed widths and
+junctions, and the sign-off simulates that netlist. The same tune run then took 3 min 55 s.
+
+The quieter tail brought 151 folded resistor segments and 1,800 more wiring capacitors, and
+kick at typ, 47 s on the schematic, had not finished after 17 minutes on the extraction. A
+3 ns cut of it needed 40 ms for each Newton iteration against under 1 ms without the
+capacitors under 0.1 fF: with hundreds of attofarad couplings in its matrix, ngspice's sparse
+solver re-orders at every step. The merge step now joins the segments of each folded
+resistor back into one (the joint's wiring capacitance moves to the resistor's first end),
+moves every coupling under 0.1 fF to ground at both of its nets, and keeps the total
+capacitance (2922 fF against Magic's 2890 fF, because a moved coupling counts at both
+nets). The 3 ns cut then ran in 1.7 s. A joined resistor no longer carries the contact
+resistance of its inner segment ends, which the schematic's single resistor does not carry
+either.
+
+The tune bench also dwells 22 ns on each code instead of 30 ns: the frequency in the window
+from 10 to 22 ns differs by at most 123 ppm from the one from 12 to 30 ns in the tune run at
+typ.
 
 Tail noise on the carrier
 -------------------------
