@@ -217,13 +217,17 @@ The quieter tail brought 151 folded resistor segments and 1,800 more wiring capa
 kick at typ, 47 s on the schematic, had not finished after 17 minutes on the extraction. A
 3 ns cut of it needed 40 ms for each Newton iteration against under 1 ms without the
 capacitors under 0.1 fF: with hundreds of attofarad couplings in its matrix, ngspice's sparse
-solver re-orders at every step. The merge step now joins the segments of each folded
-resistor back into one (the joint's wiring capacitance moves to the resistor's first end),
-moves every coupling under 0.1 fF to ground at both of its nets, and keeps the total
-capacitance (2922 fF against Magic's 2890 fF, because a moved coupling counts at both
-nets). The 3 ns cut then ran in 1.7 s. A joined resistor no longer carries the contact
-resistance of its inner segment ends, which the schematic's single resistor does not carry
-either.
+solver re-orders at every step. The merge step now moves every coupling under 0.1 fF to
+ground at both of its nets and keeps the total capacitance (2922 fF against Magic's 2890 fF,
+because a moved coupling counts at both nets). The 3 ns cut then ran in 2.8 s.
+
+We also tried joining the segments of each folded resistor back into one resistor. That
+netlist put the filtered mirror gate at 0.064 V in the operating point at typ, where Magic's
+own extraction and the fold alone give 0.445 V, and the tail was off. We did not find why a
+joined resistor should change the operating point that much, and dropped the joining. The
+fast-charge block of the tail is the first suspect, because a detector that feeds back on
+the node it charges can have a second operating point. The rows at every corner, and the
+mismatch samples, are what show that the macro starts in the right one.
 
 The tune bench also dwells 22 ns on each code instead of 30 ns: the frequency in the window
 from 10 to 22 ns differs by at most 123 ppm from the one from 12 to 30 ns in the tune run at

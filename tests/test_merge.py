@@ -53,29 +53,24 @@ def test_mos_without_sizes_fails(tmp_path):
     assert "as, ad, ps, pd" in done.stderr
 
 
-SEGMENTS = """* test
+COUPLINGS = """* test
 .subckt cell A B VSS
-X0 A n1 VSS rhigh l=10u w=0.5u
-X1 n1 n2 VSS rhigh l=10u w=0.5u
-X2 n2 B VSS rhigh l=5u w=0.5u
-X3 B VSS VSS rppd l=2u w=0.5u
-C0 n1 VSS 4e-15
-C1 n2 A 5e-18
+X0 A B VSS rhigh l=10u w=0.5u
+C0 A VSS 4e-15
+C1 B A 5e-18
 C2 A B 2e-15
+C3 B VSS 1e-15
 .ends
 """
 
 
-def test_series_segments_join_and_small_couplings_go_to_ground(tmp_path):
-    done, merged = merge(tmp_path, SEGMENTS)
+def test_small_couplings_go_to_ground_at_both_nets(tmp_path):
+    done, merged = merge(tmp_path, COUPLINGS)
     assert done.returncode == 0, done.stderr
     lines = merged.read_text().splitlines()
-    resistors = [line for line in lines if " rhigh " in line]
-    assert resistors == ["X0 A B VSS rhigh l=25u w=0.5u"]
-    assert any(line.startswith("X3 B VSS VSS rppd") for line in lines)
+    assert "X0 A B VSS rhigh l=10u w=0.5u" in lines
     capacitors = {tuple(line.split()[1:3]): float(line.split()[3]) for line in lines if line.startswith("C")}
-    # the joined node's 4 fF lands on the first end, where the 5 aF coupling to it vanishes
-    assert capacitors[("A", "VSS")] == pytest.approx(4e-15)
-    assert all(first != second for first, second in capacitors)
+    assert capacitors[("A", "VSS")] == pytest.approx(4.005e-15)
+    assert capacitors[("B", "VSS")] == pytest.approx(1.005e-15)
     assert capacitors[("A", "B")] == 2e-15
-    assert sum(capacitors.values()) >= 6e-15
+    assert len(capacitors) == 3
