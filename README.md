@@ -20,7 +20,11 @@ The symmetric coil under differential drive is what sets the design apart. One c
                         VSS            wake_seq (clk, pd) --> fast, ready
 ```
 
-vco_core (pair, tail and bank) is the cell that will be drawn. vco_macro joins it to the coil model and the buffer.
+vco_core (pair, tail and bank) is the drawn cell. Every bench simulates its extraction, and vco_macro joins it to the coil model and the buffer, which stay a model and a schematic.
+
+![vco_core as drawn](doc/figures/vco_core.png)
+
+The core is drawn about one vertical axis: the pair on top as a common-centroid cross-quad with dummies, the bank below it with each unit's TP plate to the west, its switch on the axis and its TN plate to the east, and the tail along the bottom with the reference unit in the middle of its 30 mirror units and the filter capacitors and bias periphery to the sides. TP and TN leave at the top edge on TopMetal2, and the control pins at the bottom edge on Metal4. The plot comes from `make figures`, after `make layout`.
 
 ## Results
 
@@ -58,11 +62,22 @@ Rows still open stand in [signoff/pending](signoff/pending) with their reason. T
 ## Set-up
 
 ```
-make typ     # every bench at typ through signoff sim, printing its figures
-make test    # pytest of the measurement code, then signoff run on each configuration
+make typ     # every bench at typ on the extracted core, side by side, printing its figures
+make test    # pytest of the measurement and layout code, then signoff run on each configuration
 ```
 
-Both build what they need first: the leaf netlists from xschem into build/, and the sequencer's d_cosim library with ngspice's vlnggen and Verilator. The project needs ngspice 45, xschem, Verilator, the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), Python 3 with NumPy and pytest, and the `signoff` command. `signoff` is the project's sign-off. It runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+Both build what they need first: the leaf netlists from xschem into build/, the layout of the core with Magic into build/layout/, its extraction, and the sequencer's d_cosim library with ngspice's vlnggen and Verilator. Other targets:
+
+| target | what it does |
+|---|---|
+| make layout | runs the Magic scripts of pair, bank, tail and core, writing build/layout/vco_core.gds |
+| make extract | `signoff extract` of the core, then layout/merge_fingers.py, which joins Magic's single-finger devices back into one device each and moves couplings under 0.1 fF to ground, so that the benches run in minutes |
+| make pex | the extraction, then every bench at typ on it |
+| make corners | the short benches at the corner crossings, into doc/corners.rst (outside CI) |
+| make mismatch | 30 fixed-seed samples of tune and startup at typ and at each row's worst corner, into doc/corners.rst (outside CI) |
+| make figures | doc/figures/vco_core.png from the GDS |
+
+The project needs ngspice 45, xschem, Magic, Verilator, the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), Python 3 with NumPy, pytest and the klayout module, and the `signoff` command. `signoff` is the project's sign-off. It runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## Ports
 
@@ -93,11 +108,12 @@ In ngspice the sequencer runs through d_cosim as wake_seq_cosim, with in[1:0] = 
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics (vco_pair, vco_tail, vco_bank, vco_buffer) and generate.py, which writes them |
+| xschem/ | leaf schematics (vco_pair, vco_tail, vco_bank, vco_buffer), and bank_units.py, which types the bank's seven identical units |
+| layout/ | Magic scripts of vco_pair, vco_tail, vco_bank and vco_core, the GDS post-step for the resistors, the merge step for the extraction, our own LU.b and wide-line check (rules.py) and the plot script |
 | spice/ | coil_sym, vco_core and vco_macro |
 | rtl/ | wake_seq and its d_cosim wrapper |
 | bench/ | ngspice decks |
 | meas/ | Python measurement code, run as the benches' post steps |
 | tests/ | pytest, tests/cases/ (own inputs) and tests/faults/ (planted faults) |
-| signoff/ | vco.toml, the locked vco.limits.toml and the pending list |
-| doc/ | design review table and design notes |
+| signoff/ | vco.toml, the locked vco.limits.toml, vco_core.toml for the drawn core, and the pending list |
+| doc/ | design review table, design notes, corner crossings and mismatch (corners.rst), figures |
