@@ -256,3 +256,32 @@ on a scratch configuration that pointed the tail at the trial netlist.
 On the extracted core the carrier moves less with the tail current (-119 MHz/mA at typ against
 -171 on the schematic pair), because the narrower pair and its lighter wiring bring less
 amplitude-dependent capacitance.
+
+The first whole run on the drawn core
+-------------------------------------
+
+The run of ``.ci/run`` on a clean clone of commit e8c408c took about 70 minutes on 8 cores,
+against the 30 that CI aims at, and the first 25 minutes shared the machine with a crossing
+run. Two things failed there. The wake bench at slow_cold did not finish within signoff's 30
+minutes, where the other corners took 20 to 28: the quieter tail's fast-charge block and its
+large RC nodes slow the transient. The startup and wake benches now allow an hour, and a
+separate ``signoff sim signoff/vco.toml wake --corner slow_cold --samples 0`` was started to
+show the figure. The startup bench's operating point with the reference off did not
+converge in 4 of the 10 samples at slow_cold, even through ngspice's transient fallback. With
+the generator off, the 6.6 MOhm filter nodes and the fast-charge detector float, and at -40 C
+their leakage is too small to set them. That run needs a defined state for those nodes
+(a nodeset from the biased run, or a shunt), which is not built, so the row stands on the
+pending list.
+
+Crossings
+---------
+
+The short benches at the corner crossings (``make corners``) first ran while other runs
+loaded the machine, and the wake runs at six crossings hit signoff's 30-minute limit. The
+startup, pd and tune runs of that attempt finished. The tuning range is 0.3% short of the
+two passive crossings together: ff MOS with wcs passives at -40 C puts code 7 at 5.324 GHz
+(below 5.35), and ss MOS with bcs passives at 125 C puts code 0 at 5.138 GHz (just under
+5.15). Both move with the MIM corner against the MOS corner, so re-centring cannot fix both,
+and about 10% more unit capacitance with 10 fF less in the fixed pair is needed, which would
+raise the largest step at slow_hot to about 2.3%. That change is not made, and the miss
+stands on the pending list.

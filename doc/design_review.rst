@@ -29,7 +29,9 @@ Findings of the first review
      - high
      - Pair sized for at least 15 mS of gm minus gds per device at slow_hot and code 0, with
        a 3 mA tail. The pair ended at 200 um per device.
-     - Rows startup and startup_mc. Spec run: worst gm_ratio 3.30 at slow_hot and
+     - Rows startup and startup_mc. CI run: 2.87 at slow_hot, 2.83 over mismatch. At
+       slow_cold the reference-off operating point did not converge in 4 of 10 samples, which
+       stands on the pending list. Spec run: worst gm_ratio 3.30 at slow_hot and
        3.19 over the ten mismatch samples (slow_hot sample 7).
    * - R2
      - Sized from the lossless resonance, code 7 lands at 5.348 GHz at slow_hot, because coil
@@ -128,9 +130,9 @@ Findings on the first cut
 
 The first cut met every transistor row at all five corners on the schematic. A reading of its
 netlists, logs and waveforms found the faults below. The runs named here are those of
-2026-12-25 on the drawn core, with its extraction in every bench: the typ run is
-``make typ``, the corner runs are ``signoff sim signoff/vco.toml BENCH --corner CORNER
---samples 0`` and the sign-off run is ``signoff run signoff/vco.toml``.
+2026-12-25 on the drawn core, with its extraction in every bench. The CI run is the run of
+``.ci/run`` on a clean clone of commit e8c408c, which ran ``signoff run`` on vco.toml and
+vco_core.toml.
 
 .. list-table::
    :header-rows: 1
@@ -145,8 +147,8 @@ netlists, logs and waveforms found the faults below. The runs named here are tho
      - vco_core held the coil model, so no netlist cell matched the drawn core.
      - high
      - vco_core is exactly pair, tail and bank, and the coil sits in vco_macro.
-     - LVS of vco_core as one cell in ``signoff run signoff/vco_core.toml`` (match), and
-       every bench of vco.toml on its extraction.
+     - LVS of vco_core as one cell in the CI run (match, DRC clean), and every bench of
+       vco.toml on its extraction there.
    * - R14
      - At typ and code 4 the carrier moved by about 150 MHz per mA of tail, and the bias
        filter's own resistor noise gave 0.20 nA/rtHz in the tail at 1 MHz, about -93 dBc/Hz.
@@ -155,7 +157,9 @@ netlists, logs and waveforms found the faults below. The runs named here are tho
        6.6 MOhm and 10.8 pF with a fast-charge block, the cascode gate has its own isolated
        RC, and the bias branch runs at 100 uA. Three recorded attempts are in the design
        notes, and the mirror's own noise limits the term near -110 dBc/Hz.
-     - The project's row tail_fm (at most -105 dBc/Hz) at every corner.
+     - The project's row tail_fm (at most -105 dBc/Hz) at every corner. CI run: -110.1 dBc/Hz
+       at typ and -107.4 at fast_cold, with K_I from the extracted core and i_n from a
+       schematic replica of the tail.
    * - R15
      - ``.ic`` clamped TP and TN during the operating point, so the transients did not start
        from 1 mV at the bias point.
@@ -163,21 +167,27 @@ netlists, logs and waveforms found the faults below. The runs named here are tho
      - Each transient runs an op first and clamps to that solution plus 0.5 mV each side.
        The kick measurement refuses a start that is not near 1 mV and judges growth against
        the first cycle.
-     - Row oscillates at every corner. Kick at typ starts from 1.000 mV.
+     - Row oscillates at every corner (1 at all five in the CI run). The kick measurement
+       refuses a first sample outside 0.5 to 2 mV.
    * - R16
      - The start-up ratio over mismatch took the pair's conductance from a second pair with
        its own draw.
      - medium
      - The startup bench runs each code twice on the same macro and sample, with the
        reference on and off, and the pair's conductance is the difference.
-     - Rows startup and startup_mc.
+     - Rows startup and startup_mc. CI run: 2.87 at slow_hot, 2.83 over mismatch. At
+       slow_cold the reference-off operating point did not converge in 4 of 10 samples, which
+       stands on the pending list.
    * - R17
      - Code 7 cleared 5.35 GHz by only 1.0% at fast_cold before extraction.
      - medium
      - The pair was narrowed to 144 um and redrawn, the bank units grown to 5.85 um and the
        band trimmed with the fixed MIM pair (6.3 um) on the extracted core.
-     - Rows tune_low, tune_high and their mismatch rows, and the 30-sample runs in
-       doc/corners.rst.
+     - Rows tune_low, tune_high and their mismatch rows. CI run: code 0 no higher than
+       5.058 GHz (fast_hot, 1.8% below 5.15) and code 7 no lower than 5.410 GHz (slow_cold,
+       1.1% above 5.35), 5.061 and 5.399 GHz over mismatch. The 1.5% aim is met at code 0 and
+       missed at code 7, and the crossing of ff MOS with wcs passives misses code 7 (5.324
+       GHz, on the pending list). The 30-sample runs were not made on this design.
    * - R18
      - IREF sat 0.16 V below VDD at slow_cold, at the edge of triode for the chip's PMOS
        source, and the bench's ideal source hid it.

@@ -28,36 +28,37 @@ The core is drawn about one vertical axis: the pair on top as a common-centroid 
 
 ## Results
 
-Every figure below is labelled schematic unless it says model: it comes from the schematic netlists with estimated wire loads, in the sign-off run of every row on 2026-12-25 (`signoff run signoff/vco.toml --only spec`). The coil rows judge the coil model alone. Worst means the worst of the five corners (typ, slow_cold, slow_hot, fast_hot, fast_cold). Mismatch rows take four samples per corner for tuning and ten for start-up. No layout has been drawn, so no figure is from an extracted netlist yet. The whole run of `.ci/run` on a clean clone, the same day, gave the same figures to the last digit and ended SIGNOFF OPEN after 964 s on 8 cores, with the startup fault caught.
+The figures below come from the run of `.ci/run` on a clean clone of commit e8c408c with an empty HOME on 2026-12-25 (`signoff run signoff/vco.toml` and `signoff run signoff/vco_core.toml`, about 70 minutes on 8 cores, with other runs sharing the machine for its first 25 minutes). Extracted means the drawn core from its Magic extraction with the fingers merged (layout/merge_fingers.py) and the buffer and coil from their schematic and model, which is what every transistor row now judges. Worst is the worst of the five corners (typ, slow_cold, slow_hot, fast_hot, fast_cold). Mismatch rows take four samples per corner for tuning and ten for start-up.
 
 | row | limit | typ | worst | at | view |
 |---|---|---|---|---|---|
-| lowest frequency, code 0 | at most 5.15 GHz | 4.934 GHz | 5.029 GHz | fast_hot | schematic |
-| highest frequency, code 7 | at least 5.35 GHz | 5.557 GHz | 5.405 GHz | fast_cold | schematic |
-| largest step between codes | at most 2.5% | 1.88% | 2.15% | slow_hot | schematic |
-| smallest step, in code order | at least 0% | 1.57% | 1.40% | fast_cold | schematic |
-| code 0 and code 7 over mismatch | as above | | 5.038 and 5.393 GHz | fast_hot, fast_cold | schematic |
-| largest step over mismatch | at most 2.5% | | 2.16% | slow_hot | schematic |
-| buffer swing into 150 fF per side | at least 400 mVpp | 908 mVpp | 860 mVpp | slow_hot | schematic |
-| start-up ratio, pair over tank loss | at least 2 | 5.01 | 3.30 | slow_hot | schematic |
-| start-up ratio over mismatch | at least 2 | | 3.19 | slow_hot | schematic |
-| oscillates from a 1 mV start | 1 | 1 | 1 | every corner | schematic |
-| PD release to settled amplitude | at most 300 ns | 38.4 ns | 54.4 ns | slow_cold | schematic |
-| PD release to READY | at most 400 ns | 359.1 ns | 359.1 ns | every corner | schematic |
-| READY after settling | at least 0 ns | 320.6 ns | 304.6 ns | slow_cold | schematic |
-| carrier after wake-up, code 4 | 5.15 to 5.35 GHz | 5.274 GHz | | typ only | schematic |
-| carrier swing after wake-up | at least 400 mVpp | 917 mVpp | 864 mVpp | fast_hot | schematic |
-| supply current, VDD and IREF | at most 10 mA | 6.64 mA | | typ only | schematic |
-| power-down current, VDD and IREF | at most 2 uA | 0.007 uA | 0.200 uA | fast_hot | schematic |
-| supply pushing, code 4 (stretch) | at most 50 MHz/V | 33.1 MHz/V | 49.5 MHz/V | fast_hot | schematic |
-| largest lv gate voltage (own row) | at most 1.65 V | 1.32 V | 1.43 V | fast_cold | schematic |
-| coil inductance, differential (model) | 1.98 to 2.02 nH | 2.000 nH | 1.998 nH | slow_hot | model |
+| lowest frequency, code 0 | at most 5.15 GHz | 4.930 GHz | 5.058 GHz | fast_hot | extracted |
+| highest frequency, code 7 | at least 5.35 GHz | 5.536 GHz | 5.410 GHz | slow_cold | extracted |
+| largest step between codes | at most 2.5% | 1.84% | 2.10% | slow_hot | extracted |
+| smallest step, in code order | at least 0% | 1.52% | 1.36% | fast_cold | extracted |
+| code 0 and code 7 over mismatch | as above | | 5.061 and 5.399 GHz | fast_hot, slow_cold | extracted |
+| largest step over mismatch | at most 2.5% | | 2.09% | slow_hot | extracted |
+| buffer swing into 150 fF per side | at least 400 mVpp | 886 mVpp | 833 mVpp | fast_hot | extracted |
+| start-up ratio, pair over tank loss | at least 2 | 4.49 | 2.87 | slow_hot | extracted |
+| start-up ratio over mismatch | at least 2 | | 2.83 | slow_hot | extracted, 4 slow_cold samples gave no value |
+| oscillates from a 1 mV start | 1 | 1 | 1 | every corner | extracted |
+| PD release to settled amplitude | at most 300 ns | 67.4 ns | 94.4 ns | slow_hot | extracted, slow_cold timed out |
+| PD release to READY | at most 400 ns | 359.0 ns | 359.0 ns | every corner run | extracted |
+| READY after settling | at least 0 ns | 291.6 ns | 264.6 ns | slow_hot | extracted |
+| carrier after wake-up, code 4 | 5.15 to 5.35 GHz | 5.265 GHz | | typ only | extracted |
+| carrier swing after wake-up | at least 400 mVpp | 899 mVpp | 836 mVpp | fast_hot | extracted |
+| supply current, VDD and IREF | at most 10 mA | 6.71 mA | | typ only | extracted |
+| power-down current, VDD and IREF | at most 2 uA | 0.010 uA | 0.310 uA | fast_hot | extracted |
+| supply pushing, code 4 (stretch) | at most 50 MHz/V | 28.6 MHz/V | 36.4 MHz/V | fast_cold | extracted |
+| largest lv gate voltage (own row) | at most 1.65 V | 1.31 V | 1.42 V | fast_cold | extracted |
+| tail FM at 1 MHz, estimate (own row) | at most -105 dBc/Hz | -110.1 dBc/Hz | -107.4 dBc/Hz | fast_cold | extracted core, schematic replica tail |
+| coil inductance, differential (model) | 1.98 to 2.02 nH | 2.000 nH | 2.001 nH | slow_cold | model |
 | coil Q, differential (model) | 9.9 to 10.1 | 10.00 | | typ only | model |
 | coil Q, differential over single-ended (model) | at least 1 | 1.152 | | typ only | model |
 | phase noise at 1 MHz (model) | at most -105 dBc/Hz | not built | | |  |
 | model against transistors | at most 1% | not built | | |  |
 
-Rows still open stand in [signoff/pending](signoff/pending) with their reason. The phase-noise and model rows wait for the real-number model, the logic and flow rows for the sequencer's own bench and its OpenROAD flow, and the extracted figures for the layout of the core.
+That run ended SIGNOFF FAIL for vco.toml, for two reasons that stand open in [signoff/pending](signoff/pending): the wake bench at slow_cold did not finish within signoff's 30 minutes (the benches startup and wake now allow 60), and the operating point with the reference off did not converge in 4 of the 10 start-up samples at slow_cold. The startup fault (the coil's tap on VSS) was caught. vco_core.toml passed DRC, LVS and the extraction there, and our own rules gave a largest tie distance of 12.9 um and no wide-line spacing violation. The phase-noise and model rows wait for the real-number model, and the logic and flow rows for the sequencer's own bench and its OpenROAD flow.
 
 ## Set-up
 
