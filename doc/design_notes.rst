@@ -265,8 +265,8 @@ against the 30 that CI aims at, and the first 25 minutes shared the machine with
 run. Two things failed there. The wake bench at slow_cold did not finish within signoff's 30
 minutes, where the other corners took 20 to 28: the quieter tail's fast-charge block and its
 large RC nodes slow the transient. The startup and wake benches now allow an hour, and a
-separate ``signoff sim signoff/vco.toml wake --corner slow_cold --samples 0`` was started to
-show the figure. The startup bench's operating point with the reference off did not
+separate ``signoff sim signoff/vco.toml wake --corner slow_cold --samples 0`` with the new
+limit finished after 33 minutes with settling 72.4 ns, READY 359.0 ns and 915 mVpp. The startup bench's operating point with the reference off did not
 converge in 4 of the 10 samples at slow_cold, even through ngspice's transient fallback. With
 the generator off, the 6.6 MOhm filter nodes and the fast-charge detector float, and at -40 C
 their leakage is too small to set them. That run needs a defined state for those nodes

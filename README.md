@@ -58,7 +58,7 @@ The figures below come from the run of `.ci/run` on a clean clone of commit e8c4
 | phase noise at 1 MHz (model) | at most -105 dBc/Hz | not built | | |  |
 | model against transistors | at most 1% | not built | | |  |
 
-That run ended SIGNOFF FAIL for vco.toml, for two reasons that stand open in [signoff/pending](signoff/pending): the wake bench at slow_cold did not finish within signoff's 30 minutes (the benches startup and wake now allow 60), and the operating point with the reference off did not converge in 4 of the 10 start-up samples at slow_cold. The startup fault (the coil's tap on VSS) was caught. vco_core.toml passed DRC, LVS and the extraction there, and our own rules gave a largest tie distance of 12.9 um and no wide-line spacing violation. The phase-noise and model rows wait for the real-number model, and the logic and flow rows for the sequencer's own bench and its OpenROAD flow.
+That run ended SIGNOFF FAIL for vco.toml, for two reasons that stand open in [signoff/pending](signoff/pending): the wake bench at slow_cold did not finish within signoff's 30 minutes (the benches startup and wake now allow 60, and a separate `signoff sim signoff/vco.toml wake --corner slow_cold --samples 0` then gave settling 72.4 ns, READY 359.0 ns, 286.6 ns between them and 915 mVpp after 33 minutes), and the operating point with the reference off did not converge in 4 of the 10 start-up samples at slow_cold. The startup fault (the coil's tap on VSS) was caught. vco_core.toml passed DRC, LVS and the extraction there, and our own rules gave a largest tie distance of 12.9 um and no wide-line spacing violation. The phase-noise and model rows wait for the real-number model, and the logic and flow rows for the sequencer's own bench and its OpenROAD flow.
 
 ## Set-up
 
