@@ -65,19 +65,12 @@ def test_layout_without_ties_fails(tmp_path):
     assert "no substrate tie" in done.stderr
 
 
-def test_netlist_of_another_cell_fails(cases, tmp_path):
-    netlist = tmp_path / "other.spice"
-    netlist.write_text(".subckt other A B\n.ends\n")
-    done = subprocess.run([sys.executable, str(ROOT / "layout" / "rules.py"), str(cases["rules_clean"]),
-                           "--netlist", str(netlist)], capture_output=True, text=True)
-    assert done.returncode != 0
-    assert "no subcircuit rule_case" in done.stderr
-
-
-def test_netlist_port_without_label_fails(cases, tmp_path):
+@pytest.mark.parametrize("subcircuit, says", [(".subckt other A B", "no subcircuit rule_case"),
+                                              (".subckt rule_case A B", "no label")])
+def test_netlist_that_is_not_this_layout_fails(cases, tmp_path, subcircuit, says):
     netlist = tmp_path / "case.spice"
-    netlist.write_text(".subckt rule_case A B\n.ends\n")
+    netlist.write_text(subcircuit + "\n.ends\n")
     done = subprocess.run([sys.executable, str(ROOT / "layout" / "rules.py"), str(cases["rules_clean"]),
                            "--netlist", str(netlist)], capture_output=True, text=True)
     assert done.returncode != 0
-    assert "no label" in done.stderr
+    assert says in done.stderr
