@@ -6,7 +6,7 @@ Vsup vdd 0 {vdd}
 * chip bias generator, a PMOS mirror with 1:10 gain that follows PD with a 5 ns edge
 * Its own reference branch sits on Vgen so that only the pin current is counted in Vsup.
 Vgen generator_vdd 0 {vdd}
-* generator_ref = 0 turns the generator off (the startup bench's tank-loss run)
+* generator_ref sets the reference; the startup bench turns it nearly off (1 nA) for its tank-loss run
 .param generator_ref=10u
 Igen generator_gate 0 pwl(0 {generator_ref*(1-pd_start)} {t_on} {generator_ref*(1-pd_start)} {t_on+5n} {generator_ref})
 Xgen_diode generator_gate generator_gate generator_vdd generator_vdd sg13_lv_pmos w=4u l=2u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u

@@ -30,9 +30,13 @@ foreach code 0 1 2 3 4 5 6 7
   let tank_im = imag(tank)
   wrdata startup_on_{$code}.txt tank_re tank_im
 
-  * The reference off leaves the same pair, with the same mismatch draw, without current, so
-  * the difference of the two runs is the pair's own conductance.
-  alterparam generator_ref = 0
+  * The reference nearly off leaves the same pair, with the same mismatch draw, without current,
+  * so the difference of the two runs is the pair's own conductance. 1 nA, not zero: with no
+  * current at all the 6.6 MOhm filter nodes and the cascode-bias loop have no operating point
+  * at the cold corners, and gmin stepping ran for up to 28 minutes or failed. At 1 nA the pair
+  * carries about 0.3 uA, and slow_cold sample 6 moves the ratio by 0.05% (code 0) and 0.13%
+  * (code 7) against a zero reference, downwards.
+  alterparam generator_ref = 1n
   reset
   ac lin 601 3g 9g
   let tank = 1 / (v(xmacro.tp) - v(xmacro.tn))

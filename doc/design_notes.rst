@@ -221,13 +221,30 @@ solver re-orders at every step. The merge step now moves every coupling under 0.
 ground at both of its nets and keeps the total capacitance (2922 fF against Magic's 2890 fF,
 because a moved coupling counts at both nets). The 3 ns cut then ran in 2.8 s.
 
-We also tried joining the segments of each folded resistor back into one resistor. That
+We also tried joining the segments of each folded resistor back into one resistor. That first
 netlist put the filtered mirror gate at 0.064 V in the operating point at typ, where Magic's
-own extraction and the fold alone give 0.445 V, and the tail was off. We did not find why a
-joined resistor should change the operating point that much, and dropped the joining. The
-fast-charge block of the tail is the first suspect, because a detector that feeds back on
-the node it charges can have a second operating point. The rows at every corner, and the
-mismatch samples, are what show that the macro starts in the right one.
+own extraction and the fold alone give 0.445 V, and the tail was off, so the joining was dropped.
+The cause was in that first joining script, not in the circuit. Written again in
+layout/merge_fingers.py (a node joins two segments only when it is one of Magic's own nets with
+two segment ends of the same model, width and body and nothing else but its capacitor to ground,
+which goes half to each end), it joins 165 segments into 4 resistors, keeps the total
+capacitance to 0.5 aF, and gives the same operating point at typ: filtered gate 0.44539 V
+against 0.44539 V, cascode gate 0.80626 V against 0.80626 V, supply 6.6396 mA against
+6.6394 mA. Each segment is a kit resistor with its own thermal node and two inner nodes, so the
+joined netlist is a much smaller matrix: a 25 ns cut of the wake bench at typ took 15.2 s
+against 27.8 s, with the same 9,100 time points.
+
+Operating points with the reference off
+---------------------------------------
+
+The startup bench judges the pair against the tank loss with the reference off. With no
+current at all, the cascode-bias loop and the 6.6 MOhm filter nodes of the quieter tail have no
+well-defined operating point at the cold corners: in the clean-clone CI run of commit e8c408c 4
+of 10 slow_cold samples failed, and in a later run samples ran gmin stepping, source stepping
+and the transient fallback for 28 minutes, with singular-matrix warnings on the folded
+resistor's inner nodes. The off run now keeps 1 nA in the reference (the pair then carries
+about 0.3 uA), which moves the ratio by 0.05% at code 0 and 0.13% at code 7 (downwards) in
+slow_cold sample 6 and gives every sample an operating point in about two seconds.
 
 The tune bench also dwells 22 ns on each code instead of 30 ns: the frequency in the window
 from 10 to 22 ns differs by at most 123 ppm from the one from 12 to 30 ns in the tune run at

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Merges the single-finger MOS devices of a Magic extraction back into multi-finger devices, and
-moves its attofarad couplings to ground."""
+"""Merges the single-finger MOS devices of a Magic extraction back into multi-finger devices, joins
+the segments of each folded resistor back into one resistor, and moves its attofarad couplings to
+ground."""
 
 import argparse
 import re
@@ -97,6 +98,109 @@ def fold_small(lines, ground="VSS"):
     return kept[:end] + grounded + kept[end:]
 
 
+RESISTOR = re.compile(r"^l=([0-9.eE+-]+)u$")
+
+
+def resistor(line):
+    """Ends, body, model, length in um and the other fields of a resistor line, or None."""
+    fields = line.split()
+    if not fields or not fields[0].upper().startswith("X") or len(fields) < 6 or fields[4] not in ("rhigh", "rppd", "rsil"):
+        return None
+    lengths = [RESISTOR.match(field) for field in fields[5:]]
+    found = [match for match in lengths if match]
+    if len(found) != 1:
+        raise SystemExit(f"error: a resistor line without one length in um: {line.strip()}")
+    rest = tuple(field for field, match in zip(fields[5:], lengths) if not match)
+    return fields[1], fields[2], fields[3], fields[4], float(found[0].group(1)), rest
+
+
+def join_series(lines, ground="VSS"):
+    """Joins the segments of each folded resistor back into one resistor. Magic extracts a
+    meander as one resistor per straight run, each a kit device with its own thermal node and
+    two internal nodes, which made the matrix half again as large. A node joins two segments
+    when it has exactly two segment ends of the same model, width and body, and nothing else but
+    its capacitor to ground; its name must be one that Magic made up (net_...), so that a labelled
+    net always stays. The joined nodes' capacitance goes half to each end of the resistor."""
+    segments = {}
+    ends = {}
+    other = set()
+    to_ground = {}
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        device = resistor(line)
+        if device is not None:
+            segments[index] = device
+            for net in device[:2]:
+                ends.setdefault(net, []).append(index)
+            continue
+        if fields[0].upper().startswith("C") and len(fields) == 4 and fields[2] == ground:
+            to_ground[fields[1]] = to_ground.get(fields[1], 0.0) + float(fields[3])
+            continue
+        if fields[0].startswith(".subckt"):
+            other.update(fields[2:])
+        elif fields[0][0].upper() in "XCRLVIMDQ":
+            other.update(field for field in fields[1:] if "=" not in field)
+
+    def inner(net):
+        joined = ends.get(net, [])
+        if not net.startswith("net_") or net in other or len(joined) != 2:
+            return False
+        first, second = (segments[index] for index in joined)
+        return first[2:4] == second[2:4] and first[5] == second[5]
+
+    done = set()
+    joined_lines = {}
+    inside = set()
+    for index in segments:
+        if index in done:
+            continue
+        chain = [index]
+        done.add(index)
+        outer, nets = [], []
+        for net in segments[index][:2]:
+            previous = index
+            while inner(net):
+                following = [item for item in ends[net] if item != previous][0]
+                if following in done:
+                    break
+                done.add(following)
+                chain.append(following)
+                nets.append(net)
+                a, b = segments[following][:2]
+                net, previous = (b if a == net else a), following
+            outer.append(net)
+        if len(chain) == 1:
+            continue
+        first = segments[index]
+        length = sum(segments[member][4] for member in chain)
+        joined_lines[index] = (f"XJ{sum(1 for line in joined_lines.values() if line)} {outer[0]} {outer[1]} {first[2]} {first[3]} "
+                               f"l={length:.6g}u {' '.join(first[5])}").rstrip()
+        for member in chain[1:]:
+            joined_lines[member] = None
+        share = sum(to_ground.get(net, 0.0) for net in nets) / 2
+        for net in outer:
+            to_ground[net] = to_ground.get(net, 0.0) + share
+        inside.update(nets)
+
+    out = []
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if index in joined_lines:
+            if joined_lines[index] is not None:
+                out.append(joined_lines[index])
+            continue
+        if fields and fields[0].upper().startswith("C") and len(fields) == 4 and fields[2] == ground:
+            continue
+        if fields and fields[0].startswith(".ends"):
+            out += [f"Cg{number} {net} {ground} {value:.6g}"
+                    for number, (net, value) in enumerate(item for item in to_ground.items() if item[0] not in inside)]
+        out.append(line)
+    count = sum(1 for line in joined_lines.values() if line is not None)
+    return out, len(joined_lines), count
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("extracted")
@@ -108,8 +212,12 @@ def main():
     lines = source.read_text().splitlines()
     if not any(line.startswith(".subckt") for line in lines):
         raise SystemExit(f"error: {source}: no .subckt")
-    text, fingers, devices = merge(fold_small(lines))
-    header = f"* generated by layout/merge_fingers.py from {source}: {fingers} fingers as {devices} devices"
+    if sum(line.startswith(".subckt") for line in lines) != 1:
+        raise SystemExit(f"error: {source}: one .subckt expected")
+    folded, pieces, resistors = join_series(fold_small(lines))
+    text, fingers, devices = merge(folded)
+    header = (f"* generated by layout/merge_fingers.py from {source}: {fingers} fingers as {devices} devices, "
+              f"{pieces} resistor segments as {resistors} resistors")
     Path(arguments.merged).write_text("\n".join([header] + text) + "\n")
     print(header[2:])
     return 0

@@ -74,3 +74,39 @@ def test_small_couplings_go_to_ground_at_both_nets(tmp_path):
     assert capacitors[("B", "VSS")] == pytest.approx(1.005e-15)
     assert capacitors[("A", "B")] == 2e-15
     assert len(capacitors) == 3
+
+
+SEGMENTS = """* test
+.subckt cell A B M VSS
+X0 A net_1 VSS rhigh l=10u w=0.5u
+X1 net_2 net_1 VSS rhigh l=12u w=0.5u
+X2 net_2 B VSS rhigh l=8u w=0.5u
+X3 B M VSS rhigh l=5u w=0.5u
+X4 M A VSS rhigh l=5u w=0.5u
+C0 net_1 VSS 2e-15
+C1 net_2 VSS 4e-15
+C2 A VSS 1e-15
+.ends
+"""
+
+
+def test_folded_segments_join_into_one_resistor(tmp_path):
+    done, merged = merge(tmp_path, SEGMENTS)
+    assert done.returncode == 0, done.stderr
+    lines = merged.read_text().splitlines()
+    resistors = [line for line in lines if "rhigh" in line]
+    # the three segments through Magic's own nets become one; the labelled net M stays a node
+    assert "XJ0 A B VSS rhigh l=30u w=0.5u" in resistors
+    assert "X3 B M VSS rhigh l=5u w=0.5u" in resistors and "X4 M A VSS rhigh l=5u w=0.5u" in resistors
+    assert len(resistors) == 3
+    capacitors = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("C")}
+    assert "net_1" not in capacitors and "net_2" not in capacitors
+    assert capacitors["A"] == pytest.approx(4e-15) and capacitors["B"] == pytest.approx(3e-15)
+
+
+def test_segment_with_a_coupling_stays(tmp_path):
+    done, merged = merge(tmp_path, SEGMENTS.replace("C1 net_2 VSS 4e-15", "C1 net_2 M 4e-15"))
+    assert done.returncode == 0, done.stderr
+    resistors = [line for line in merged.read_text().splitlines() if "rhigh" in line]
+    assert "XJ0 A net_2 VSS rhigh l=22u w=0.5u" in resistors
+    assert len(resistors) == 4
