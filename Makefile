@@ -77,11 +77,18 @@ corners: netlist cosim
 mismatch: netlist cosim
 	$(PYTHON) bench/crossings.py mismatch
 
+# the configurations run side by side, each into its own log, printed in turn once all are done
 test: netlist cosim extract
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build/signoff; pids=(); \
+	for config in $(CONFIGS); do \
+	  log=build/signoff/$$(basename $$config .toml).log; \
+	  echo "signoff run $$config > $$log"; \
+	  signoff run $$config > $$log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; for pid in $${pids[@]}; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 clean:
 	rm -rf build

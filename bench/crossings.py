@@ -27,9 +27,11 @@ CROSSINGS = {
 }
 CROSSING_BENCHES = ["startup", "pd", "wake", "tune"]
 
-# mismatch: each sampled row at typ and at its worst corner of the sign-off run
+# mismatch: each sampled row at typ and at its worst corner, which on the extracted core are
+# fast_hot (code 0), slow_cold (code 7), slow_hot (largest step, start-up ratio) and fast_cold
+# (smallest step), so tune and startup run at all five
 MISMATCH_BENCHES = ["tune", "startup"]
-MISMATCH_CORNERS = ["typ", "fast_hot", "fast_cold", "slow_hot"]
+MISMATCH_CORNERS = ["typ", "fast_hot", "slow_cold", "slow_hot", "fast_cold"]
 MISMATCH_SAMPLES = 30
 
 
@@ -115,7 +117,7 @@ def main():
                    "--samples", str(MISMATCH_SAMPLES), "-j", str(arguments.j), "--out", str(out.relative_to(ROOT))]
         title = "Mismatch"
         notes = [f"{MISMATCH_SAMPLES} fixed-seed samples of tune and startup at typ and at each sampled row's "
-                 "worst corner. Every sample is listed with its verdict."]
+                 "worst corner (fast_hot, slow_cold, slow_hot, fast_cold). Every sample is listed with its verdict."]
     status = run(command)
     values = out / "spec" / "values.csv"
     if not values.is_file():

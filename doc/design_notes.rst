@@ -281,14 +281,17 @@ The run of ``.ci/run`` on a clean clone of commit e8c408c took about 70 minutes 
 against the 30 that CI aims at, and the first 25 minutes shared the machine with a crossing
 run. Two things failed there. The wake bench at slow_cold did not finish within signoff's 30
 minutes, where the other corners took 20 to 28: the quieter tail's fast-charge block and its
-large RC nodes slow the transient. The startup and wake benches now allow an hour, and a
-separate ``signoff sim signoff/vco.toml wake --corner slow_cold --samples 0`` with the new
-limit finished after 33 minutes with settling 72.4 ns, READY 359.0 ns and 915 mVpp. The startup bench's operating point with the reference off did not
+large RC nodes slow the transient. The startup and wake benches were first given an hour, and a
+separate ``signoff sim signoff/vco.toml wake --corner slow_cold --samples 0`` with that
+limit finished after 33 minutes with settling 72.4 ns, READY 359.0 ns and 915 mVpp. With the
+folded resistors joined (see above), wake took 11 minutes at typ (``make typ``, eight benches
+side by side) and at most 13.4 minutes at slow_cold, slow_hot and fast_cold run together
+beside a mismatch run, so both benches are back at signoff's own 30 minutes. The startup
+bench's operating point with the reference off did not
 converge in 4 of the 10 samples at slow_cold, even through ngspice's transient fallback. With
 the generator off, the 6.6 MOhm filter nodes and the fast-charge detector float, and at -40 C
-their leakage is too small to set them. That run needs a defined state for those nodes
-(a nodeset from the biased run, or a shunt), which is not built, so the row stands on the
-pending list.
+their leakage is too small to set them. The cause and the fix (1 nA in the reference for that run, and the
+folded resistors joined) are in the section on operating points with the reference off.
 
 Crossings
 ---------
