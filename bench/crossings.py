@@ -73,7 +73,14 @@ def table(values, specs):
             if spec is None:
                 raise SystemExit(f"error: {values}: row {record['row']} has no limit")
             value = float(record["value"])
-            verdict = "met" if met(spec, value) else ("missed, stretch" if spec.get("stretch") else "missed")
+            corner = record["where"].split()[0]
+            if "corners" in spec and corner not in spec["corners"]:
+                # a row that the specification holds at fewer corners is printed, not judged
+                verdict = f"not judged, held at {', '.join(spec['corners'])} only"
+            elif met(spec, value):
+                verdict = "met"
+            else:
+                verdict = "missed, stretch" if spec.get("stretch") else "missed"
             lines.append((record["where"], record["row"], f"{value:.4g} {record['unit']}", bound(spec), verdict))
     if not lines:
         raise SystemExit(f"error: {values}: no figures")
@@ -100,10 +107,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("what", choices=["crossings", "mismatch"])
     parser.add_argument("-j", type=int, default=os.cpu_count() or 2)
+    parser.add_argument("--table", action="store_true",
+                        help="write the table again from the last run's figures, without simulating")
     arguments = parser.parse_args()
     folder = ROOT / "build" / arguments.what
     folder.mkdir(parents=True, exist_ok=True)
     out = folder / "run"
+    record = folder / "command.txt"
 
     if arguments.what == "crossings":
         config = configuration(folder)
@@ -111,14 +121,23 @@ def main():
                    "--samples", "0", "-j", str(arguments.j), "--out", str(out.relative_to(ROOT))]
         title = "Crossings"
         notes = ["Each block's shortest bench at the crossings beyond the five corners: fast MOS at 1.08 V, slow "
-                 "MOS at 1.32 V, and the passives against the MOS corner, all at -40 and 125 C."]
+                 "MOS at 1.32 V, and the passives against the MOS corner, all at -40 and 125 C. A row that the "
+                 "specification holds at typ only is printed and not judged."]
     else:
         command = ["signoff", "sim", "signoff/vco.toml", *MISMATCH_BENCHES, "--corner", ",".join(MISMATCH_CORNERS),
                    "--samples", str(MISMATCH_SAMPLES), "-j", str(arguments.j), "--out", str(out.relative_to(ROOT))]
         title = "Mismatch"
         notes = [f"{MISMATCH_SAMPLES} fixed-seed samples of tune and startup at typ and at each sampled row's "
                  "worst corner (fast_hot, slow_cold, slow_hot, fast_cold). Every sample is listed with its verdict."]
-    status = run(command)
+    if arguments.table:
+        # the figures and the command of the run that made them
+        if not record.is_file():
+            raise SystemExit(f"error: {record} is missing, so the run's command is not known")
+        command = record.read_text().split()
+        status = "not run again"
+    else:
+        record.write_text(" ".join(command) + "\n")
+        status = run(command)
     values = out / "spec" / "values.csv"
     if not values.is_file():
         raise SystemExit(f"error: {values} was not written (signoff exit {status})")
@@ -145,7 +164,10 @@ def update(path, title, section):
     sections[title] = section.splitlines()
     body = []
     for name in ("Crossings", "Mismatch"):
-        body += sections.get(name, [name, "-" * len(name), "", "Not run yet.", ""])
+        section = sections.get(name, [name, "-" * len(name), "", "Not run yet."])
+        while section and not section[-1].strip():
+            section = section[:-1]
+        body += section + [""]
     path.write_text("\n".join(head + body).rstrip() + "\n")
 
 

@@ -298,10 +298,11 @@ Crossings
 
 The short benches at the corner crossings (``make corners``) first ran while other runs
 loaded the machine, and the wake runs at six crossings hit signoff's 30-minute limit. The
-startup, pd and tune runs of that attempt finished. The tuning range is 0.3% short of the
-two passive crossings together: ff MOS with wcs passives at -40 C puts code 7 at 5.324 GHz
-(below 5.35), and ss MOS with bcs passives at 125 C puts code 0 at 5.138 GHz (just under
-5.15). Both move with the MIM corner against the MOS corner, so re-centring cannot fix both,
+startup, pd and tune runs of that attempt finished. With the folded resistors joined, the
+whole crossing run finished in 39 minutes on 3 cores (table in doc/corners.rst). The tuning
+range is 0.3% short of the two passive crossings together: ff MOS with wcs passives at -40 C
+puts code 7 at 5.319 GHz (below 5.35), and ss MOS with bcs passives at 125 C puts code 0 at
+5.139 GHz (just under 5.15). Both move with the MIM corner against the MOS corner, so re-centring cannot fix both,
 and about 10% more unit capacitance with 10 fF less in the fixed pair is needed, which would
 raise the largest step at slow_hot to about 2.3%. That change is not made, and the miss
 stands on the pending list.
