@@ -87,6 +87,28 @@ def table(values, specs):
     return sorted(lines)
 
 
+def worst_samples(lines, specs):
+    """One line for each sampled row and corner: the worst of its samples, and how many missed."""
+    groups = {}
+    for where, row, figure, limit, verdict in lines:
+        parts = where.split()
+        if len(parts) != 3 or parts[1] != "sample":
+            continue
+        groups.setdefault((parts[0], row), []).append((float(figure.split()[0]), parts[2], figure, limit, verdict))
+    if not groups:
+        raise SystemExit("error: the run has no sampled figures")
+    out = []
+    for (corner, row), samples in sorted(groups.items()):
+        spec = specs[row]
+        # the worst sample is the one nearest its bound: lowest against a minimum, highest against a maximum
+        pick = min if "min" in spec else max
+        value, sample, figure, limit, _ = pick(samples, key=lambda item: item[0])
+        missed = sum(1 for item in samples if item[4] != "met")
+        verdict = "met" if missed == 0 else f"missed in {missed} of {len(samples)}"
+        out.append((f"{corner}, {len(samples)} samples", row, f"{figure.strip()} (sample {sample})", limit, verdict))
+    return out
+
+
 def rst(title, command, lines, notes):
     widths = [max(len(str(line[column])) for line in lines + [("where", "row", "figure", "limit", "verdict")])
               for column in range(5)]
@@ -128,7 +150,8 @@ def main():
                    "--samples", str(MISMATCH_SAMPLES), "-j", str(arguments.j), "--out", str(out.relative_to(ROOT))]
         title = "Mismatch"
         notes = [f"{MISMATCH_SAMPLES} fixed-seed samples of tune and startup at typ and at each sampled row's "
-                 "worst corner (fast_hot, slow_cold, slow_hot, fast_cold). Every sample is listed with its verdict."]
+                 "worst corner (fast_hot, slow_cold, slow_hot, fast_cold). Each line gives the worst sample of a row "
+                 "at a corner, and how many samples missed; the run folder's spec/values.csv holds every sample."]
     if arguments.table:
         # the figures and the command of the run that made them
         if not record.is_file():
@@ -141,7 +164,10 @@ def main():
     values = out / "spec" / "values.csv"
     if not values.is_file():
         raise SystemExit(f"error: {values} was not written (signoff exit {status})")
-    text = rst(title, " ".join(command), table(values, rows()), notes)
+    lines = table(values, rows())
+    if arguments.what == "mismatch":
+        lines = worst_samples(lines, rows())
+    text = rst(title, " ".join(command), lines, notes)
     update(DOC, title, text)
     print(text)
     return 0

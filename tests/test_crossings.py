@@ -46,3 +46,13 @@ def test_a_row_without_a_limit_fails(tmp_path):
 def test_no_figures_fail(tmp_path):
     with pytest.raises(SystemExit):
         crossings.table(write(tmp_path, HEAD), crossings.rows())
+
+
+def test_worst_sample_and_misses_per_corner(tmp_path):
+    lines = crossings.table(write(tmp_path, HEAD + "tune_step_mc,slow_hot sample 1,2.1,%\n"
+                                  "tune_step_mc,slow_hot sample 2,2.7,%\ntune_high_mc,slow_cold sample 1,5.40,GHz\n"
+                                  "tune_high_mc,slow_cold sample 2,5.38,GHz\ntune_step,typ,1.8,%\n"), crossings.rows())
+    worst = {line[1]: line for line in crossings.worst_samples(lines, crossings.rows())}
+    assert set(worst) == {"tune_step_mc", "tune_high_mc"}
+    assert worst["tune_step_mc"][2] == "2.7 % (sample 2)" and worst["tune_step_mc"][4] == "missed in 1 of 2"
+    assert worst["tune_high_mc"][2] == "5.38 GHz (sample 2)" and worst["tune_high_mc"][4] == "met"
