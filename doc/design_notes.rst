@@ -293,6 +293,26 @@ the generator off, the 6.6 MOhm filter nodes and the fast-charge detector float,
 their leakage is too small to set them. The cause and the fix (1 nA in the reference for that run, and the
 folded resistors joined) are in the section on operating points with the reference off.
 
+The second whole run on the drawn core
+--------------------------------------
+
+The run of ``.ci/run`` on a clean clone of commit 7dc0e1f, with an empty HOME and both
+configurations side by side, took 31 minutes. vco.toml ended SIGNOFF OPEN after about 26
+minutes, with every transistor row met at every corner. vco_core.toml failed: its startup row
+ran on signoff's own extraction, Magic's netlist with 840 fingers and 165 resistor segments,
+and at fast_cold the reference-off operating point went through gmin stepping, source stepping
+and the transient fallback until signoff stopped it at 30 minutes. That configuration now
+simulates the same extraction as vco.toml (fingers merged, resistors joined), and
+``signoff run signoff/vco_core.toml`` then passed in 20 s with the ratio at least 2.87
+(slow_hot).
+
+The same run noted that the wake bench at slow_cold found its operating point only through
+ngspice's transient fallback. The wake bench starts in power-down, and the failing operating
+point is the one under the ``.ic`` of the 1 mV start: the operating point without it, run alone
+from that run's deck, converged by gmin stepping in 0.5 s. The fallback's solution then gave
+the figures of that corner (all met). The 1 mV start means nothing in power-down, where the
+tank has no current to keep it, but it stays so that every transient starts the same way.
+
 Crossings
 ---------
 

@@ -29,9 +29,10 @@ Findings of the first review
      - high
      - Pair sized for at least 15 mS of gm minus gds per device at slow_hot and code 0, with
        a 3 mA tail. The pair ended at 200 um per device.
-     - Rows startup and startup_mc. CI run: 2.87 at slow_hot, 2.83 over mismatch. At
-       slow_cold the reference-off operating point did not converge in 4 of 10 samples, which
-       stands on the pending list. Spec run: worst gm_ratio 3.30 at slow_hot and
+     - Rows startup and startup_mc. CI run: 2.87 at slow_hot, 2.83 over mismatch. The
+       reference-off run first found no operating point in 4 of 10 slow_cold samples; it now
+       keeps 1 nA in the reference (0.05 to 0.13% on the ratio), and the 30-sample run of
+       ``make mismatch`` gave an operating point in all 150 samples, worst 2.83 at slow_hot. Spec run: worst gm_ratio 3.30 at slow_hot and
        3.19 over the ten mismatch samples (slow_hot sample 7).
    * - R2
      - Sized from the lossless resonance, code 7 lands at 5.348 GHz at slow_hot, because coil
@@ -175,9 +176,10 @@ vco_core.toml.
      - medium
      - The startup bench runs each code twice on the same macro and sample, with the
        reference on and off, and the pair's conductance is the difference.
-     - Rows startup and startup_mc. CI run: 2.87 at slow_hot, 2.83 over mismatch. At
-       slow_cold the reference-off operating point did not converge in 4 of 10 samples, which
-       stands on the pending list.
+     - Rows startup and startup_mc. CI run: 2.87 at slow_hot, 2.83 over mismatch. The
+       reference-off run first found no operating point in 4 of 10 slow_cold samples; it now
+       keeps 1 nA in the reference (0.05 to 0.13% on the ratio), and the 30-sample run of
+       ``make mismatch`` gave an operating point in all 150 samples, worst 2.83 at slow_hot.
    * - R17
      - Code 7 cleared 5.35 GHz by only 1.0% at fast_cold before extraction.
      - medium
@@ -186,8 +188,10 @@ vco_core.toml.
      - Rows tune_low, tune_high and their mismatch rows. CI run: code 0 no higher than
        5.058 GHz (fast_hot, 1.8% below 5.15) and code 7 no lower than 5.410 GHz (slow_cold,
        1.1% above 5.35), 5.061 and 5.399 GHz over mismatch. The 1.5% aim is met at code 0 and
-       missed at code 7, and the crossing of ff MOS with wcs passives misses code 7 (5.324
-       GHz, on the pending list). The 30-sample runs were not made on this design.
+       missed at code 7, and the crossing of ff MOS with wcs passives misses code 7 (5.319
+       GHz in ``make corners``, on the pending list). ``make mismatch``, 30 samples at each of
+       the five corners: code 0 no higher than 5.068 GHz (fast_hot), code 7 no lower than
+       5.382 GHz (slow_cold), largest step 2.11% (slow_hot), every sample met.
    * - R18
      - IREF sat 0.16 V below VDD at slow_cold, at the edge of triode for the chip's PMOS
        source, and the bench's ideal source hid it.
