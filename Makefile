@@ -40,11 +40,12 @@ build/layout/vco_core.gds: $(LEAVES:%=build/layout/%.gds)
 
 layout: build/layout/vco_core.gds
 
-# Magic's extraction of the core, and the same with each device's fingers merged back
-# into one instance, which simulates about four times faster
+# Magic's extraction of the core, and the same with each device's fingers merged back into one
+# instance and each folded resistor joined, which simulates many times faster. The extraction
+# reads layout/extract.toml, because signoff/vco_core.toml names the merged netlist itself.
 EXTRACTED := build/extracted/vco_core_merged.spice
-$(EXTRACTED): build/layout/vco_core.gds build/vco_core.spice layout/merge_fingers.py
-	signoff extract signoff/vco_core.toml vco_core
+$(EXTRACTED): build/layout/vco_core.gds build/vco_core.spice layout/merge_fingers.py layout/extract.toml
+	signoff extract layout/extract.toml vco_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice $@
 
 extract: $(EXTRACTED)
