@@ -304,7 +304,13 @@ and at fast_cold the reference-off operating point went through gmin stepping, s
 and the transient fallback until signoff stopped it at 30 minutes. That configuration now
 simulates the same extraction as vco.toml (fingers merged, resistors joined), and
 ``signoff run signoff/vco_core.toml`` then passed in 20 s with the ratio at least 2.87
-(slow_hot).
+(slow_hot). The next clean-clone run stopped after 30 s: ``make extract`` ran ``signoff
+extract`` on vco_core.toml, which now names the merged netlist that the extraction is there to
+make, and on a clean clone that file does not exist yet. The extraction now reads
+layout/extract.toml (kit, layout and schematic of the core only), which vco_core.toml includes.
+The run of ``.ci/run`` on a clean clone of commit dbacee9, both configurations side by side,
+then took 17 minutes from the clone to the verdicts: vco_core.toml SIGNOFF PASS and vco.toml
+SIGNOFF OPEN, with the same figures as the run of 7dc0e1f.
 
 The same run noted that the wake bench at slow_cold found its operating point only through
 ngspice's transient fallback. The wake bench starts in power-down, and the failing operating

@@ -132,7 +132,7 @@ Findings on the first cut
 The first cut met every transistor row at all five corners on the schematic. A reading of its
 netlists, logs and waveforms found the faults below. The runs named here are those of
 2026-12-25 on the drawn core, with its extraction in every bench. The CI run is the run of
-``.ci/run`` on a clean clone of commit e8c408c, which ran ``signoff run`` on vco.toml and
+``.ci/run`` on a clean clone of commit dbacee9, which ran ``signoff run`` on vco.toml and
 vco_core.toml.
 
 .. list-table::
@@ -158,8 +158,8 @@ vco_core.toml.
        6.6 MOhm and 10.8 pF with a fast-charge block, the cascode gate has its own isolated
        RC, and the bias branch runs at 100 uA. Three recorded attempts are in the design
        notes, and the mirror's own noise limits the term near -110 dBc/Hz.
-     - The project's row tail_fm (at most -105 dBc/Hz) at every corner. CI run: -110.1 dBc/Hz
-       at typ and -107.4 at fast_cold, with K_I from the extracted core and i_n from a
+     - The project's row tail_fm (at most -105 dBc/Hz) at every corner. CI run: -109.8 dBc/Hz
+       at typ and -106.9 at fast_cold, with K_I from the extracted core and i_n from a
        schematic replica of the tail.
    * - R15
      - ``.ic`` clamped TP and TN during the operating point, so the transients did not start
@@ -186,8 +186,8 @@ vco_core.toml.
      - The pair was narrowed to 144 um and redrawn, the bank units grown to 5.85 um and the
        band trimmed with the fixed MIM pair (6.3 um) on the extracted core.
      - Rows tune_low, tune_high and their mismatch rows. CI run: code 0 no higher than
-       5.058 GHz (fast_hot, 1.8% below 5.15) and code 7 no lower than 5.410 GHz (slow_cold,
-       1.1% above 5.35), 5.061 and 5.399 GHz over mismatch. The 1.5% aim is met at code 0 and
+       5.059 GHz (fast_hot, 1.8% below 5.15) and code 7 no lower than 5.405 GHz (slow_cold,
+       1.0% above 5.35), 5.060 and 5.387 GHz over mismatch. The 1.5% aim is met at code 0 and
        missed at code 7, and the crossing of ff MOS with wcs passives misses code 7 (5.319
        GHz in ``make corners``, on the pending list). ``make mismatch``, 30 samples at each of
        the five corners: code 0 no higher than 5.068 GHz (fast_hot), code 7 no lower than

@@ -28,43 +28,43 @@ The core is drawn about one vertical axis: the pair on top as a common-centroid 
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit e8c408c with an empty HOME on 2026-12-25 (`signoff run signoff/vco.toml` and `signoff run signoff/vco_core.toml`, about 70 minutes on 8 cores, with other runs sharing the machine for its first 25 minutes). Extracted means the drawn core from its Magic extraction with the fingers merged (layout/merge_fingers.py) and the buffer and coil from their schematic and model, which is what every transistor row now judges. Worst is the worst of the five corners (typ, slow_cold, slow_hot, fast_hot, fast_cold). Mismatch rows take four samples per corner for tuning and ten for start-up.
+The figures below come from the run of `.ci/run` on a clean clone of commit dbacee9 with an empty HOME on 2026-12-25, which runs `signoff run signoff/vco.toml` and `signoff run signoff/vco_core.toml` side by side (17 minutes on 8 cores from the clone to the verdicts, the machine otherwise idle). Extracted means the drawn core from its Magic extraction, with the fingers merged and the folded resistors joined (layout/merge_fingers.py), and the buffer and coil from their schematic and model; every transistor row judges that. Worst is the worst of the five corners (typ, slow_cold, slow_hot, fast_hot, fast_cold). The sign-off's mismatch rows take four samples per corner for tuning and ten for start-up; the 30-sample runs of `make mismatch` and the corner crossings of `make corners` are in [doc/corners.rst](doc/corners.rst).
 
 | row | limit | typ | worst | at | view |
 |---|---|---|---|---|---|
-| lowest frequency, code 0 | at most 5.15 GHz | 4.930 GHz | 5.058 GHz | fast_hot | extracted |
-| highest frequency, code 7 | at least 5.35 GHz | 5.536 GHz | 5.410 GHz | slow_cold | extracted |
-| largest step between codes | at most 2.5% | 1.84% | 2.10% | slow_hot | extracted |
-| smallest step, in code order | at least 0% | 1.52% | 1.36% | fast_cold | extracted |
-| code 0 and code 7 over mismatch | as above | | 5.061 and 5.399 GHz | fast_hot, slow_cold | extracted |
+| lowest frequency, code 0 | at most 5.15 GHz | 4.930 GHz | 5.059 GHz | fast_hot | extracted |
+| highest frequency, code 7 | at least 5.35 GHz | 5.534 GHz | 5.405 GHz | slow_cold | extracted |
+| largest step between codes | at most 2.5% | 1.83% | 2.09% | slow_hot | extracted |
+| smallest step, in code order | at least 0% | 1.52% | 1.35% | fast_cold | extracted |
+| code 0 and code 7 over mismatch | as above | | 5.060 and 5.387 GHz | fast_hot, slow_cold | extracted |
 | largest step over mismatch | at most 2.5% | | 2.09% | slow_hot | extracted |
 | buffer swing into 150 fF per side | at least 400 mVpp | 886 mVpp | 833 mVpp | fast_hot | extracted |
 | start-up ratio, pair over tank loss | at least 2 | 4.49 | 2.87 | slow_hot | extracted |
-| start-up ratio over mismatch | at least 2 | | 2.83 | slow_hot | extracted, 4 slow_cold samples gave no value |
+| start-up ratio over mismatch | at least 2 | | 2.83 | slow_hot | extracted |
 | oscillates from a 1 mV start | 1 | 1 | 1 | every corner | extracted |
-| PD release to settled amplitude | at most 300 ns | 67.4 ns | 94.4 ns | slow_hot | extracted, slow_cold timed out |
-| PD release to READY | at most 400 ns | 359.0 ns | 359.0 ns | every corner run | extracted |
-| READY after settling | at least 0 ns | 291.6 ns | 264.6 ns | slow_hot | extracted |
-| carrier after wake-up, code 4 | 5.15 to 5.35 GHz | 5.265 GHz | | typ only | extracted |
-| carrier swing after wake-up | at least 400 mVpp | 899 mVpp | 836 mVpp | fast_hot | extracted |
-| supply current, VDD and IREF | at most 10 mA | 6.71 mA | | typ only | extracted |
+| PD release to settled amplitude | at most 300 ns | 67.4 ns | 95.4 ns | slow_hot | extracted |
+| PD release to READY | at most 400 ns | 359.0 ns | 359.0 ns | every corner | extracted |
+| READY after settling | at least 0 ns | 291.6 ns | 263.6 ns | slow_hot | extracted |
+| carrier after wake-up, code 4 | 5.15 to 5.35 GHz | 5.258 GHz | | typ only | extracted |
+| carrier swing after wake-up | at least 400 mVpp | 899 mVpp | 837 mVpp | fast_hot | extracted |
+| supply current, VDD and IREF | at most 10 mA | 6.75 mA | | typ only | extracted |
 | power-down current, VDD and IREF | at most 2 uA | 0.010 uA | 0.310 uA | fast_hot | extracted |
-| supply pushing, code 4 (stretch) | at most 50 MHz/V | 28.6 MHz/V | 36.4 MHz/V | fast_cold | extracted |
-| largest lv gate voltage (own row) | at most 1.65 V | 1.31 V | 1.42 V | fast_cold | extracted |
-| tail FM at 1 MHz, estimate (own row) | at most -105 dBc/Hz | -110.1 dBc/Hz | -107.4 dBc/Hz | fast_cold | extracted core, schematic replica tail |
-| coil inductance, differential (model) | 1.98 to 2.02 nH | 2.000 nH | 2.001 nH | slow_cold | model |
+| supply pushing, code 4 (stretch) | at most 50 MHz/V | 28.7 MHz/V | 36.3 MHz/V | fast_cold | extracted |
+| largest lv gate voltage (own row) | at most 1.65 V | 1.31 V | 1.43 V | fast_cold | extracted |
+| tail FM at 1 MHz, estimate (own row) | at most -105 dBc/Hz | -109.8 dBc/Hz | -106.9 dBc/Hz | fast_cold | extracted core, schematic replica tail |
+| coil inductance, differential (model) | 1.98 to 2.02 nH | 2.000 nH | 1.998 nH | slow_hot | model |
 | coil Q, differential (model) | 9.9 to 10.1 | 10.00 | | typ only | model |
 | coil Q, differential over single-ended (model) | at least 1 | 1.152 | | typ only | model |
 | phase noise at 1 MHz (model) | at most -105 dBc/Hz | not built | | |  |
 | model against transistors | at most 1% | not built | | |  |
 
-That run ended SIGNOFF FAIL for vco.toml, for two reasons that stand open in [signoff/pending](signoff/pending): the wake bench at slow_cold did not finish within signoff's 30 minutes (the benches startup and wake now allow 60, and a separate `signoff sim signoff/vco.toml wake --corner slow_cold --samples 0` then gave settling 72.4 ns, READY 359.0 ns, 286.6 ns between them and 915 mVpp after 33 minutes), and the operating point with the reference off did not converge in 4 of the 10 start-up samples at slow_cold. The startup fault (the coil's tap on VSS) was caught. vco_core.toml passed DRC, LVS and the extraction there, and our own rules gave a largest tie distance of 12.9 um and no wide-line spacing violation. The phase-noise and model rows wait for the real-number model, and the logic and flow rows for the sequencer's own bench and its OpenROAD flow.
+vco.toml ended SIGNOFF OPEN there: every transistor row met at every corner on the extracted core, and the startup fault (the coil's tap on VSS) was caught. What is open stands in [signoff/pending](signoff/pending): the phase-noise and model rows wait for the real-number model, and the logic and flow rows for the sequencer's own bench and its OpenROAD flow. vco_core.toml ended SIGNOFF PASS: DRC clean, LVS match, the start-up ratio on the core at least 2.87 (slow_hot) at typ, slow_hot and fast_cold, our own rules with a largest tie distance of 12.88 um and no wide-line spacing violation, and both layout and schematic faults caught by LVS. At the corner crossings, code 7 misses 5.35 GHz with ff MOS and wcs passives at -40 C (5.319 GHz), which also stands in the pending list.
 
 ## Set-up
 
 ```
 make typ     # every bench at typ on the extracted core, side by side, printing its figures
-make test    # pytest of the measurement and layout code, then signoff run on each configuration
+make test    # pytest of the measurement and layout code, then signoff run on both configurations side by side
 ```
 
 Both build what they need first: the leaf netlists from xschem into build/, the layout of the core with Magic into build/layout/, its extraction, and the sequencer's d_cosim library with ngspice's vlnggen and Verilator. Other targets:
@@ -72,7 +72,7 @@ Both build what they need first: the leaf netlists from xschem into build/, the 
 | target | what it does |
 |---|---|
 | make layout | runs the Magic scripts of pair, bank, tail and core, writing build/layout/vco_core.gds |
-| make extract | `signoff extract` of the core, then layout/merge_fingers.py, which joins Magic's single-finger devices back into one device each and moves couplings under 0.1 fF to ground, so that the benches run in minutes |
+| make extract | `signoff extract` of the core, then layout/merge_fingers.py, which joins Magic's single-finger devices back into one device each, joins the segments of each folded resistor back into one resistor, and moves couplings under 0.1 fF to ground, so that the benches run in minutes |
 | make pex | the extraction, then every bench at typ on it |
 | make corners | the short benches at the corner crossings, into doc/corners.rst (outside CI) |
 | make mismatch | 30 fixed-seed samples of tune and startup at typ and at each row's worst corner, into doc/corners.rst (outside CI) |
@@ -110,7 +110,7 @@ In ngspice the sequencer runs through d_cosim as wake_seq_cosim, with in[1:0] = 
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics (vco_pair, vco_tail, vco_bank, vco_buffer), and bank_units.py, which types the bank's seven identical units |
-| layout/ | Magic scripts of vco_pair, vco_tail, vco_bank and vco_core, the GDS post-step for the resistors, the merge step for the extraction, our own LU.b and wide-line check (rules.py) and the plot script |
+| layout/ | Magic scripts of vco_pair, vco_tail, vco_bank and vco_core, the GDS post-step for the resistors, extract.toml (the core for `signoff extract`), the merge step for the extraction, our own LU.b and wide-line check (rules.py) and the plot script |
 | spice/ | coil_sym, vco_core and vco_macro |
 | rtl/ | wake_seq and its d_cosim wrapper |
 | bench/ | ngspice decks |
