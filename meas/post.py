@@ -130,7 +130,8 @@ def startup(folder):
     show("gm_ratio", smallest(ratios, "ratio"))
 
 
-def tail_fm(folder):
+def tail_fm_terms(folder):
+    """Carrier shift per ampere of tail current, the tail's noise current at 1 MHz, and the tail current."""
     low = read_table(folder / "fm_low.txt", ["time", "tank", "tail"])
     high = read_table(folder / "fm_high.txt", ["time", "tank", "tail"])
     noise = read_table(folder / "fm_noise.txt", ["frequency", "noise"], min_rows=5)
@@ -139,7 +140,6 @@ def tail_fm(folder):
     step = np.mean(high["tail"]) - np.mean(low["tail"])
     if step <= 0:
         raise MeasureError(f"the reference step moves the tail by {step * 1e6:.3g} uA, a rise expected")
-    slope = shift / step
 
     spectrum = noise["frequency"]
     if not spectrum[0] <= FM_OFFSET <= spectrum[-1]:
@@ -147,12 +147,17 @@ def tail_fm(folder):
     if np.any(noise["noise"] <= 0):
         raise MeasureError("noise spectrum is not positive")
     current = np.exp(np.interp(np.log(FM_OFFSET), np.log(spectrum), np.log(noise["noise"])))
+    return shift / step, current, np.mean(low["tail"])
+
+
+def tail_fm(folder):
+    slope, current, tail = tail_fm_terms(folder)
 
     # narrowband FM: the tail's noise current moves the carrier by slope * current per rtHz
     show("fm_1m_dbc", 20 * np.log10(abs(slope) * current / (np.sqrt(2) * FM_OFFSET)))
     show("k_i_mhz_per_ma", slope / 1e9)
     show("i_n_pa", current * 1e12)
-    show("tail_ma", np.mean(low["tail"]) * 1e3)
+    show("tail_ma", tail * 1e3)
 
 
 BENCHES = {"kick": kick, "tune": tune, "wake": wake, "push": push, "startup": startup,
