@@ -93,3 +93,7 @@ test: netlist cosim extract
 
 clean:
 	rm -rf build
+
+.PHONY: flow
+flow:
+	$(PYTHON) flow/seq_flow.py
