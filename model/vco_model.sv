@@ -71,7 +71,7 @@ module vco_model #(
   real wake_s;
 
   // tank
-  always @* begin
+  always_comb begin
     capacitance = CapCode0F - code * CapStepF + CapSwingF + code * CapSwingStepF;
     loss        = LossCode0S + code * LossStepS;
     freq_hz     = 1.0 / (2.0 * Pi * $sqrt(InductanceH * capacitance))
@@ -80,7 +80,7 @@ module vco_model #(
   end
 
   // amplitude and supply current
-  always @* begin
+  always_comb begin
     tail = TailPerIref * iref;
     awake_v = (2.0 / Pi) * tail / loss;
     if (awake_v > SwingLimitV) awake_v = SwingLimitV;
@@ -89,7 +89,7 @@ module vco_model #(
   end
 
   // Leeson at 1 MHz, and the tail's FM term added as uncorrelated noise
-  always @* begin
+  always_comb begin
     noise_factor    = NoiseCode0 + code * NoiseStep;
     signal_power    = (awake_v > 0.0) ? awake_v ** 2 * loss / 2.0 : 1.0e-30;
     leeson          = 2.0 * noise_factor * Boltzmann * (TempC + 273.15) / signal_power
@@ -102,7 +102,7 @@ module vco_model #(
   // The envelope grows from the tank's thermal floor sqrt(kT/C) at (G_pair - G_tank) / 2C
   // once the gates have charged, and is within 10% of its final value after
   // ln(0.9 V / V_floor) time constants.
-  always @* begin
+  always_comb begin
     noise_floor = $sqrt(Boltzmann * (TempC + 273.15) / capacitance);
     if (PairS > loss && awake_v > noise_floor && iref > 0.0)
       wake_s = ChargeS * IrefNominal / iref + 2.0 * capacitance / (PairS - loss) * $ln(0.9 * awake_v / noise_floor);
@@ -116,6 +116,8 @@ module vco_model #(
     wait (!pd);
     fork : wake_up
       begin
+        // let the equations settle first when PD is low from time zero
+        #0;
         #(wake_s * 1.0e9);
         settled = 1'b1;
       end
@@ -133,7 +135,7 @@ module vco_model #(
   always begin
     if (pd || freq_hz <= 0.0) begin
       clk_out = 1'b0;
-      wait (!pd);
+      @(pd or freq_hz);
     end else begin
       #(0.5e9 / freq_hz);
       clk_out = ~clk_out;
