@@ -93,3 +93,9 @@ test: netlist cosim extract
 
 clean:
 	rm -rf build
+
+# sequencer bench and reset test in Icarus
+.PHONY: seq
+seq:
+	bench/seq_run.sh bench
+	bench/seq_run.sh reset
