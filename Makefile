@@ -97,3 +97,9 @@ clean:
 .PHONY: flow
 flow:
 	$(PYTHON) flow/seq_flow.py
+
+# sequencer bench and reset test in Icarus
+.PHONY: seq
+seq:
+	bench/seq_run.sh bench
+	bench/seq_run.sh reset
