@@ -4,7 +4,7 @@ SHELL := bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS := vco_pair vco_tail vco_bank vco_buffer
-BENCHES := coil startup kick tune wake pd push tail_fm
+BENCHES := coil startup kick tune wake pd push tail_fm model
 LEAVES := vco_pair vco_tail vco_bank
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -13,7 +13,7 @@ PYTHON ?= python3
 NETLISTS := $(BLOCKS:%=build/%.spice)
 COSIM := build/cosim/wake_seq_cosim.so
 
-.PHONY: all netlist cosim layout extract figures pex typ corners mismatch test clean
+.PHONY: all netlist cosim layout extract figures pex typ corners mismatch model wake test clean
 
 all: netlist cosim extract
 
@@ -70,6 +70,16 @@ $(COSIM): rtl/wake_seq_cosim.sv rtl/wake_seq.sv
 # every bench side by side, one ngspice thread each, so the wake bench alone sets the time
 typ: netlist cosim extract
 	signoff sim signoff/vco.toml $(BENCHES) --corner typ --samples 0 -j $(words $(BENCHES))
+
+# the model's parameters at typ, then the model against the transistors at every code
+model: netlist cosim extract
+	signoff sim signoff/vco.toml model --corner typ --samples 0 --out build/model
+	@grep '^code' build/model/spec/model/typ/command.log
+
+# the wake-up on the transistors at typ, then the sequencer around the model
+wake: netlist cosim extract
+	signoff sim signoff/vco.toml wake --corner typ --samples 0 --out build/wake
+	bench/seq_run.sh bench
 
 # outside CI: both write their section of doc/corners.rst
 corners: netlist cosim

@@ -332,3 +332,33 @@ puts code 7 at 5.319 GHz (below 5.35), and ss MOS with bcs passives at 125 C put
 and about 10% more unit capacitance with 10 fF less in the fixed pair is needed, which would
 raise the largest step at slow_hot to about 2.3%. That change is not made, and the miss
 stands on the pending list.
+
+The real-number model
+---------------------
+
+The model bench fits the tank at codes 0 and 7 and predicts codes 1 to 6. Its first run at typ
+(``signoff sim signoff/vco.toml model --corner typ``) stopped on its own clock check: the
+check counted the model clock's rising edges in a 20 ns window, and one edge more or less is
+1% at 5 GHz, so a correct clock read 4.95 GHz against 4.930. The check now takes the time
+between the first and the last edge in the window, and agrees within 4 ppm. The second run gave
+the model within 0.03% of the transistors at every code, -113.8 dBc/Hz from Leeson and -108.3
+with the tail's FM term. At the other four corners the Leeson figure is worst at slow_hot
+(-110.5 dBc/Hz), where the loaded Q falls to 6.4 and the swing to 0.74 V, and the total is worst
+at fast_cold (-106.4), where the tail term dominates.
+
+The sequencer's bench found that the model's equations did not run at time zero in Icarus when
+its inputs were constant from the start (``always @*`` waits for a change), so the frequency
+stayed at zero and the clock loop spun without advancing time. With PD low from time zero the
+settled flag also rose at once. The equations are now ``always_comb``, which runs at time zero,
+the clock loop waits for PD or the frequency to change, and the wake-up timer starts after a
+zero delay so that it reads the wake-up time of the current inputs.
+
+The second circuit fault was first drawn in the bank's layout script: the third unit given to
+bit 2 instead of bit 1, which breaks the binary weights and would move the model's frequency
+error at the predicted codes. The fault's build could not make an extraction, because ``signoff
+extract`` compares the layout with the schematic first and stops on the mismatch, so a layout
+slip never reaches the simulations of vco.toml (LVS in vco_core.toml catches it instead). The
+fault is now a slip in the tail's schematic, which the FM term's replica simulates: the gate
+labels of the filter's bypass switch swapped, so that the bypass conducts while FAST is low. In
+a patched copy the model bench at typ gave -97.4 dBc/Hz in total (the tail's noise current at
+1 MHz rose from 37 to 155 pA/rtHz), against -105.

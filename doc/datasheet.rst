@@ -1,0 +1,167 @@
+wenmere-vco datasheet
+=====================
+
+wenmere-vco is a 5.2 GHz differential LC oscillator hard macro in IHP SG13G2. An NMOS
+cross-coupled pair (sg13_lv_nmos) drives one centre-tapped symmetric coil of 2 nH, a 3-bit
+bank of MIM-switch-MIM units sets the band in eight codes from about 4.93 to 5.53 GHz at
+typical, and a cascode tail mirror from a 100 uA reference sets 3 mA in the pair and powers
+the core down. A CML buffer drives the mixer's input, 150 fF per side. The wake-up sequencer
+wake_seq, synthesised with sg13g2_stdcell, fast-charges the tail's bias filter after PD falls
+and raises READY 13 reference-clock cycles after the synchronised release, once the carrier
+has settled.
+
+Pair, tail and bank form the drawn cell vco_core. The coil is a SPICE model kept outside the
+drawn core, and the buffer is a schematic. Every transistor figure below comes from the macro
+with the core's extraction in place.
+
+.. image:: figures/vco_core.png
+   :width: 480
+   :alt: vco_core as drawn
+
+Ports
+-----
+
+.. list-table:: vco_macro
+   :header-rows: 1
+   :widths: 14 12 24 50
+
+   * - port
+     - direction
+     - level
+     - function
+   * - VDD
+     - supply
+     - 1.2 V (1.08 to 1.32 V)
+     - supply, also the coil's centre tap
+   * - VSS
+     - supply
+     - 0 V
+     - ground
+   * - IREF
+     - input
+     - 100 uA into the pin
+     - reference from the chip's bias generator, opened in power-down; the pin sits at
+       least 0.3 V below VDD
+   * - PD
+     - input
+     - 0 or VDD
+     - power-down, active high; must be high while the supply comes up
+   * - FAST
+     - input
+     - 0 or VDD
+     - bypasses the tail's bias filter while high, driven by wake_seq
+   * - B0, B1, B2
+     - input
+     - 0 or VDD
+     - band code, B2 the MSB; code 0 is the lowest frequency and 7 the highest
+   * - OUTP, OUTN
+     - output
+     - at least 400 mVpp differential
+     - buffer outputs into the mixer, 150 fF per side
+
+.. list-table:: wake_seq
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - port
+     - direction
+     - function
+   * - clk
+     - input
+     - 40 MHz reference clock
+   * - pd
+     - input
+     - power-down; resets the sequencer asynchronously, so a pulse shorter than a clock
+       period restarts the sequence
+   * - fast
+     - output
+     - high in power-down, falls 6 cycles after the synchronised release
+   * - ready
+     - output
+     - rises 13 cycles after the synchronised release (350 to 375 ns after PD falls)
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+   * - supply VDD
+     - 1.08 to 1.32 V, typical 1.2 V
+   * - temperature
+     - -40 to 125 C, typical 27 C
+   * - reference current IREF
+     - 100 uA from a PMOS mirror output
+   * - reference clock
+     - 40 MHz
+   * - load
+     - 150 fF per output side
+
+The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss with wcs passives, 1.08 V, -40 C),
+slow_hot (ss with wcs passives, 1.08 V, 125 C), fast_hot (ff with bcs passives, 1.32 V, 125 C)
+and fast_cold (ff with bcs passives, 1.32 V, -40 C).
+
+Performance
+-----------
+
+The table lists every row that the sign-off holds, with its worst value over the corners and
+the corner where it occurs. The view says what was simulated: extracted is the macro with the
+core's extraction, the coil model and the buffer's schematic; model is the coil model or the
+real-number model; RTL is the sequencer's source in Icarus; extracted (routed) is the
+sequencer after the OpenROAD flow with its parasitics. Mismatch rows take every sample at
+every corner.
+
+.. include:: datasheet_rows.rst
+
+RUNNOTE
+
+Main curves
+-----------
+
+CURVES
+
+Real-number model
+-----------------
+
+model/vco_model.sv is the macro for chip simulations. Its inputs are pd, the band code, the
+supply and the reference current, and it gives the frequency, the differential amplitude, the
+supply current, a settled flag, the phase-noise estimate at 1 MHz and a clock at the modelled
+frequency. The equations are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - quantity
+     - equation
+   * - frequency
+     - f = 1 / (2 pi sqrt(L C)), C = C_0 - code C_step + C_swing + code C_swing,step,
+       plus the pushing K_V (VDD - VDD_corner)
+   * - amplitude
+     - V = (2/pi) I_tail R_p, at most the supply-limited swing, with R_p = 1/G(code)
+   * - supply current
+     - I_DD proportional to IREF awake, the power-down current asleep
+   * - wake-up
+     - t = t_charge + 2C / (G_pair - G) ln(0.9 V / sqrt(kT/C))
+   * - phase noise
+     - L(1 MHz) = 10 log10[(2 F k T / P_s)(1 + (f / (2 Q_L 1 MHz))^2)], P_s = V^2 / (2 R_p)
+   * - with the tail
+     - L_total = L + (K_I i_n / (sqrt(2) 1 MHz))^2, added as powers
+
+The n_on C_on + n_off C_off of the bank fold into C_0 and C_step, since n_on + n_off = 7 at
+every code. The model bench (model/extract.py) takes the parameters at each corner from the
+macro's own simulations: .ac of the tank with the pair biased and with the reference nearly
+off at every code (resonance, C from the susceptance's slope, the tank loss G and the pair's
+conductance), .noise at every code (the noise factor F as the noise current at the resonance
+over the loss's own 4kTG), transients at codes 0 and 7 at the corner's supply and 50 mV above
+(the large-signal shift, the swing and the pushing), a bias transient with the coil replaced
+by its resistance (the charge time and the power-down current), and the tail FM bench (K_I
+and i_n). Codes 0 and 7 are the fit codes. The model's frequency at codes 1 to 6 is a
+prediction from the two-point fit, and at typ the bench compares all eight codes with one
+transient that steps through them.
+
+The phase noise is an estimate. ngspice has no periodic noise analysis, so F comes from
+.noise at the bias point, where the pair conducts all the time, and the estimate takes the
+tail's noise current at 1 MHz from a schematic replica of the tail.
