@@ -77,8 +77,13 @@ Both build what they need first: the leaf netlists from xschem into build/, the 
 | make corners | the short benches at the corner crossings, into doc/corners.rst (outside CI) |
 | make mismatch | 30 fixed-seed samples of tune and startup at typ and at each row's worst corner, into doc/corners.rst (outside CI) |
 | make figures | doc/figures/vco_core.png from the GDS |
+| make model | the model bench at typ: the model's parameters from the macro's own .ac, .noise and transients, then the model against the transistors at every code, side by side |
+| make wake | the wake bench on the transistors at typ, then the sequencer's self-checking bench around the model |
+| make seq | the sequencer's self-checking bench and its Icarus reset test |
+| make flow | wake_seq through the stock OpenROAD flow with sg13g2_stdcell (flow/README.md) |
+| make datasheet | a fresh sign-off run of both configurations, then the datasheet's plots and table (doc/datasheet.rst) |
 
-The project needs ngspice 45, xschem, Magic, Verilator, the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), Python 3 with NumPy, pytest and the klayout module, and the `signoff` command. `signoff` is the project's sign-off. It runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice 45, xschem, Magic, Verilator, Icarus Verilog, OpenROAD with Yosys and the OpenROAD flow scripts in $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), Python 3 with NumPy, pytest and the klayout module, and the `signoff` command. `signoff` is the project's sign-off. It runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## Ports
 
@@ -105,6 +110,24 @@ wake_seq:
 
 In ngspice the sequencer runs through d_cosim as wake_seq_cosim, with in[1:0] = {pd, clk} and out[1:0] = {ready, fast}.
 
+vco_model, the real-number model for chip simulations (model/vco_model.sv, not for synthesis):
+
+| port | direction | type | function |
+|---|---|---|---|
+| pd | input | logic | power-down, active high |
+| code | input | logic [2:0] | band code |
+| vdd | input | real, V | supply, for the pushing |
+| iref | input | real, A | reference current; the tail, the supply current and the charge time follow it |
+| freq_hz | output | real, Hz | carrier frequency |
+| amplitude_v | output | real, V | peak differential amplitude at the tank, 0 in power-down |
+| idd_a | output | real, A | supply current, VDD and IREF together |
+| pn_1m_dbc | output | real, dBc/Hz | Leeson estimate at 1 MHz offset |
+| pn_total_1m_dbc | output | real, dBc/Hz | the same with the tail's FM term added |
+| settled | output | logic | rises the modelled wake-up time after PD falls, clears with PD |
+| clk_out | output | logic | toggles at freq_hz while awake |
+
+Its parameters come from the model bench at each corner (model/extract.py writes them into model_parameters.txt in its run folder), and its defaults are round typ values for logic simulations such as the sequencer's bench. The equations and the fit are in [doc/datasheet.rst](doc/datasheet.rst).
+
 ## Layout of the sources
 
 | folder | contents |
@@ -113,7 +136,9 @@ In ngspice the sequencer runs through d_cosim as wake_seq_cosim, with in[1:0] = 
 | layout/ | Magic scripts of vco_pair, vco_tail, vco_bank and vco_core, the GDS post-step for the resistors, extract.toml (the core for `signoff extract`), the merge step for the extraction, our own LU.b and wide-line check (rules.py) and the plot script |
 | spice/ | coil_sym, vco_core and vco_macro |
 | rtl/ | wake_seq and its d_cosim wrapper |
-| bench/ | ngspice decks |
+| model/ | the real-number model and the model bench that takes its parameters |
+| flow/ | OpenROAD configuration and script for wake_seq |
+| bench/ | ngspice decks, and the sequencer's bench, reset test and their runner |
 | meas/ | Python measurement code, run as the benches' post steps |
 | tests/ | pytest, tests/cases/ (own inputs) and tests/faults/ (planted faults) |
 | signoff/ | vco.toml, the locked vco.limits.toml, vco_core.toml for the drawn core, and the pending list |
