@@ -24,4 +24,12 @@ echo "l_nh = $&l_nh"
 echo "q_diff = $&q_diff"
 echo "q_se = $&q_se"
 echo "q_ratio = $&q_ratio"
+
+* Q over the range for the datasheet, after the figures so that they keep the first sweep
+set wr_singlescale
+set wr_vecnames
+ac dec 40 1g 10g
+let q_diff = imag(v(dp) - v(dn)) / real(v(dp) - v(dn))
+let q_se = imag(v(sp)) / real(v(sp))
+wrdata coil.txt q_diff q_se
 .endc
