@@ -37,7 +37,7 @@ Inoise xmacro.tp xmacro.tn dc 0 trrandom(2 40p 0 0.64u 0)
 .include bench/start.inc
 
 * only what the figures need is kept
-.save v(xmacro.tp) v(xmacro.tn) v(outp) v(outn) v(pd) v(ready) i(vsup)
+.save v(xmacro.tp) v(xmacro.tn) v(outp) v(outn) v(pd) v(fast) v(ready) i(vsup)
 
 .control
 set wr_singlescale
@@ -47,5 +47,5 @@ tran 3.5p 450n 0 3.5p
 let tank = v(xmacro.tp) - v(xmacro.tn)
 let out = v(outp) - v(outn)
 let supply = i(vsup)
-wrdata wake.txt tank out pd ready supply
+wrdata wake.txt tank out pd fast ready supply
 .endc
