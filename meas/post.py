@@ -46,15 +46,20 @@ def kick(folder):
     show("f_ghz", frequency(time, tank, start=end - 20e-9) / 1e9)
 
 
+def code_window(code):
+    """Start and stop of a band code's measurement in the stepping run, past the code's first 10 ns."""
+    return (code * CODE_NS + CODE_SETTLE_NS) * 1e-9, (code + 1) * CODE_NS * 1e-9
+
+
+def code_frequencies(time, tank):
+    return [frequency(time, tank, *code_window(code)) for code in range(CODES)]
+
+
 def tune(folder):
     data = read_table(folder / "tune.txt", ["time", "tank", "out", "stress"])
     time = data["time"]
-    frequencies, swings = [], []
-    for code in range(CODES):
-        start, stop = (code * CODE_NS + CODE_SETTLE_NS) * 1e-9, (code + 1) * CODE_NS * 1e-9
-        frequencies.append(frequency(time, data["tank"], start, stop))
-        _, out = window(time, data["out"], start, stop)
-        swings.append(np.ptp(out))
+    frequencies = code_frequencies(time, data["tank"])
+    swings = [np.ptp(window(time, data["out"], *code_window(code))[1]) for code in range(CODES)]
     steps = steps_pct(frequencies)
     show("f_low_ghz", frequencies[0] / 1e9)
     show("f_high_ghz", frequencies[-1] / 1e9)
