@@ -93,3 +93,8 @@ test: netlist cosim extract
 
 clean:
 	rm -rf build
+
+# datasheet plots from the last complete sign-off run
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots.py build/signoff/vco
