@@ -113,3 +113,18 @@ flow:
 seq:
 	bench/seq_run.sh bench
 	bench/seq_run.sh reset
+
+# datasheet plots from the last complete sign-off run
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots.py build/signoff/vco
+
+# A fresh run of both configurations, then the plots and the table of rows. The table marks a
+# missed row as not met, so the datasheet is written whatever the verdicts.
+.PHONY: datasheet
+datasheet: netlist cosim extract
+	signoff run signoff/vco.toml > build/signoff/vco.log 2>&1 & vco=$$!; \
+	signoff run signoff/vco_core.toml > build/signoff/vco_core.log 2>&1; wait $$vco; \
+	tail -n 1 build/signoff/vco.log build/signoff/vco_core.log
+	$(PYTHON) doc/plots.py build/signoff/vco
+	$(PYTHON) doc/datasheet.py --run "make datasheet of $$(date +%F)"
