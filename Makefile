@@ -123,7 +123,7 @@ plots:
 # missed row as not met, so the datasheet is written whatever the verdicts.
 .PHONY: datasheet
 datasheet: netlist cosim extract
-	signoff run signoff/vco.toml > build/signoff/vco.log 2>&1 & vco=$$!; \
+	mkdir -p build/signoff; signoff run signoff/vco.toml > build/signoff/vco.log 2>&1 & vco=$$!; \
 	signoff run signoff/vco_core.toml > build/signoff/vco_core.log 2>&1; wait $$vco; \
 	tail -n 1 build/signoff/vco.log build/signoff/vco_core.log
 	$(PYTHON) doc/plots.py build/signoff/vco
