@@ -17,6 +17,7 @@ CODE_NS = 22.0
 CODE_SETTLE_NS = 10.0
 PUSH_VOLTS = 0.05
 WAKE_WINDOW = 1e-9
+FINAL_WINDOW = 30e-9
 CARRIER_FLOOR = 0.1
 FM_WINDOW = 15e-9
 FM_OFFSET = 1e6
@@ -99,6 +100,74 @@ def wake(folder):
     show("idd_ma", -np.mean(supply) * 1e3)
 
 
+def restart(name, middles, swings, cause, release, stop, ready):
+    """Figures of one restart, from PD rising at cause, and its final swing, taken just before stop."""
+    full = (middles - 0.5 * WAKE_WINDOW >= release) & (middles + 0.5 * WAKE_WINDOW <= stop)
+    last = full & (middles >= stop - FINAL_WINDOW)
+    if not np.any(last):
+        raise MeasureError(f"{name}: no swing recorded in the {FINAL_WINDOW * 1e9:.3g} ns before {stop * 1e9:.4g} ns")
+    final = np.mean(swings[last])
+    settled = settling_time(middles[full], swings[full], final)
+    risen = ready[(ready > release) & (ready < stop)]
+    if len(risen) != 1:
+        raise MeasureError(f"{name}: READY rises {len(risen)} times after the release at {release * 1e9:.4g} ns, "
+                           "once expected")
+    dip = swings[(middles > cause) & (middles < settled)]
+    if len(dip) == 0:
+        raise MeasureError(f"{name}: no swing recorded between PD rising and settling")
+    settle_ns = (settled - release) * 1e9
+    ready_ns = (risen[0] - release) * 1e9
+    figures = {f"{name}_settle_ns": settle_ns, f"{name}_ready_ns": ready_ns,
+               f"{name}_ready_after_settle_ns": ready_ns - settle_ns, f"{name}_dip_pct": 100 * np.min(dip) / final}
+    return final, figures
+
+
+def pd_pulse(folder):
+    data = read_table(folder / "pd_pulse.txt", ["time", "tank", "pd", "ready", "fast", "clk"])
+    time, end = data["time"], data["time"][-1]
+    level = 0.5 * np.max(data["pd"])
+    rises = {name: crossings(time, data[name], level, "rise") for name in ("pd", "ready", "fast", "clk")}
+    falls = {name: crossings(time, data[name], level, "fall") for name in ("pd", "ready")}
+
+    # PD starts high, so three falls and two rises alternate
+    if len(falls["pd"]) != 3 or len(rises["pd"]) != 2:
+        raise MeasureError(f"PD falls {len(falls['pd'])} and rises {len(rises['pd'])} times, 3 and 2 expected")
+    first, charge_release, pulse_release = falls["pd"]
+    charge_pd, pulse_pd = rises["pd"]
+    if np.interp(charge_pd, time, data["fast"]) < level:
+        raise MeasureError(f"FAST is already low when PD rises at {charge_pd * 1e9:.4g} ns, not in the fast charge")
+    inside = rises["clk"][(rises["clk"] >= pulse_pd) & (rises["clk"] <= pulse_release)]
+    if len(inside):
+        raise MeasureError(f"a rising clock edge at {inside[0] * 1e9:.4g} ns lies inside the PD pulse")
+
+    # READY low and FAST high at once on the pulse
+    if len(rises["ready"]) != 2 or len(falls["ready"]) != 1:
+        raise MeasureError(f"READY rises {len(rises['ready'])} and falls {len(falls['ready'])} times, 2 and 1 expected")
+    low = falls["ready"][0]
+    if not pulse_pd <= low <= pulse_release:
+        raise MeasureError(f"READY falls at {low * 1e9:.4g} ns, outside the PD pulse")
+    high = rises["fast"][(rises["fast"] >= pulse_pd) & (rises["fast"] <= pulse_release)]
+    if len(high) != 1:
+        raise MeasureError(f"FAST rises {len(high)} times inside the PD pulse, once expected")
+
+    # the tank noise in power-down sets the floor that a carrier must clear, as in the wake bench
+    middles, swings = window_envelope(time, data["tank"], WAKE_WINDOW)
+    before = swings[middles + 0.5 * WAKE_WINDOW <= first]
+    if len(before) == 0:
+        raise MeasureError("no tank swing recorded before the first PD release")
+    floor = max(CARRIER_FLOOR, 20 * np.median(before))
+    charge_final, charge = restart("charge", middles, swings, charge_pd, charge_release, pulse_pd, rises["ready"])
+    pulse_final, pulse = restart("pulse", middles, swings, pulse_pd, pulse_release, end, rises["ready"])
+    if min(charge_final, pulse_final) < floor:
+        raise MeasureError(f"no carrier after a restart: final swings {charge_final:.3g} and {pulse_final:.3g} V, "
+                           f"at least {floor:.3g} V expected")
+
+    for name, value in {**charge, **pulse}.items():
+        show(name, value)
+    show("pulse_ready_low_ns", (low - pulse_pd) * 1e9)
+    show("pulse_fast_high_ns", (high[0] - pulse_pd) * 1e9)
+
+
 def push(folder):
     low = read_table(folder / "push_low.txt", ["time", "tank"])
     high = read_table(folder / "push_high.txt", ["time", "tank"])
@@ -155,7 +224,7 @@ def tail_fm(folder):
     show("tail_ma", np.mean(low["tail"]) * 1e3)
 
 
-BENCHES = {"kick": kick, "tune": tune, "wake": wake, "push": push, "startup": startup,
+BENCHES = {"kick": kick, "tune": tune, "wake": wake, "pd_pulse": pd_pulse, "push": push, "startup": startup,
            "tail_fm": tail_fm}
 
 

@@ -127,6 +127,71 @@ def test_wake_without_a_carrier_fails(tmp_path, amplitude):
     assert done.returncode != 0 and "no carrier" in done.stderr
 
 
+def pd_pulse_file(folder, events=(23e-9, 88e-9, 98e-9, 458e-9, 468e-9), ready_edges=None, fast_falls=None):
+    """The deck's sequence on a 2.5 GHz carrier that ramps from 40 to 70 ns after each release."""
+    release, charge_pd, charge_release, pulse_pd, pulse_release = events
+    time = np.arange(0, 840e-9, 10e-12)
+    pd = np.where((time < release) | ((time >= charge_pd) & (time < charge_release))
+                  | ((time >= pulse_pd) & (time < pulse_release)), 1.2, 0.0)
+    latest = np.select([time >= pulse_release, time >= charge_release, time >= release],
+                       [pulse_release, charge_release, release], np.inf)
+    grow = np.where(pd > 0, 0.0, np.clip((time - latest - 40e-9) / 30e-9, 0, 1))
+    tank = (0.001 + 0.9 * grow) * np.sin(2 * np.pi * 2.5e9 * time)
+    rise, fall, rise_again = ready_edges or (453.1e-9, pulse_pd + 0.2e-9, 828.1e-9)
+    ready = np.where(((time >= rise) & (time < fall)) | (time >= rise_again), 1.2, 0.0)
+    fast = np.where((time < charge_release + 180e-9) | ((time >= pulse_pd + 0.25e-9) & (time < pulse_release + 185e-9)),
+                    1.2, 0.0)
+    if fast_falls:
+        fast[(time >= fast_falls) & (time < charge_pd)] = 0.0
+    clk = np.where((time - 3.05e-9) % 25e-9 < 12.5e-9, 1.2, 0.0)
+    write(folder / "pd_pulse.txt", {"time": time, "tank": tank, "pd": pd, "ready": ready, "fast": fast, "clk": clk})
+
+
+def test_pd_pulse_figures(tmp_path):
+    pd_pulse_file(tmp_path)
+    done = run("pd_pulse", tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    # the envelope enters the 10% band at 90% of its ramp, 67 ns after each release
+    for name, ready_ns in (("charge", 355.1), ("pulse", 360.1)):
+        assert found[f"{name}_settle_ns"] == pytest.approx(67, abs=1)
+        assert found[f"{name}_ready_ns"] == pytest.approx(ready_ns, abs=0.05)
+        assert found[f"{name}_ready_after_settle_ns"] == pytest.approx(ready_ns - 67, abs=1)
+        assert found[f"{name}_dip_pct"] == pytest.approx(100 * 0.001 / 0.901, rel=0.02)
+    assert found["pulse_ready_low_ns"] == pytest.approx(0.2, abs=0.02)
+    assert found["pulse_fast_high_ns"] == pytest.approx(0.25, abs=0.02)
+
+
+def test_pd_pulse_ready_before_settling_is_negative(tmp_path):
+    pd_pulse_file(tmp_path, ready_edges=(153.1e-9, 458.2e-9, 828.1e-9))
+    found = figures(run("pd_pulse", tmp_path).stdout)
+    assert found["charge_ready_after_settle_ns"] == pytest.approx(55.1 - 67, abs=1)
+
+
+@pytest.mark.parametrize("case, message", [
+    ({"ready_edges": (453.1e-9, 457e-9, 828.1e-9)}, "outside the PD pulse"),
+    ({"ready_edges": (828.1e-9, 458.2e-9, 453.1e-9)}, "READY rises"),
+    ({"events": (23e-9, 88e-9, 98e-9, 448e-9, 458e-9)}, "clock edge"),
+    ({"fast_falls": 60e-9}, "fast charge"),
+])
+def test_pd_pulse_with_a_swapped_edge_fails(tmp_path, case, message):
+    pd_pulse_file(tmp_path, **case)
+    done = run("pd_pulse", tmp_path)
+    assert done.returncode != 0
+    assert message in done.stderr
+
+
+def test_pd_pulse_garbled_waveform_fails(tmp_path):
+    pd_pulse_file(tmp_path)
+    path = tmp_path / "pd_pulse.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[5000].split()
+    lines[5000] = " ".join(fields[:2] + ["nan?x"] + fields[3:])
+    path.write_text("\n".join(lines) + "\n")
+    done = run("pd_pulse", tmp_path)
+    assert done.returncode != 0 and "not a number" in done.stderr
+
+
 def startup_files(folder, ratios):
     frequency = np.linspace(4.4e9, 6.0e9, 81)
     for code, ratio in enumerate(ratios):
