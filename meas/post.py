@@ -100,13 +100,16 @@ def wake(folder):
     show("idd_ma", -np.mean(supply) * 1e3)
 
 
-def restart(name, middles, swings, cause, release, stop, ready):
+def restart(name, data, middles, swings, cause, release, stop, ready):
     """Figures of one restart, from PD rising at cause, and its final swing, taken just before stop."""
     full = (middles - 0.5 * WAKE_WINDOW >= release) & (middles + 0.5 * WAKE_WINDOW <= stop)
     last = full & (middles >= stop - FINAL_WINDOW)
     if not np.any(last):
         raise MeasureError(f"{name}: no swing recorded in the {FINAL_WINDOW * 1e9:.3g} ns before {stop * 1e9:.4g} ns")
     final = np.mean(swings[last])
+    _, gate = window(data["time"], data["gate"], stop - FINAL_WINDOW, stop)
+    if np.mean(gate) <= 0:
+        raise MeasureError(f"{name}: the filtered gate ends at {np.mean(gate):.3g} V, not charged")
     settled = settling_time(middles[full], swings[full], final)
     risen = ready[(ready > release) & (ready < stop)]
     if len(risen) != 1:
@@ -118,12 +121,13 @@ def restart(name, middles, swings, cause, release, stop, ready):
     settle_ns = (settled - release) * 1e9
     ready_ns = (risen[0] - release) * 1e9
     figures = {f"{name}_settle_ns": settle_ns, f"{name}_ready_ns": ready_ns,
-               f"{name}_ready_after_settle_ns": ready_ns - settle_ns, f"{name}_dip_pct": 100 * np.min(dip) / final}
+               f"{name}_ready_after_settle_ns": ready_ns - settle_ns, f"{name}_dip_pct": 100 * np.min(dip) / final,
+               f"{name}_gate_pct": 100 * np.interp(release, data["time"], data["gate"]) / np.mean(gate)}
     return final, figures
 
 
 def pd_pulse(folder):
-    data = read_table(folder / "pd_pulse.txt", ["time", "tank", "pd", "ready", "fast", "clk"])
+    data = read_table(folder / "pd_pulse.txt", ["time", "tank", "pd", "ready", "fast", "clk", "gate"])
     time, end = data["time"], data["time"][-1]
     level = 0.5 * np.max(data["pd"])
     rises = {name: crossings(time, data[name], level, "rise") for name in ("pd", "ready", "fast", "clk")}
@@ -156,8 +160,8 @@ def pd_pulse(folder):
     if len(before) == 0:
         raise MeasureError("no tank swing recorded before the first PD release")
     floor = max(CARRIER_FLOOR, 20 * np.median(before))
-    charge_final, charge = restart("charge", middles, swings, charge_pd, charge_release, pulse_pd, rises["ready"])
-    pulse_final, pulse = restart("pulse", middles, swings, pulse_pd, pulse_release, end, rises["ready"])
+    charge_final, charge = restart("charge", data, middles, swings, charge_pd, charge_release, pulse_pd, rises["ready"])
+    pulse_final, pulse = restart("pulse", data, middles, swings, pulse_pd, pulse_release, end, rises["ready"])
     if min(charge_final, pulse_final) < floor:
         raise MeasureError(f"no carrier after a restart: final swings {charge_final:.3g} and {pulse_final:.3g} V, "
                            f"at least {floor:.3g} V expected")

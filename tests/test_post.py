@@ -144,7 +144,15 @@ def pd_pulse_file(folder, events=(23e-9, 88e-9, 98e-9, 458e-9, 468e-9), ready_ed
     if fast_falls:
         fast[(time >= fast_falls) & (time < charge_pd)] = 0.0
     clk = np.where((time - 3.05e-9) % 25e-9 < 12.5e-9, 1.2, 0.0)
-    write(folder / "pd_pulse.txt", {"time": time, "tank": tank, "pd": pd, "ready": ready, "fast": fast, "clk": clk})
+    # the filtered gate loses 20 mV/ns in PD and wins it back after the release
+    gate = np.where(time < release, 0.0, 0.7)
+    for start, stop in ((charge_pd, charge_release), (pulse_pd, pulse_release)):
+        inside = (time >= start) & (time < stop)
+        gate[inside] = 0.7 - 2e7 * (time[inside] - start)
+        after = (time >= stop) & (time < 2 * stop - start)
+        gate[after] = 0.7 - 2e7 * (2 * stop - start - time[after])
+    write(folder / "pd_pulse.txt", {"time": time, "tank": tank, "pd": pd, "ready": ready, "fast": fast, "clk": clk,
+                                    "gate": gate})
 
 
 def test_pd_pulse_figures(tmp_path):
@@ -158,6 +166,7 @@ def test_pd_pulse_figures(tmp_path):
         assert found[f"{name}_ready_ns"] == pytest.approx(ready_ns, abs=0.05)
         assert found[f"{name}_ready_after_settle_ns"] == pytest.approx(ready_ns - 67, abs=1)
         assert found[f"{name}_dip_pct"] == pytest.approx(100 * 0.001 / 0.901, rel=0.02)
+        assert found[f"{name}_gate_pct"] == pytest.approx(100 * 0.5 / 0.7, rel=1e-3)
     assert found["pulse_ready_low_ns"] == pytest.approx(0.2, abs=0.02)
     assert found["pulse_fast_high_ns"] == pytest.approx(0.25, abs=0.02)
 
