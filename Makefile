@@ -4,7 +4,7 @@ SHELL := bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS := vco_pair vco_tail vco_bank vco_buffer
-BENCHES := coil startup kick tune wake pd push tail_fm
+BENCHES := coil startup kick tune wake pd push tail_fm pd_pulse
 LEAVES := vco_pair vco_tail vco_bank
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -67,7 +67,7 @@ $(COSIM): rtl/wake_seq_cosim.sv rtl/wake_seq.sv
 	cd build/cosim && ngspice vlnggen -- --top-module wake_seq_cosim $(abspath $^) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
-# every bench side by side, one ngspice thread each, so the wake bench alone sets the time
+# every bench side by side, one ngspice thread each, so the longest one (pd_pulse) sets the time
 typ: netlist cosim extract
 	signoff sim signoff/vco.toml $(BENCHES) --corner typ --samples 0 -j $(words $(BENCHES))
 
