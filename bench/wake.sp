@@ -19,7 +19,8 @@ Rb2 b2_drive b2 1k
 * sequencer: its bridges have set thresholds, delays and edges
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
 .model to_pin dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
-.model sequencer d_cosim simulation="$ROOT/build/cosim/wake_seq_cosim.so"
+* ngspice's default output delay of 1 ns, written out; slower than an sg13g2 flop
+.model sequencer d_cosim simulation="$ROOT/build/cosim/wake_seq_cosim.so" delay=1n
 Apins [pd clk] [pd_logic clk_logic] to_logic
 Aseq [pd_logic clk_logic] [ready_logic fast_logic] sequencer
 Aout [ready_logic fast_logic] [ready_drive fast_drive] to_pin
