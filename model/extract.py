@@ -119,29 +119,27 @@ def start_lines(kick):
             f"alterparam kick = {kick}", "reset"]
 
 
-def fit_deck(vdd):
-    """Transients at the fit codes, at the corner's supply and 50 mV above, from a 200 mV kick."""
-    lines = [prologue("model: large-signal frequency at the fit codes"),
+def fit_deck(vdd, code, name):
+    """A transient at one fit code, at the corner's supply (low) or 50 mV above (high), from a 200 mV kick."""
+    b0, b1, b2 = code_bits(code)
+    supply = vdd + (PUSH_VOLTS if name == "high" else 0.0)
+    lines = [prologue(f"model: large-signal frequency at code {code}, supply {name}"),
              f".include {ROOT / 'bench' / 'pins.inc'}",
-             ".param pd_start=0 t_on=1u fast=0 b0=0 b1=0 b2=0",
+             f".param pd_start=0 t_on=1u fast=0 b0={b0} b1={b1} b2={b2}",
              ".param tp_start={vdd} tn_start={vdd} kick=0",
              "Xmacro vdd 0 iref pd fast b0 b1 b2 outp outn vco_macro",
              ".ic v(xmacro.tp)={tp_start+kick/2} v(xmacro.tn)={tn_start-kick/2}",
              ".save v(xmacro.tp) v(xmacro.tn) i(vsup)",
              ".control",
              "set wr_singlescale",
-             "set wr_vecnames"]
-    for code in FIT_CODES:
-        b0, b1, b2 = code_bits(code)
-        for name, supply in (("low", vdd), ("high", vdd + PUSH_VOLTS)):
-            lines += [f"alterparam b0 = {b0}", f"alterparam b1 = {b1}", f"alterparam b2 = {b2}",
-                      f"alterparam vdd = {supply:.4f}"]
-            lines += start_lines(KICK_V)
-            lines += [f"tran 3.5p {FIT_NS:g}n 0 3.5p",
-                      "let tank = v(xmacro.tp) - v(xmacro.tn)",
-                      "let supply = -i(vsup)",
-                      f"wrdata fit_{code}_{name}.txt tank supply"]
-    lines += [".endc", ".end", ""]
+             "set wr_vecnames",
+             f"alterparam vdd = {supply:.4f}"]
+    lines += start_lines(KICK_V)
+    lines += [f"tran 3.5p {FIT_NS:g}n 0 3.5p",
+              "let tank = v(xmacro.tp) - v(xmacro.tn)",
+              "let supply = -i(vsup)",
+              f"wrdata fit_{code}_{name}.txt tank supply",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -190,8 +188,9 @@ def bias_deck():
     return "\n".join(lines)
 
 
-def tail_deck():
-    """The tail FM bench, reaching the cells that signoff supplies."""
+def tail_decks():
+    """The tail FM bench, reaching the cells that signoff supplies, as two decks that run side by side:
+    the transient at the bias with the .noise run, and the transient with 2% more reference."""
     text = (ROOT / "bench" / "tail_fm.sp").read_text()
     lines = []
     for line in text.splitlines():
@@ -204,22 +203,48 @@ def tail_deck():
             lines.append(f".include {ROOT / match.group(1)}")
         else:
             lines.append(line)
-    return "\n".join(lines) + "\n"
+
+    def anchor(test, what):
+        found = [index for index, line in enumerate(lines) if test(line)]
+        if len(found) != 1:
+            raise MeasureError(f"bench/tail_fm.sp: {len(found)} lines of {what}, one expected")
+        return found[0]
+
+    starts = [index for index, line in enumerate(lines) if line.startswith(".include") and line.endswith("start_op.inc")]
+    if len(starts) != 2:
+        raise MeasureError(f"bench/tail_fm.sp: {len(starts)} transient starts, two expected")
+    step = anchor(lambda line: line.startswith("* 2% more reference"), "the reference step")
+    noise = anchor(lambda line: line.startswith("* noise of the replica"), "the noise run")
+    end = anchor(lambda line: line.strip() == ".endc", ".endc")
+    if not starts[0] < step < starts[1] < noise < end:
+        raise MeasureError("bench/tail_fm.sp: its parts are not in the order bias, step, noise")
+    low = lines[:step] + lines[noise:]
+    high = lines[:starts[0]] + lines[step:noise] + lines[end:]
+    return "\n".join(low) + "\n", "\n".join(high) + "\n"
 
 
-def run_deck(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
-    failed = result.returncode != 0
-    for line in log.read_text(errors="replace").splitlines():
-        if re.match(r"\s*(error|Error|ERROR)\b", line) or "simulation(s) aborted" in line:
-            failed = True
-    if failed:
-        raise MeasureError(f"ngspice failed on {deck.name} (exit {result.returncode}), see {log}")
+def run_decks(folder, decks):
+    """Runs the decks side by side, one ngspice thread each, and fails if any of them failed."""
+    running = []
+    for name, text in decks.items():
+        deck = folder / f"{name}.sp"
+        deck.write_text(text)
+        log = folder / f"{name}.log"
+        with open(log, "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                       stderr=subprocess.STDOUT)
+        running.append((deck, log, process))
+    failures = []
+    for deck, log, process in running:
+        status = process.wait()
+        failed = status != 0
+        for line in log.read_text(errors="replace").splitlines():
+            if re.match(r"\s*(error|Error|ERROR)\b", line) or "simulation(s) aborted" in line:
+                failed = True
+        if failed:
+            failures.append(f"ngspice failed on {deck.name} (exit {status}), see {log}")
+    if failures:
+        raise MeasureError("; ".join(failures))
 
 
 # figures from the waveforms
@@ -361,8 +386,17 @@ def show(name, value):
 
 
 def measure(folder, corner, vdd, temp_c, compare):
+    # every deck at once: they share no results
+    decks = {"ac": ac_deck(), "bias": bias_deck()}
+    for code in FIT_CODES:
+        for name in ("low", "high"):
+            decks[f"fit_{code}_{name}"] = fit_deck(vdd, code, name)
+    decks["tail_fm_low"], decks["tail_fm_high"] = tail_decks()
+    if compare:
+        decks["step"] = step_deck()
+    run_decks(folder, decks)
+
     # tank at every code
-    run_deck(folder, "ac", ac_deck())
     bias = read_table(folder / "op.txt", ["iref", "tail"], min_rows=1)
     iref, tail = float(bias["iref"][0]), float(bias["tail"][0])
     if iref <= 0 or tail <= 0:
@@ -382,7 +416,6 @@ def measure(folder, corner, vdd, temp_c, compare):
                       "q": 2 * np.pi * f0 * capacitance / loss}
 
     # large-signal frequency and swing at the fit codes
-    run_deck(folder, "fit", fit_deck(vdd))
     fits = {}
     for code in FIT_CODES:
         fits[code] = {}
@@ -394,14 +427,12 @@ def measure(folder, corner, vdd, temp_c, compare):
             fits[code][name] = (f, amplitude, supply)
 
     # power-down current and the charge of the bias
-    run_deck(folder, "bias", bias_deck())
     data = read_table(folder / "bias.txt", ["time", "supply", "tail"])
     release = 100e-9
     idd_off = np.mean(window(data["time"], data["supply"], 50e-9, release)[1])
     charge = charge_time(data["time"], data["tail"], release)
 
     # tail FM
-    run_deck(folder, "tail_fm", tail_deck())
     slope, noise_current, _ = tail_fm_terms(folder)
 
     # the model's parameters: L from the susceptance, C per code from L and the resonance
@@ -458,7 +489,6 @@ def measure(folder, corner, vdd, temp_c, compare):
               f"{model[code][3]:.1f} dBc/Hz ({'fit' if code in FIT_CODES else 'predicted'})")
 
     if compare:
-        run_deck(folder, "step", step_deck())
         data = read_table(folder / "step.txt", ["time", "tank"])
         errors = []
         for code in range(CODES):
