@@ -2,9 +2,10 @@
 # the fixed pair above them and the per-bit logic below. TP plates are on
 # the west side and TN plates on the east, each side the mirror of the other.
 
-# Unit and fixed-pair plate sides (um); the fixed pair re-centres the band
-set unit_side 5.85
-set fixed_side 6.3
+# Unit and fixed-pair plate sides (um): the units set the band wide enough for
+# both MIM-against-MOS crossings with steps under 2.5%, the fixed pair centres it
+set unit_side 6.04
+set fixed_side 6.06
 
 file mkdir build/layout
 drc off
