@@ -4,7 +4,7 @@ SHELL := bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS := vco_pair vco_tail vco_bank vco_buffer
-BENCHES := coil startup kick tune wake pd push tail_fm model pd_pulse
+BENCHES := coil startup kick tune wake pd push tail_fm model
 LEAVES := vco_pair vco_tail vco_bank
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -55,9 +55,11 @@ figures: build/layout/vco_core.gds
 	@mkdir -p doc/figures
 	$(PYTHON) layout/plot.py $< doc/figures/vco_core.png
 
-# extracted core at typ in every bench
+# extracted core at typ in every bench, and the restarts of signoff/vco_restart.toml beside them
 pex: netlist cosim extract
-	signoff sim signoff/vco.toml $(BENCHES) --corner typ --samples 0 -j $(words $(BENCHES))
+	signoff sim signoff/vco_restart.toml pd_pulse --corner typ --samples 0 --out build/restart & restart=$$!; \
+	signoff sim signoff/vco.toml $(BENCHES) --corner typ --samples 0 -j $(words $(BENCHES)); status=$$?; \
+	wait $$restart && exit $$status
 
 cosim: $(COSIM)
 
@@ -69,7 +71,9 @@ $(COSIM): rtl/wake_seq_cosim.sv rtl/wake_seq.sv
 
 # every bench side by side, one ngspice thread each, so the longest one (pd_pulse) sets the time
 typ: netlist cosim extract
-	signoff sim signoff/vco.toml $(BENCHES) --corner typ --samples 0 -j $(words $(BENCHES))
+	signoff sim signoff/vco_restart.toml pd_pulse --corner typ --samples 0 --out build/restart & restart=$$!; \
+	signoff sim signoff/vco.toml $(BENCHES) --corner typ --samples 0 -j $(words $(BENCHES)); status=$$?; \
+	wait $$restart && exit $$status
 
 # the model's parameters at typ, then the model against the transistors at every code
 model: netlist cosim extract
@@ -99,6 +103,8 @@ test: netlist cosim extract
 	done; \
 	status=0; for pid in $${pids[@]}; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/signoff/$$(basename $$config .toml).log; done; \
+	echo "signoff/pending, what is not met yet:"; \
+	if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no rows)"; fi; \
 	exit $$status
 
 clean:
@@ -119,12 +125,15 @@ seq:
 plots:
 	$(PYTHON) doc/plots.py build/signoff/vco
 
-# A fresh run of both configurations, then the plots and the table of rows. The table marks a
+# A fresh run of every configuration, then the plots and the table of rows. The table marks a
 # missed row as not met, so the datasheet is written whatever the verdicts.
 .PHONY: datasheet
 datasheet: netlist cosim extract
-	mkdir -p build/signoff; signoff run signoff/vco.toml > build/signoff/vco.log 2>&1 & vco=$$!; \
-	signoff run signoff/vco_core.toml > build/signoff/vco_core.log 2>&1; wait $$vco; \
-	tail -n 1 build/signoff/vco.log build/signoff/vco_core.log
+	@mkdir -p build/signoff; pids=(); \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
+	done; \
+	for pid in $${pids[@]}; do wait $$pid; done; \
+	for config in $(CONFIGS); do tail -n 1 build/signoff/$$(basename $$config .toml).log; done
 	$(PYTHON) doc/plots.py build/signoff/vco
 	$(PYTHON) doc/datasheet.py --run "make datasheet of $$(date +%F)"

@@ -147,7 +147,8 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet_rows.rst"))
     arguments = parser.parse_args()
     configs = [("signoff/vco.toml", Path(arguments.build) / "vco", False),
-               ("signoff/vco_core.toml", Path(arguments.build) / "vco_core", True)]
+               ("signoff/vco_core.toml", Path(arguments.build) / "vco_core", True),
+               ("signoff/vco_restart.toml", Path(arguments.build) / "vco_restart", False)]
     try:
         text = table(configs, arguments.run)
     except TableError as error:

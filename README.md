@@ -64,7 +64,7 @@ vco.toml ended SIGNOFF OPEN there: every transistor row met at every corner on t
 
 ```
 make typ     # every bench at typ on the extracted core, side by side, printing its figures
-make test    # pytest of the measurement and layout code, then signoff run on both configurations side by side
+make test    # pytest of the measurement and layout code, then signoff run on every configuration side by side
 ```
 
 Both build what they need first: the leaf netlists from xschem into build/, the layout of the core with Magic into build/layout/, its extraction, and the sequencer's d_cosim library with ngspice's vlnggen and Verilator. Other targets:
@@ -81,7 +81,7 @@ Both build what they need first: the leaf netlists from xschem into build/, the 
 | make wake | the wake bench on the transistors at typ, then the sequencer's self-checking bench around the model |
 | make seq | the sequencer's self-checking bench and its Icarus reset test |
 | make flow | wake_seq through the stock OpenROAD flow with sg13g2_stdcell (flow/README.md) |
-| make datasheet | a fresh sign-off run of both configurations, then the datasheet's plots and table (doc/datasheet.rst) |
+| make datasheet | a fresh sign-off run of every configuration, then the datasheet's plots and table (doc/datasheet.rst) |
 
 The project needs ngspice 45, xschem, Magic, Verilator, Icarus Verilog, OpenROAD with Yosys and the OpenROAD flow scripts in $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), Python 3 with NumPy, pytest and the klayout module, and the `signoff` command. `signoff` is the project's sign-off. It runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -141,5 +141,5 @@ Its parameters come from the model bench at each corner (model/extract.py writes
 | bench/ | ngspice decks, and the sequencer's bench, reset test and their runner |
 | meas/ | Python measurement code, run as the benches' post steps |
 | tests/ | pytest, tests/cases/ (own inputs) and tests/faults/ (planted faults) |
-| signoff/ | vco.toml, the locked vco.limits.toml, vco_core.toml for the drawn core, and the pending list |
+| signoff/ | vco.toml, the locked vco.limits.toml, vco_core.toml for the drawn core, vco_restart.toml for the restarts from PD on the transistors, and the pending list |
 | doc/ | design review table, design notes, corner crossings and mismatch (corners.rst), figures |
