@@ -319,6 +319,23 @@ from that run's deck, converged by gmin stepping in 0.5 s. The fallback's soluti
 the figures of that corner (all met). The 1 mV start means nothing in power-down, where the
 tank has no current to keep it, but it stays so that every transient starts the same way.
 
+The whole run with the model and the sequencer
+----------------------------------------------
+
+The run of ``.ci/run`` on a clean clone of commit d647429, with an empty HOME, ended with both
+configurations at SIGNOFF PASS and all five faults caught, but took 46 minutes against 30.
+signoff started the benches in the order of the rows that use them, the locked rows first, so
+pd_pulse, one 840 ns transient of 16.7 minutes and the only bench of the project's own restart
+rows, started 19 minutes in, after every other bench had started. The filter-bypass fault then
+ran the model bench at the five corners, two at a time, for 10.5 minutes, each corner's eight
+ngspice decks one after another. Listing pd_pulse's bench first in vco.toml changed nothing: in
+the run of ``.ci/run`` on a clean clone of da64b05 it again started after the others, 23
+minutes in. The restarts now have a configuration of their own, signoff/vco_restart.toml, with
+the same macro, which ``make test`` runs beside the other two from the start. The model bench
+now runs its decks side by side, one ngspice thread each: 2.2 minutes at typ against 5.6, with
+the same figures (``signoff sim signoff/vco.toml model --corner typ``: -113.7 dBc/Hz, -108.3 in
+total, 0.037% against the transistors).
+
 Crossings
 ---------
 
@@ -330,8 +347,25 @@ range is 0.3% short of the two passive crossings together: ff MOS with wcs passi
 puts code 7 at 5.319 GHz (below 5.35), and ss MOS with bcs passives at 125 C puts code 0 at
 5.139 GHz (just under 5.15). Both move with the MIM corner against the MOS corner, so re-centring cannot fix both,
 and about 10% more unit capacitance with 10 fF less in the fixed pair is needed, which would
-raise the largest step at slow_hot to about 2.3%. That change is not made, and the miss
-stands on the pending list.
+raise the largest step at slow_hot to about 2.3%. The miss first stood on the pending list.
+
+The band was then widened in the bank's schematic and layout script together, each attempt
+judged by the tune bench on the extracted core at the two crossings and at slow_hot, where the
+steps are largest (``signoff sim build/crossings/crossings.toml tune --corner
+ff_wcs_cold,ss_bcs_hot,slow_hot --samples 0``, the configuration that ``make corners`` writes):
+
+1. Units 6.16 um a side (57.9 fF a plate against 52.3, 11% more) and the fixed pair 6.07 um
+   (4.3 fF less each): code 7 at 5.360 GHz at ff_wcs_cold, code 0 at 5.093 GHz at ss_bcs_hot,
+   and the largest step 2.40% at slow_hot. Both band edges passed, but the step was 0.1% from
+   its limit before mismatch, and code 0 moved more and code 7 less than the estimate said,
+   because the off units' capacitance grows with their plates too.
+2. The two runs gave each edge's capacitance against the unit and the fixed pair, and a linear
+   solve for 0.4% margin at both crossings gave units of 6.04 um (6.4% more) and a fixed pair
+   of 6.06 um: code 7 at 5.367 GHz, code 0 at 5.128 GHz and the largest step 2.30%. The first
+   try of the fixed pair at 6.055 um came out of Magic at 6.06 um on its grid, so the schematic
+   now says 6.06 um too.
+
+The second attempt stands. DRC and LVS of the core stayed clean in both.
 
 The real-number model
 ---------------------
