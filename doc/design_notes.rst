@@ -331,7 +331,10 @@ ran the model bench at the five corners, two at a time, for 10.5 minutes, each c
 ngspice decks one after another. Listing pd_pulse's bench first in vco.toml changed nothing: in
 the run of ``.ci/run`` on a clean clone of da64b05 it again started after the others, 23
 minutes in. The restarts now have a configuration of their own, signoff/vco_restart.toml, with
-the same macro, which ``make test`` runs beside the other two from the start. The model bench
+the same macro, which ``make test`` runs beside the other two from the start. Its first
+clean-clone run (5d838e7) failed at once: moving the rows had left pd_pulse's [[bench]] behind
+in neither file, and signoff said so for each of the six rows. The bench now stands in
+vco_restart.toml. The model bench
 now runs its decks side by side, one ngspice thread each: 2.2 minutes at typ against 5.6, with
 the same figures (``signoff sim signoff/vco.toml model --corner typ``: -113.7 dBc/Hz, -108.3 in
 total, 0.037% against the transistors).
