@@ -3,7 +3,7 @@ wenmere-vco datasheet
 
 wenmere-vco is a 5.2 GHz differential LC oscillator hard macro in IHP SG13G2. An NMOS
 cross-coupled pair (sg13_lv_nmos) drives one centre-tapped symmetric coil of 2 nH, a 3-bit
-bank of MIM-switch-MIM units sets the band in eight codes from about 4.93 to 5.53 GHz at
+bank of MIM-switch-MIM units sets the band in eight codes from about 4.92 to 5.58 GHz at
 typical, and a cascode tail mirror from a 100 uA reference sets 3 mA in the pair and powers
 the core down. A CML buffer drives the mixer's input, 150 fF per side. The wake-up sequencer
 wake_seq, synthesised with sg13g2_stdcell, fast-charges the tail's bias filter after PD falls
@@ -14,9 +14,12 @@ Pair, tail and bank form the drawn cell vco_core. The coil is a SPICE model kept
 drawn core, and the buffer is a schematic. Every transistor figure below comes from the macro
 with the core's extraction in place.
 
-.. image:: figures/vco_core.png
+.. figure:: figures/vco_core.png
    :width: 480
    :alt: vco_core as drawn
+
+   vco_core as drawn, written by layout/plot.py (``make figures``) from the GDS that ``make
+   layout`` builds at b1943f1.
 
 Ports
 -----
@@ -115,12 +118,54 @@ every corner.
 
 .. include:: datasheet_rows.rst
 
-RUNNOTE
+The table comes from the CI run of b1943f1: ``.ci/run`` on a clean clone with an empty HOME on
+2026-12-25, which ran ``signoff run`` on signoff/vco.toml, signoff/vco_core.toml and
+signoff/vco_restart.toml side by side in 27 minutes on 8 cores. All three ended SIGNOFF PASS,
+with every row met at every corner where it is held, all five planted faults caught (three in
+vco.toml, two in vco_core.toml) and no row on the pending list. Figures labelled model are
+estimates or fits of the real-number model; the phase-noise rows are Leeson estimates from .noise
+and .ac, because ngspice has no periodic noise analysis. One aim of the plan that is not a row of the specification stays missed: the pair alone brings
+about 54 fF per side to TP and TN against the 20 fF that the plan allowed for their wiring.
+The 1.5% margin beyond each band edge that the re-centring on the extracted core aimed at is met at every corner, the
+smallest being 1.6% at code 7 over mismatch (5.436 GHz at slow_cold). At the eight corner crossings of ``make corners`` every row
+is met (doc/corners.rst).
 
 Main curves
 -----------
 
-CURVES
+Each figure below is written by doc/plots.py from the waveforms and values of the CI run of
+b1943f1 (build/signoff/vco of that run).
+
+.. figure:: figures/tune.png
+   :width: 560
+   :alt: frequency against band code
+
+   Carrier frequency against band code at the five corners, from the tune bench's stepping
+   transient on the extracted core, each code measured by zero crossings after its first 10 ns.
+   The dashed lines are the band edges, 5.15 and 5.35 GHz.
+
+.. figure:: figures/wake.png
+   :width: 560
+   :alt: wake-up envelope with FAST and READY
+
+   Wake-up at typ and code 4, from the wake bench: the tank's differential swing, peak to peak in
+   1 ns windows, with PD, FAST and READY from the sequencer through d_cosim.
+
+.. figure:: figures/coil.png
+   :width: 560
+   :alt: coil Q against frequency
+
+   Q of the coil model at typ under differential drive (centre tap on the supply) and under
+   single-ended drive (TN grounded), from the coil bench's .ac sweep; the dotted line marks
+   5.2 GHz.
+
+.. figure:: figures/phase_noise.png
+   :width: 560
+   :alt: phase-noise estimate against offset
+
+   The real-number model's phase-noise estimate against offset at its worst code at each corner
+   (Leeson, with F from .noise and Q_L from .ac), the open markers with the tail's FM term added
+   at 1 MHz, and the -105 dBc/Hz limit at 1 MHz.
 
 Real-number model
 -----------------
