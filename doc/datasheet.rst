@@ -127,7 +127,7 @@ estimates or fits of the real-number model; the phase-noise rows are Leeson esti
 and .ac, because ngspice has no periodic noise analysis. One aim of the plan that is not a row of the specification stays missed: the pair alone brings
 about 54 fF per side to TP and TN against the 20 fF that the plan allowed for their wiring.
 The 1.5% margin beyond each band edge that the re-centring on the extracted core aimed at is met at every corner, the
-smallest being 1.6% at code 7 over mismatch (5.436 GHz at slow_cold). At the eight corner crossings of ``make corners`` every row
+smallest being 1.55% at code 7 in the 30 samples of ``make mismatch`` (5.433 GHz at slow_cold). At the eight corner crossings of ``make corners`` every row
 is met (doc/corners.rst).
 
 Main curves

@@ -368,7 +368,11 @@ ff_wcs_cold,ss_bcs_hot,slow_hot --samples 0``, the configuration that ``make cor
    try of the fixed pair at 6.055 um came out of Magic at 6.06 um on its grid, so the schematic
    now says 6.06 um too.
 
-The second attempt stands. DRC and LVS of the core stayed clean in both.
+The second attempt stands. DRC and LVS of the core stayed clean in both. ``make corners`` then
+met every row at all eight crossings (code 7 at 5.367 GHz at ff_wcs_cold, code 0 at 5.128 GHz
+at ss_bcs_hot, largest step 2.33% at ss_high_hot), and ``make mismatch`` met every row in all
+30 samples at each of the five corners (largest step 2.33% at slow_hot, code 7 no lower than
+5.433 GHz at slow_cold), both in doc/corners.rst.
 
 The real-number model
 ---------------------

@@ -29,11 +29,12 @@ Findings of the first review
      - high
      - Pair sized for at least 15 mS of gm minus gds per device at slow_hot and code 0, with
        a 3 mA tail. The pair ended at 200 um per device.
-     - Rows startup and startup_mc. CI run: 2.87 at slow_hot, 2.83 over mismatch. The
+     - Rows startup and startup_mc. CI run: 2.82 at slow_hot, 2.79 over mismatch. The
        reference-off run first found no operating point in 4 of 10 slow_cold samples; it now
        keeps 1 nA in the reference (0.05 to 0.13% on the ratio), and the 30-sample run of
-       ``make mismatch`` gave an operating point in all 150 samples, worst 2.83 at slow_hot. Spec run: worst gm_ratio 3.30 at slow_hot and
-       3.19 over the ten mismatch samples (slow_hot sample 7).
+       ``make mismatch`` gave an operating point in all 150 samples, worst 2.79 at slow_hot.
+       Spec run: worst gm_ratio 3.30 at slow_hot and 3.19 over the ten mismatch samples
+       (slow_hot sample 7).
    * - R2
      - Sized from the lossless resonance, code 7 lands at 5.348 GHz at slow_hot, because coil
        loss and harmonic pulling pull the simulated frequency down.
@@ -95,21 +96,33 @@ Findings of the first review
        samples PD misses it and READY stays high without a carrier.
      - medium
      - PD resets both synchroniser flops, the counter and READY and sets FAST asynchronously.
-     - Still open. The reset is in the sequencer's logic, but the logic bench with the short
-       pulse and the run on transistors at typ are not built yet. Both are on the pending list.
+     - Row logic_bench, CI run: 0 failures in the sequencer's bench around the model, whose
+       cases include a 10 ns PD pulse between clock edges that restarts the whole sequence;
+       the counter fault (the counter left out of the asynchronous reset) makes it fail in
+       the same run. The pd_pulse bench, on the transistors with the sequencer through
+       d_cosim at typ (vco_restart.toml in the CI run): READY low 1.08 ns and FAST high
+       1.09 ns after the pulse rises, READY 361.0 ns after its release and 329.6 ns after the
+       amplitude settled again; after PD during the fast charge, READY 356.0 ns after the
+       release and 316.6 ns after settling.
    * - R11
      - vlnggen reorders scalar ports, so FAST and READY can swap in d_cosim.
      - medium
      - The wake_seq_cosim wrapper carries one input and one output vector.
-     - Wake bench, spec run: READY at 359.1 ns at every corner, inside the 350 to 375 ns
-       of 13 clock cycles, and settling well before it, which a swap of FAST and READY would
-       not give. The cross-check against the logic bench waits for that bench.
+     - Wake bench, CI run: READY at 359.0 ns at every corner, inside the 350 to 375 ns
+       of 13 clock cycles, and settling well before it (263.6 ns before at slow_hot), which a
+       swap of FAST and READY would not give. The logic bench in the same run (0 failures)
+       checks FAST falling 6 cycles and READY rising 13 cycles after the synchronised
+       release around the model, the order that the transistors show through d_cosim.
    * - R12
      - The Leeson noise factor was taken as 2, where 1 + gamma times the start-up ratio gives
        3 to 5.
      - low
      - The budget now takes F from .noise and Ps from the simulated amplitude.
-     - Row phase_noise, not built yet and on the pending list.
+     - Row phase_noise, CI run: the Leeson estimate of the model bench, with F from .noise
+       of the pair at the resonance at every code (at most 6.8 at typ) and Ps from the
+       transient swing, is -113.7 dBc/Hz at typ and worst -110.4 at slow_hot, where Q_L falls
+       to 6.4. With the tail's FM term (own row phase_noise_total) it is worst at fast_cold,
+       -106.4 dBc/Hz.
 
 Second reading of the plan
 --------------------------
@@ -131,9 +144,9 @@ Findings on the first cut
 
 The first cut met every transistor row at all five corners on the schematic. A reading of its
 netlists, logs and waveforms found the faults below. The runs named here are those of
-2026-12-25 on the drawn core, with its extraction in every bench. The CI run is the run of
-``.ci/run`` on a clean clone of commit dbacee9, which ran ``signoff run`` on vco.toml and
-vco_core.toml.
+2026-12-25 on the drawn core, with its extraction in every bench. The CI run, here and in the
+table above, is the run of ``.ci/run`` on a clean clone of commit b1943f1, which ran ``signoff
+run`` on vco.toml, vco_core.toml and vco_restart.toml.
 
 .. list-table::
    :header-rows: 1
@@ -176,22 +189,26 @@ vco_core.toml.
      - medium
      - The startup bench runs each code twice on the same macro and sample, with the
        reference on and off, and the pair's conductance is the difference.
-     - Rows startup and startup_mc. CI run: 2.87 at slow_hot, 2.83 over mismatch. The
+     - Rows startup and startup_mc. CI run: 2.82 at slow_hot, 2.79 over mismatch. The
        reference-off run first found no operating point in 4 of 10 slow_cold samples; it now
        keeps 1 nA in the reference (0.05 to 0.13% on the ratio), and the 30-sample run of
-       ``make mismatch`` gave an operating point in all 150 samples, worst 2.83 at slow_hot.
+       ``make mismatch`` gave an operating point in all 150 samples, worst 2.79 at slow_hot.
    * - R17
      - Code 7 cleared 5.35 GHz by only 1.0% at fast_cold before extraction.
      - medium
      - The pair was narrowed to 144 um and redrawn, the bank units grown to 5.85 um and the
-       band trimmed with the fixed MIM pair (6.3 um) on the extracted core.
+       band trimmed with the fixed MIM pair (6.3 um) on the extracted core. The units then
+       grew to 6.04 um and the fixed pair shrank to 6.06 um, so that the band also holds at
+       the crossings of the MOS corners with the opposite MIM corners.
      - Rows tune_low, tune_high and their mismatch rows. CI run: code 0 no higher than
-       5.059 GHz (fast_hot, 1.8% below 5.15) and code 7 no lower than 5.405 GHz (slow_cold,
-       1.0% above 5.35), 5.060 and 5.387 GHz over mismatch. The 1.5% aim is met at code 0 and
-       missed at code 7, and the crossing of ff MOS with wcs passives misses code 7 (5.319
-       GHz in ``make corners``, on the pending list). ``make mismatch``, 30 samples at each of
-       the five corners: code 0 no higher than 5.068 GHz (fast_hot), code 7 no lower than
-       5.382 GHz (slow_cold), largest step 2.11% (slow_hot), every sample met.
+       5.048 GHz (fast_hot, 2.0% below 5.15) and code 7 no lower than 5.455 GHz (slow_cold,
+       2.0% above 5.35), 5.049 and 5.436 GHz over mismatch (2.0% and 1.6%), so the 1.5% aim
+       is met at both ends. At the crossings of ``make corners`` every row is met, code 7 no
+       lower than 5.367 GHz (ff MOS with wcs passives, -40 C) and code 0 no higher than 5.128
+       GHz (ss MOS with bcs passives, 125 C). ``make mismatch``, 30 samples at each of the
+       five corners: code 0 no higher than 5.060 GHz (fast_hot), code 7 no lower than
+       5.433 GHz (slow_cold, 1.55% above 5.35), largest step 2.33% (slow_hot), start-up
+       ratio at least 2.79 (slow_hot), every sample met.
    * - R18
      - IREF sat 0.16 V below VDD at slow_cold, at the edge of triode for the chip's PMOS
        source, and the bench's ideal source hid it.
