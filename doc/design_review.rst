@@ -137,7 +137,9 @@ Second reading of the plan
    one cell and the extracted core in every bench are not built yet and stand on the pending
    list. In the spec run the smallest code-7 margin is at fast_cold, 5.405 GHz or 1.0% above
    5.35 GHz. With about 0.43 pF across the tank at code 7, that margin is near 18 fF per side
-   beyond the estimates already in place, so the extracted core must show it.
+   beyond the estimates already in place, so the extracted core must show it. The layout,
+   its LVS and the extracted core in every bench were built later (R13 below), and in the CI
+   run the smallest code-7 margin on the extracted core is 2.0% (5.455 GHz at slow_cold).
 
 Findings on the first cut
 -------------------------
