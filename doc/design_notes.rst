@@ -324,20 +324,21 @@ The whole run with the model and the sequencer
 
 The run of ``.ci/run`` on a clean clone of commit d647429, with an empty HOME, ended with both
 configurations at SIGNOFF PASS and all five faults caught, but took 46 minutes against 30.
-signoff started the benches in the order of the rows that use them, the locked rows first, so
+In that run signoff started the benches in the order of the rows that use them, the locked rows first, so
 pd_pulse, one 840 ns transient of 16.7 minutes and the only bench of the project's own restart
 rows, started 19 minutes in, after every other bench had started. The filter-bypass fault then
-ran the model bench at the five corners, two at a time, for 10.5 minutes, each corner's eight
+ran the model bench at the five corners, two at a time, for 10.5 minutes, each corner's
 ngspice decks one after another. Listing pd_pulse's bench first in vco.toml changed nothing: in
-the run of ``.ci/run`` on a clean clone of da64b05 it again started after the others, 23
-minutes in. The restarts now have a configuration of their own, signoff/vco_restart.toml, with
+the run of ``.ci/run`` on a clean clone of da64b05, which shared the machine with a crossing
+run, it again started after the others, 23 minutes in. The restarts now have a configuration of their own, signoff/vco_restart.toml, with
 the same macro, which ``make test`` runs beside the other two from the start. Its first
 clean-clone run (5d838e7) failed at once: moving the rows had left pd_pulse's [[bench]] behind
 in neither file, and signoff said so for each of the six rows. The bench now stands in
-vco_restart.toml. The model bench
-now runs its decks side by side, one ngspice thread each: 2.2 minutes at typ against 5.6, with
-the same figures (``signoff sim signoff/vco.toml model --corner typ``: -113.7 dBc/Hz, -108.3 in
-total, 0.037% against the transistors).
+vco_restart.toml. The model bench now runs its decks side by side, one ngspice thread each:
+2.2 minutes at typ against 5.6, with the same figures (``signoff sim signoff/vco.toml model
+--corner typ``: -113.7 dBc/Hz, -108.3 in total, 0.037% against the transistors). The run of
+``.ci/run`` on a clean clone of b1943f1 then took 27 minutes, with all three configurations at
+SIGNOFF PASS, the fault of the filter bypass taking 3.7 minutes.
 
 Crossings
 ---------
