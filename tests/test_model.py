@@ -131,3 +131,37 @@ def test_model_adds_the_tail_term(tmp_path):
     total = 10 * math.log10(10 ** (codes[4][3] / 10) + tail)
     assert codes[4][4] == pytest.approx(total, abs=1e-5)
     assert codes[4][4] > codes[4][3]
+
+
+# tail FM bench split into two decks
+
+@pytest.fixture
+def signoff_env(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+
+
+def test_tail_decks_split_the_two_transients(signoff_env):
+    from model.extract import tail_decks
+    low, high = tail_decks()
+    assert "wrdata fm_low.txt" in low and "noise v(sense_out)" in low
+    assert "fm_high" not in low and "ref_step = 2u" not in low
+    assert "wrdata fm_high.txt" in high and "alterparam ref_step = 2u" in high
+    assert "fm_low" not in high and "noise v(" not in high
+    # both bias the replica from the macro's operating point first
+    for deck in (low, high):
+        assert deck.index("alterparam replica_tail") < deck.index("tran 1p")
+        assert deck.rstrip().endswith(".endc")
+
+
+def test_tail_decks_refuse_a_bench_without_its_reference_step(signoff_env, tmp_path, monkeypatch):
+    import model.extract as extract
+    root = extract.ROOT
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "spice").mkdir()
+    shutil.copy(root / "spice" / "vco_macro.spice", tmp_path / "spice")
+    text = (root / "bench" / "tail_fm.sp").read_text().replace("* 2% more reference", "* more reference")
+    (tmp_path / "bench" / "tail_fm.sp").write_text(text)
+    monkeypatch.setattr(extract, "ROOT", tmp_path)
+    with pytest.raises(MeasureError, match="reference step"):
+        extract.tail_decks()
