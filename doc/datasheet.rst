@@ -122,7 +122,8 @@ The table comes from the CI run of b1943f1: ``.ci/run`` on a clean clone with an
 2026-12-25, which ran ``signoff run`` on signoff/vco.toml, signoff/vco_core.toml and
 signoff/vco_restart.toml side by side in 27 minutes on 8 cores. All three ended SIGNOFF PASS,
 with every row met at every corner where it is held, all five planted faults caught (three in
-vco.toml, two in vco_core.toml) and no row on the pending list. Figures labelled model are
+vco.toml, two in vco_core.toml). No row of the specification is on the pending list, which
+holds the parts not built yet and the aims of the plan that are missed, each with its figure. Figures labelled model are
 estimates or fits of the real-number model; the phase-noise rows are Leeson estimates from .noise
 and .ac, because ngspice has no periodic noise analysis. One aim of the plan that is not a row of the specification stays missed: the pair alone brings
 about 54 fF per side to TP and TN against the 20 fF that the plan allowed for their wiring.

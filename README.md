@@ -70,7 +70,7 @@ The figures below come from the run of `.ci/run` on a clean clone of commit b194
 | 10 ns PD pulse: READY after settling (own row) | at least 0 ns | 329.6 ns | | typ only | extracted, with the sequencer |
 | 10 ns PD pulse: to READY low and to FAST high (own rows) | at most 2 ns | 1.08 and 1.09 ns | | typ only | extracted, with the sequencer |
 
-Every configuration ended SIGNOFF PASS there. vco.toml: every row met at every corner, and its three faults caught (the coil's tap on VSS by the start-up row, the counter left out of the sequencer's asynchronous reset by the sequencer bench, and the bias filter's bypass switch with its gate labels swapped by the phase-noise total, which fell to -95.3 dBc/Hz at fast_cold). vco_core.toml: DRC clean, LVS match, the start-up ratio on the core at least 2.82 (slow_hot) at typ, slow_hot and fast_cold, our own rules with a largest tie distance of 12.88 um and no wide-line spacing violation, and both layout and schematic faults caught by LVS. vco_restart.toml: the restarts from PD on the transistors with the sequencer at typ, all six rows met. [signoff/pending](signoff/pending) holds no rows. At the eight corner crossings of `make corners` every row is met, code 7 no lower than 5.367 GHz (ff MOS with wcs passives, 1.32 V, -40 C) and code 0 no higher than 5.128 GHz (ss MOS with bcs passives, 1.08 V, 125 C).
+Every configuration ended SIGNOFF PASS there. vco.toml: every row met at every corner, and its three faults caught (the coil's tap on VSS by the start-up row, the counter left out of the sequencer's asynchronous reset by the sequencer bench, and the bias filter's bypass switch with its gate labels swapped by the phase-noise total, which fell to -95.3 dBc/Hz at fast_cold). vco_core.toml: DRC clean, LVS match, the start-up ratio on the core at least 2.82 (slow_hot) at typ, slow_hot and fast_cold, our own rules with a largest tie distance of 12.88 um and no wide-line spacing violation, and both layout and schematic faults caught by LVS. vco_restart.toml: the restarts from PD on the transistors with the sequencer at typ, all six rows met. No row of the specification is on [signoff/pending](signoff/pending), which lists what is not built or not met yet: the varactor fine-tuning input that the specification leaves to later work, a row of its own for the stability of the tail's fast-charge loop, and three aims of the plan (TP and TN wiring, the step budget and the tail FM aim of -115 dBc/Hz), each with its figure. At the eight corner crossings of `make corners` every row is met, code 7 no lower than 5.367 GHz (ff MOS with wcs passives, 1.32 V, -40 C) and code 0 no higher than 5.128 GHz (ss MOS with bcs passives, 1.08 V, 125 C).
 
 ## Set-up
 
