@@ -1,6 +1,8 @@
-# Oscillator core: tail at the bottom, bank above it and the pair on top,
-# all centred on the axis x = 0. TP and TN leave at the top edge on
-# TopMetal2, the control pins at the bottom edge on Metal4.
+# Oscillator core: the tail's array at the bottom, bank above it and the pair
+# on top, all centred on the axis x = 0, with the tail's bias strips to the
+# west and its filter to the east. TP and TN leave at the top edge on
+# TopMetal2, IREF, PD and FAST at the west edge on Metal5, B0 to B2 at the
+# east edge on Metal3 and NBUF at the bottom edge on Metal4.
 
 set gap 8.0
 set route_w 2.0
@@ -71,8 +73,8 @@ for {set k 0} {$k < 7} {incr k} {
     }
 }
 
-# Placement: the tail a gap below the bank, the pair just above it
-set tail_top [lindex $tail_box 3]
+# Placement: the tail's array a gap below the bank, the pair just above it
+set tail_top [lindex $tail_pin(TAIL) 3]
 set bank_y [expr {$tail_top + $gap - [lindex $bank_box 1]}]
 set ring 0.8
 set pair_y [expr {$bank_y + [lindex $bank_box 3] + 1.0 - [lindex $pair_box 1]}]
@@ -121,19 +123,20 @@ foreach side {-1 1} {
     rect m3 [expr {$side * $stub_inner}] $stub_y1 [expr {$side * $side_x}] $stub_y2
 }
 
-# Band code: down from the bank, east in the gap past the tail, down to the bottom edge
-set east [expr {[lindex $tail_box 2] + 3.0}]
-set bottom [lindex $tail_box 1]
+# Band code: down from the bank into the band over the array, then east
+# past the TAIL bar on Metal3 to the east edge
+set east [lindex $tail_box 2]
+set turn [expr {$side_x + $route_w + 1.5}]
 foreach name {B0 B1 B2} index {0 1 2} {
     set from $bank_pin($name)
     set level [expr {$tail_top + 1.0 + 1.0 * $index}]
     set x1 [lindex $from 0]
     set x2 [lindex $from 2]
-    set column [expr {$east + 1.0 * $index}]
-    rect m4 $x1 [expr {$bank_y + [lindex $from 3]}] $x2 $level
-    rect m4 $x1 $level [expr {$column + 0.4}] [expr {$level + 0.4}]
-    rect m4 $column $bottom [expr {$column + 0.4}] [expr {$level + 0.4}]
-    pin $name metal4 $column $bottom [expr {$column + 0.4}] [expr {$bottom + 1.0}] [expr {6 + $index}]
+    rect m4 $x1 $level $x2 [expr {$bank_y + [lindex $from 3]}]
+    rect m4 $x1 $level [expr {$turn + 0.2}] [expr {$level + 0.4}]
+    rect via3 [expr {$turn - 0.2}] $level [expr {$turn + 0.2}] [expr {$level + 0.4}]
+    rect m3 [expr {$turn - 0.2}] $level $east [expr {$level + 0.4}]
+    pin $name metal3 [expr {$east - 1.0}] $level $east [expr {$level + 0.4}] [expr {6 + $index}]
 }
 
 # TP and TN: the bank's TopMetal2 buses carried up over the pair to the top edge
@@ -164,9 +167,9 @@ foreach name $unit_nets {
 set vdd $tail_pin(VDD)
 pin VDD metal5 [lindex $vdd 0] [lindex $vdd 1] [lindex $vdd 2] [lindex $vdd 3] 1
 pin VSS metal1 [expr {-$bank_half}] [expr {$bank_bottom}] [expr {-$bank_half + $ring}] [expr {$bank_bottom + $ring}] 2
-foreach name {IREF PD FAST NBUF} index {3 4 5 11} {
+foreach name {IREF PD FAST NBUF} index {3 4 5 11} layer {metal5 metal5 metal5 metal4} {
     set at $tail_pin($name)
-    pin $name metal4 [lindex $at 0] [lindex $at 1] [lindex $at 2] [lindex $at 3] $index
+    pin $name $layer [lindex $at 0] [lindex $at 1] [lindex $at 2] [lindex $at 3] $index
 }
 
 select top cell

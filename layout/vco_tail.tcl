@@ -1,11 +1,11 @@
 # Tail bias: the 1:30 cascode mirror as one row of columns about the core
-# axis (x = 0), bias periphery to the west and the bias filters east.
+# axis (x = 0), the bias periphery folded up the west side in two strips
+# and the bias filter in a block east of the tank column.
 
 # Periphery sizes (um) that follow the schematic
 set rf_length 2190.0
 set rc_length 2190.0
 set cf_side 30.0
-set cf_units 8
 set cv_side 26.0
 set rb_length 5.77
 set rv_length 3.2
@@ -113,27 +113,65 @@ place sg13_lv_nmos dummy_w [expr {-$dummy_x - $dummy_w}] $y_mirror {*}$dummy
 place sg13_lv_nmos dummy_e $dummy_x $y_mirror {*}$dummy
 pair m1 $dummy_x $y_mirror $ring_x [expr {$y_mirror + 2.55}]
 
+
+# West periphery: one device row with source and drain tracks below it and
+# gate tracks above it, on Metal3, drawn in row coordinates and cut in two
+# strips. Nets local to the bias branch or the fast charge share a slot with
+# nets that end before them. Each track runs only between its own first and
+# last contact.
+set row_y 13.0
+set below {{pd_inv bias_sink boost_mid} {pd_buf bias_foot boost_supply}
+           {fast_inv replica_source detect} {fast_buf replica_gate charge_gate}
+           cascode_gate filtered_gate cascode_raw VMID {NBUF cascode_cap} IREF divider_top VDD VSS}
+set above {{PD NBUF charge_gate} pd_inv {FAST replica_gate detect} fast_inv pd_buf
+           {fast_buf bias_sink cascode_cap} filtered_gate}
+for {set i 0} {$i < [llength $below]} {incr i} {
+    foreach net [lindex $below $i] {
+        set track_low($net) [expr {$row_y - 1.3 - 0.85 * $i}]
+    }
+}
+for {set i 0} {$i < [llength $above]} {incr i} {
+    foreach net [lindex $above $i] {
+        set track_high($net) [expr {$row_y + 3.0 + 0.9 * $i}]
+    }
+}
+
+# Strip placement
+# Strip a, from the east end of the row to the cut, is turned clockwise and
+# stands on the glue band west of the array with its low tracks facing west.
+# Strip b, the rest, is turned the other way beside it, so the two strips'
+# low sides face each other across strip_x and every net that crosses the
+# cut turns over the top as one of a set of nested loops.
+set strip_x -138.5
+set strip_bottom 31.0
+set strip_east -130.4
+set strip_start -131.2
+
+# The array's gate bars end under the strip's own tracks, so each joins its
+# track with one straight Metal4 riser.
+set west_raw [expr {$strip_x + $track_low(cascode_raw)}]
+set west_cascode [expr {$strip_x + $track_low(cascode_gate)}]
+set west_filter [expr {$strip_x + $track_low(filtered_gate)}]
+set west_pd [expr {$strip_x + $track_low(pd_inv)}]
+
 # Gate bars
 # Footer gates are common to every column, so their bar runs the whole row.
 # The cascode bar does too, but the reference cascode has no gate via and its
 # gate rises on Metal1 to the cascode_raw line above. Without the gate via
 # that unit's drain and source strips reach higher, so the bar steps up over
 # it (M2.b). The mirror bar stops either side of the reference unit.
-set gate_end [expr {$ring_x + $ring_w + 1.0}]
-set west_raw -126.4
-set west_cascode -127.6
-set west_filter -128.8
-set west_pd -130.0
 set raw_y [expr {$y_cascode + 3.5}]
 set east_via 120.3
+set raw_via 121.4
 rect m2 [expr {$west_cascode - 0.8}] [expr {$y_cascode + 2.255}] -1.9 [expr {$y_cascode + 2.545}]
 rect m2 1.9 [expr {$y_cascode + 2.255}] [expr {$east_via + 0.3}] [expr {$y_cascode + 2.545}]
 rect m2 -2.3 [expr {$y_cascode + 2.37}] 2.3 [expr {$y_cascode + 2.66}]
-rect m2 [expr {$west_raw - 0.8}] [expr {$raw_y - 0.25}] [expr {$east_via + 0.3}] [expr {$raw_y + 0.25}]
+rect m2 [expr {$west_raw - 0.8}] [expr {$raw_y - 0.25}] [expr {$raw_via + 0.3}] [expr {$raw_y + 0.25}]
 rect m1 -0.15 [expr {$y_cascode + 2.3}] 0.15 [expr {$raw_y + 0.25}]
 rect via1 -0.1 [expr {$raw_y - 0.1}] 0.1 [expr {$raw_y + 0.1}]
 rect m2 [expr {$west_pd - 0.8}] [expr {$y_footer + 12.255}] [expr {$array_x - 2.8}] [expr {$y_footer + 12.545}]
 rect m2 [expr {$west_filter - 0.8}] [expr {$y_mirror + 2.255}] [expr {3.52 - $pitch}] [expr {$y_mirror + 2.545}]
+
 
 # Metal3 sheets, one per net, broken at the reference column
 set inner [expr {$pitch - $mirror_half}]
@@ -177,31 +215,10 @@ foreach {low high} [list [expr {$y_mirror + 3.3}] [expr {$y_cascode + 0.7}] \
     rect m5 -6.8 $low 6.8 $high
 }
 
-# West periphery: one device row with source and drain tracks below it and
-# gate tracks above it, on Metal3
-# Nets local to the bias branch or the fast charge share a slot with nets
-# that end before them. Each track runs only between its own first and last
-# contact.
-set row_y 13.0
-set below {{pd_inv bias_sink boost_mid} {pd_buf bias_foot boost_supply}
-           {fast_inv replica_source detect} {fast_buf replica_gate charge_gate}
-           cascode_gate filtered_gate cascode_raw VMID {NBUF cascode_cap} IREF divider_top VDD VSS}
-set above {{PD NBUF charge_gate} pd_inv {FAST replica_gate detect} fast_inv pd_buf
-           {fast_buf bias_sink cascode_cap} filtered_gate}
-for {set i 0} {$i < [llength $below]} {incr i} {
-    foreach net [lindex $below $i] {
-        set track_low($net) [expr {$row_y - 1.3 - 0.85 * $i}]
-    }
-}
-for {set i 0} {$i < [llength $above]} {incr i} {
-    foreach net [lindex $above $i] {
-        set track_high($net) [expr {$row_y + 3.0 + 0.9 * $i}]
-    }
-}
 
 proc reach {side net x} {
-    global span
-    lappend span($side,$net) $x
+    global span strip
+    lappend span($strip,$side,$net) $x
 }
 
 proc drop {x net} {
@@ -309,9 +326,13 @@ proc folded {name x count length first last} {
     return [expr {$x - 2.0 * ($count - 1)}]
 }
 
+
+# Strip a
+set strip a
+load vco_tail_bias_a
 # Bypass, clamps and inverters, east of the pin lanes
 set gap 0.8
-set x [expr {$west_pd - 1.2}]
+set x $strip_start
 set well_right $x
 tap [expr {$x - 1.4}] NBUF
 set x [mos sg13_lv_pmos mbp 8 0.13 12 [expr {$x - 1.8}] NBUF filtered_gate fast_inv]
@@ -334,8 +355,8 @@ set x [expr {$x - 1.4}]
 tap $x VDD
 well [expr {$x - 0.4}] $well_right 8
 
-# Metal4 lanes: inverter jumpers, supplies and the bottom-edge inputs
-# The lanes are fixed, because the core joins IREF, PD and FAST below them.
+# Metal4 lanes: inverter jumpers, supplies and the inputs, which leave at
+# the row's low edge on Metal5
 set lane_right -185.42
 if {$x - 1.2 < $lane_right} {
     puts "error: the inverters run into the pin lanes"
@@ -358,11 +379,13 @@ foreach net {PD FAST} index {4 5} {
     set lx [lane $index 0.2 $track_high($net)]
     via via3 $lx $track_high($net)
     reach high $net $lx
+    via via4 $lx 0.4
     set port_x($net) $lx
 }
 set lx [lane 6 0.2 $track_low(IREF)]
 via via3 $lx $track_low(IREF)
 reach low IREF $lx
+via via4 $lx 0.4
 set port_x(IREF) $lx
 set vmid_y 25.4
 set lx [lane 7 $track_low(VMID) $vmid_y]
@@ -405,6 +428,22 @@ link [expr {$center(mrr) + 0.88}] replica_gate
 set x [expr {$x - 1.5}]
 resistor rppd rb $x 0.5 $rb_length cascode_raw replica_gate
 
+
+# The cut, between RB and the divider
+set cut [expr {$x - 1.0}]
+
+# Nets that leave at the strip's foot, and the VMID wire and the VDD rail
+# along its high edge
+foreach net {VSS NBUF cascode_raw filtered_gate cascode_gate pd_inv} {
+    reach low $net [expr {$strip_east - 0.25}]
+}
+set rail_bottom 25.9
+rect m4 $cut [expr {$vmid_y - 0.2}] $strip_east [expr {$vmid_y + 0.2}]
+rect m5 $rail_left $rail_bottom $strip_east $edge_top
+
+# Strip b
+set strip b
+load vco_tail_bias_b
 # Divider resistors
 set x [expr {$x - 2.0}]
 resistor rhigh rvt $x 0.5 $rv_length divider_top VMID
@@ -424,6 +463,10 @@ set x [mos sg13_lv_pmos mcc 2 0.5 1 [expr {$x - $gap}] boost_supply cascode_cap 
 set x [expr {$x - 1.4}]
 tap $x VDD
 well [expr {$x - 0.4}] $well_right 2
+
+# Room for the detector's power-down clamp
+set clamp_room [list [expr {$x - 3.0}] $x]
+set x [expr {$x - 3.0}]
 
 # Detector and charger gate pull-up
 set x [folded rd [expr {$x - 2.5}] 10 $rd_length boost_supply detect]
@@ -449,42 +492,6 @@ for {set k 1} {$k <= $cch_units} {incr k} {
 }
 set tracks_left [expr {$x - 2.6}]
 
-# Array nets at the west ring, and VSS on the ring
-reach low NBUF $nbuf_x
-reach low VSS [expr {-$ring_x - 0.4}]
-via via3 $nbuf_x $track_low(NBUF)
-set vss_y $track_low(VSS)
-rect via1 [expr {-$ring_x - 0.7}] [expr {$vss_y - 0.15}] [expr {-$ring_x - 0.1}] [expr {$vss_y + 0.15}]
-rect via2 [expr {-$ring_x - 0.7}] [expr {$vss_y - 0.15}] [expr {-$ring_x - 0.1}] [expr {$vss_y + 0.15}]
-foreach vx [list $west_raw $west_cascode $west_filter $west_pd] \
-        bar [list $raw_y [expr {$y_cascode + 2.4}] [expr {$y_mirror + 2.4}] [expr {$y_footer + 12.4}]] \
-        net {cascode_raw cascode_gate filtered_gate pd_inv} {
-    rect m3 [expr {$vx - 0.8}] [expr {$bar - 0.25}] [expr {$vx + 0.25}] [expr {$bar + 0.25}]
-    rect via2 [expr {$vx - 0.75}] [expr {$bar - 0.1}] [expr {$vx - 0.35}] [expr {$bar + 0.1}]
-    via via3 $vx $bar
-    rect m4 [expr {$vx - 0.2}] [expr {$track_low($net) - 0.2}] [expr {$vx + 0.2}] [expr {$bar + 0.2}]
-    via via3 $vx $track_low($net)
-    reach low $net $vx
-}
-
-# Tracks
-foreach key [lsort [array names span]] {
-    lassign [split $key ,] side net
-    set y [expr {$side eq "low" ? $track_low($net) : $track_high($net)}]
-    set xs [lsort -real $span($key)]
-    set x1 [expr {[lindex $xs 0] - 0.25}]
-    set x2 [expr {[lindex $xs end] + 0.25}]
-    if {[info exists taken($side,$y)]} {
-        foreach {other low high} $taken($side,$y) {
-            if {$x1 < $high + 0.3 && $x2 > $low - 0.3} {
-                puts "error: tracks $net and $other overlap at y = $y"
-                quit -noprompt
-            }
-        }
-    }
-    lappend taken($side,$y) $net $x1 $x2
-    rect m3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-}
 
 # CV west of the ring: bottom plate on the ring, top plate to the VMID wire
 set west_ring [expr {$tracks_left - 1.5}]
@@ -503,131 +510,261 @@ rect via5 [expr {$cv_right + 1.7}] 19.69 [expr {$cv_right + 2.32}] 20.31
 via via4 [expr {$cv_right + 3.0}] 20.0
 rect m4 [expr {$cv_right + 2.8}] 19.8 [expr {$cv_right + 3.2}] [expr {$vmid_y + 0.2}]
 
-# VMID and VDD to the top edge where the bank takes them
-set vmid_x -12.3
-set vdd_x -11.5
-rect m4 [expr {$cv_right + 2.8}] [expr {$vmid_y - 0.2}] [expr {$vmid_x + 0.2}] [expr {$vmid_y + 0.2}]
-rect m4 [expr {$vmid_x - 0.2}] [expr {$vmid_y - 0.2}] [expr {$vmid_x + 0.2}] $edge_top
-set rail_bottom 25.9
-rect m5 $rail_left $rail_bottom [expr {$ring_x + $ring_w}] $edge_top
-rect m4 [expr {$vdd_x - 0.2}] $rail_bottom [expr {$vdd_x + 0.2}] $edge_top
-via via4 $vdd_x 26.65
+rect m4 [expr {$cv_right + 2.8}] [expr {$vmid_y - 0.2}] $cut [expr {$vmid_y + 0.2}]
 
-# Bias filter east of the ring: CF in one row flush with the top edge,
-# which takes the cell below y = 0, and RF then RC folded underneath on
-# Metal2 joins. RF starts under the first unit with filtered_gate at its top
-# pad. The cascode nets reach RC on Metal3 lines over RF.
-set cf_bb [expr {$cf_side + 1.2}]
-set cf_left [expr {$gate_end + 4.5}]
-set cf_y [expr {$edge_top - $cf_bb}]
-set edge_bottom $cf_y
-set gate_y [expr {$y_mirror + 2.4}]
-for {set j 0} {$j < $cf_units} {incr j} {
-    set x0 [expr {$cf_left + $j * ($cf_bb + 1.4)}]
-    place cap_cmim cf$j $x0 $cf_y w $cf_side l $cf_side
-    if {$j > 0} {
-        rect m5 [expr {$x0 - 1.4}] 3.0 $x0 7.0
+# Tracks
+# A net with contacts in both strips runs to the cut in each and turns
+# over the top in the tail cell.
+set crossing {}
+foreach key [array names span a,*] {
+    lassign [split $key ,] - side net
+    if {[info exists span(b,$side,$net)]} {
+        lappend span(a,$side,$net) [expr {$cut + 0.25}]
+        lappend span(b,$side,$net) [expr {$cut - 0.25}]
+        lappend crossing [list [expr {$side eq "low" ? $track_low($net) : $track_high($net)}] $net]
     }
 }
-set cf_right [expr {$x0 + $cf_bb}]
-set stack [expr {$gate_end + 0.6}]
-rect m3 [expr {$stack - 0.5}] [expr {$gate_y - 0.3}] [expr {$stack + 1.0}] [expr {$gate_y + 0.3}]
-rect via2 [expr {$stack - 0.4}] [expr {$gate_y - 0.1}] [expr {$stack}] [expr {$gate_y + 0.1}]
-via via3 [expr {$stack + 0.6}] $gate_y
-rect m4 [expr {$stack + 0.3}] [expr {$gate_y - 0.3}] [expr {$stack + 2.0}] [expr {$gate_y + 0.3}]
-via via4 [expr {$stack + 1.6}] $gate_y
-rect m5 [expr {$stack + 1.2}] [expr {$gate_y - 0.8}] [expr {$stack + 3.0}] [expr {$gate_y + 0.8}]
-rect via5 [expr {$stack + 2.2}] [expr {$gate_y - 0.31}] [expr {$stack + 2.82}] [expr {$gate_y + 0.31}]
-rect m6 [expr {$stack + 1.7}] [expr {$gate_y - 1.0}] [expr {$cf_right - $cf_bb / 2.0}] [expr {$gate_y + 1.0}]
-rect m5 [expr {$ring_x}] 3.0 $cf_left 7.0
-foreach layer {via1 via2 via3 via4} {
-    rect $layer [expr {$ring_x + 0.1}] 3.2 [expr {$ring_x + 0.7}] 6.8
-}
-
-# Segments on a 0.01 um grid, the remainder spread over the first ones.
-# RC takes an even count, so both of its free pads are at the top.
-set segment_span [expr {$cf_side - 0.8}]
-set segment_pitch 1.6
-set segment_y [expr {$cf_y + ($cf_bb - $segment_span - 0.86) / 2.0}]
-set rf_left [expr {$cf_left + 1.0}]
-proc segments {name length count left} {
-    global segment_pitch segment_y pad_low pad_high
-    set hundredths [expr {round($length * 100)}]
-    for {set j 0} {$j < $count} {incr j} {
-        set piece [expr {($hundredths / $count + ($j < $hundredths % $count)) / 100.0}]
-        set xc [expr {$left + $j * $segment_pitch}]
-        place rhigh $name$j [expr {$xc - 0.25}] $segment_y w 0.5 l $piece bar 0 guard 0
-        set pad_low($name,$j) [expr {$segment_y + 0.19}]
-        set pad_high($name,$j) [expr {$segment_y + $piece + 0.67}]
-        if {$j > 0} {
-            set join [expr {$j % 2 ? $pad_low($name,$j) : $pad_high($name,$j)}]
-            rect m2 [expr {$xc - $segment_pitch - 0.18}] [expr {$join - 0.185}] [expr {$xc + 0.18}] [expr {$join + 0.185}]
+foreach strip {a b} {
+    load vco_tail_bias_$strip
+    foreach key [lsort [array names span $strip,*]] {
+        lassign [split $key ,] - side net
+        set y [expr {$side eq "low" ? $track_low($net) : $track_high($net)}]
+        set xs [lsort -real $span($key)]
+        set x1 [expr {[lindex $xs 0] - 0.25}]
+        set x2 [expr {[lindex $xs end] + 0.25}]
+        if {[info exists taken($strip,$side,$y)]} {
+            foreach {other low high} $taken($strip,$side,$y) {
+                if {$x1 < $high + 0.3 && $x2 > $low - 0.3} {
+                    puts "error: tracks $net and $other overlap at y = $y"
+                    quit -noprompt
+                }
+            }
         }
+        lappend taken($strip,$side,$y) $net $x1 $x2
+        rect m3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     }
 }
-set rf_segments [expr {int(ceil($rf_length / $segment_span - 1e-6))}]
-segments rf $rf_length $rf_segments $rf_left
-set rc_segments [expr {2 * int(ceil($rc_length / $segment_span / 2.0 - 1e-6))}]
-set rc_left [expr {$rf_left + $rf_segments * $segment_pitch}]
-segments rc $rc_length $rc_segments $rc_left
 
-# cascode_gate to the first RC pad and cascode_raw to the last
-foreach line [list [expr {$y_cascode + 2.4}] $raw_y] j [list 0 [expr {$rc_segments - 1}]] {
-    set xc [expr {$rc_left + $j * $segment_pitch}]
-    rect via2 [expr {$east_via - 0.1}] [expr {$line - 0.2}] [expr {$east_via + 0.1}] [expr {$line + 0.2}]
-    rect m3 [expr {$east_via - 0.4}] [expr {$line - 0.25}] [expr {$xc + 0.25}] [expr {$line + 0.25}]
-    rect via2 [expr {$xc - 0.1}] [expr {$line - 0.2}] [expr {$xc + 0.1}] [expr {$line + 0.2}]
-    rect m2 [expr {$xc - 0.15}] [expr {$line - 0.25}] [expr {$xc + 0.15}] [expr {$pad_high(rc,$j) + 0.185}]
-}
-
-# filtered_gate: the mirror bar carries on east to the top of the first segment
-rect m2 [expr {$pitch - 3.52}] [expr {$y_mirror + 2.255}] [expr {$rf_left + 0.15}] [expr {$y_mirror + 2.545}]
-rect m2 [expr {$rf_left - 0.15}] [expr {$y_mirror + 2.255}] [expr {$rf_left + 0.15}] [expr {$pad_high(rf,0) + 0.185}]
-
-# NBUF: Metal4 from the reference column to the free pad of the last segment
-set last [expr {$rf_segments - 1}]
-set nbuf_end [expr {$rf_left + $last * $segment_pitch}]
-set nbuf_pad [expr {$last % 2 ? $pad_high(rf,$last) : $pad_low(rf,$last)}]
-set nbuf_y 1.3
-rect m4 [expr {$nbuf_x - 0.3}] [expr {$nbuf_y - 0.2}] [expr {$nbuf_end + 0.2}] [expr {$nbuf_y + 0.2}]
-via via3 $nbuf_end $nbuf_y
-rect m3 [expr {$nbuf_end - 0.25}] [expr {$nbuf_y - 0.25}] [expr {$nbuf_end + 0.95}] [expr {$nbuf_y + 0.25}]
-rect via2 [expr {$nbuf_end + 0.5}] [expr {$nbuf_y - 0.1}] [expr {$nbuf_end + 0.7}] [expr {$nbuf_y + 0.1}]
-rect m2 [expr {$nbuf_end - 0.15}] [expr {$nbuf_y - 0.15}] [expr {$nbuf_end + 0.75}] [expr {$nbuf_y + 0.15}]
-rect m2 [expr {$nbuf_end - 0.15}] [expr {min($nbuf_pad, $nbuf_y) - 0.185}] [expr {$nbuf_end + 0.15}] [expr {max($nbuf_pad, $nbuf_y) + 0.15}]
-
-# Substrate ring: the array and the west periphery
-set east_ring [expr {$ring_x + $ring_w}]
-foreach {x1 y1 x2 y2} [list $west_ring $ring_top $east_ring $edge_top \
-                            $west_ring 0 $east_ring $ring_w \
-                            $west_ring 0 [expr {$west_ring + $ring_w}] $edge_top \
-                            [expr {-$ring_x - $ring_w}] 0 -$ring_x $edge_top \
-                            $ring_x 0 $east_ring $edge_top] {
+# Substrate rings along both edges of each strip, closed at the west end
+proc ring {x1 y1 x2 y2} {
     rect psd $x1 $y1 $x2 $y2
     rect m1 $x1 $y1 $x2 $y2
     rect psc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
 }
+load vco_tail_bias_a
+ring $cut 0 $strip_east $ring_w
+ring $cut $ring_top $strip_east $edge_top
+load vco_tail_bias_b
+ring $west_ring 0 $cut $ring_w
+ring $west_ring $ring_top $cut $edge_top
+ring $west_ring 0 [expr {$west_ring + $ring_w}] $edge_top
+
+# Strips in the tail
+# Strip a turns clockwise, (x, y) to (strip_x + y, a_y - x), and strip b
+# the other way, (x, y) to (strip_x - y, b_y + x).
+load vco_tail
+set a_y [expr {$strip_bottom + $strip_east}]
+set cut_y [expr {$a_y - $cut}]
+set b_y [expr {$cut_y - $cut}]
+box values 0 0 0 0
+getcell vco_tail_bias_a 90 child 0 0 parent [um $strip_x] [um $a_y]
+identify strip_a
+box values 0 0 0 0
+getcell vco_tail_bias_b 270 child 0 0 parent [um $strip_x] [um $b_y]
+identify strip_b
+set west_edge [expr {$strip_x - $edge_top}]
+puts "strip b foot at y = [expr {$b_y + $west_ring}], cut at y = $cut_y"
+
+# Loops over the cut, the innermost track lowest
+set level [expr {$cut_y + 0.6}]
+foreach item [lsort -real -index 0 $crossing] {
+    lassign $item offset net
+    set east [expr {$strip_x + $offset}]
+    set west [expr {$strip_x - $offset}]
+    rect m3 [expr {$west - 0.25}] [expr {$cut_y - 0.5}] [expr {$west + 0.25}] [expr {$level + 0.25}]
+    rect m3 [expr {$east - 0.25}] [expr {$cut_y - 0.5}] [expr {$east + 0.25}] [expr {$level + 0.25}]
+    rect m3 [expr {$west - 0.25}] [expr {$level - 0.25}] [expr {$east + 0.25}] [expr {$level + 0.25}]
+    set level [expr {$level + 0.85}]
+}
+set east [expr {$strip_x + $vmid_y}]
+set west [expr {$strip_x - $vmid_y}]
+rect m4 [expr {$west - 0.2}] [expr {$cut_y - 0.5}] [expr {$west + 0.2}] [expr {$level + 0.2}]
+rect m4 [expr {$east - 0.2}] [expr {$cut_y - 0.5}] [expr {$east + 0.2}] [expr {$level + 0.2}]
+rect m4 [expr {$west - 0.2}] [expr {$level - 0.2}] [expr {$east + 0.2}] [expr {$level + 0.2}]
+puts "loops over the cut: [llength $crossing] tracks and VMID, top at y = [expr {$level + 0.25}]"
+
+# Substrate ring of the array, its top edge carried west under strip b
+set east_ring [expr {$ring_x + $ring_w}]
+ring [expr {$strip_x - $ring_w}] $ring_top $east_ring $edge_top
+ring [expr {-$ring_x - $ring_w}] 0 $east_ring $ring_w
+ring [expr {-$ring_x - $ring_w}] 0 -$ring_x $edge_top
+ring $ring_x 0 $east_ring $edge_top
+
+# The foot joins strip a's ring, whose contacts start at strip_bottom
+rect psd $strip_x $ring_top [expr {$strip_x + $ring_w}] [expr {$strip_bottom + $ring_w}]
+rect m1 $strip_x $ring_top [expr {$strip_x + $ring_w}] [expr {$strip_bottom + $ring_w}]
+rect psc [expr {$strip_x + 0.2}] [expr {$edge_top - 0.2}] [expr {$strip_x + $ring_w - 0.2}] [expr {$strip_bottom - 0.2}]
 
 # TAIL to the top edge on the axis
 set tail_half 4.0
 rect m3 -$tail_half [expr {$y_cascode + 3.0}] $tail_half $edge_top
 
-# Port labels
-# The filter row reaches below y = 0, so the bottom-edge inputs carry on
-# down to the cell's bottom edge.
-set port_x(NBUF) $nbuf_x
-foreach net {IREF PD FAST NBUF} {
-    set half [expr {$net eq "NBUF" ? 0.3 : 0.2}]
-    rect m4 [expr {$port_x($net) - $half}] $edge_bottom [expr {$port_x($net) + $half}] 1.0
+# Glue band at the foot of strip a
+# The gate bars and NBUF rise on Metal4 into the strip's tracks, and VSS
+# drops onto the ring.
+proc foot {offset} {
+    global strip_x strip_bottom
+    set x [expr {$strip_x + $offset}]
+    via via3 $x [expr {$strip_bottom + 0.4}]
+    return $x
 }
-pin VDD metal5 $rail_left $rail_bottom [expr {$rail_left + 2.0}] $edge_top 1
-pin VSS metal1 $west_ring $ring_top $east_ring $edge_top 2
-pin IREF metal4 [expr {$port_x(IREF) - 0.2}] $edge_bottom [expr {$port_x(IREF) + 0.2}] 1.0 3
-pin PD metal4 [expr {$port_x(PD) - 0.2}] $edge_bottom [expr {$port_x(PD) + 0.2}] 1.0 4
-pin FAST metal4 [expr {$port_x(FAST) - 0.2}] $edge_bottom [expr {$port_x(FAST) + 0.2}] 1.0 5
+foreach bar [list $raw_y [expr {$y_cascode + 2.4}] [expr {$y_mirror + 2.4}] [expr {$y_footer + 12.4}]] \
+        net {cascode_raw cascode_gate filtered_gate pd_inv} {
+    set vx [foot $track_low($net)]
+    rect m3 [expr {$vx - 0.8}] [expr {$bar - 0.25}] [expr {$vx + 0.25}] [expr {$bar + 0.25}]
+    rect via2 [expr {$vx - 0.75}] [expr {$bar - 0.1}] [expr {$vx - 0.35}] [expr {$bar + 0.1}]
+    via via3 $vx $bar
+    rect m4 [expr {$vx - 0.2}] [expr {$bar - 0.2}] [expr {$vx + 0.2}] [expr {$strip_bottom + 0.6}]
+}
+set nbuf_y $track_low(NBUF)
+set vx [foot $nbuf_y]
+via via3 $vx $nbuf_y
+via via3 $nbuf_x $nbuf_y
+rect m3 [expr {$vx - 0.25}] [expr {$nbuf_y - 0.25}] [expr {$nbuf_x + 0.25}] [expr {$nbuf_y + 0.25}]
+rect m4 [expr {$vx - 0.2}] [expr {$nbuf_y - 0.2}] [expr {$vx + 0.2}] [expr {$strip_bottom + 0.6}]
+set vx [expr {$strip_x + $track_low(VSS)}]
+rect m3 [expr {$vx - 0.25}] [expr {$ring_top + 0.1}] [expr {$vx + 0.25}] [expr {$strip_bottom + 0.6}]
+rect m2 [expr {$vx - 0.25}] [expr {$ring_top + 0.1}] [expr {$vx + 0.25}] [expr {$edge_top - 0.1}]
+rect via1 [expr {$vx - 0.15}] [expr {$ring_top + 0.2}] [expr {$vx + 0.15}] [expr {$edge_top - 0.2}]
+rect via2 [expr {$vx - 0.15}] [expr {$ring_top + 0.2}] [expr {$vx + 0.15}] [expr {$edge_top - 0.2}]
+
+# VMID on Metal3 and VDD on Metal5 east to where the bank takes them
+set vmid_x -12.3
+set vdd_x -11.5
+set band [expr {$edge_top + 0.6}]
+set vx [expr {$strip_x + $vmid_y}]
+rect m4 [expr {$vx - 0.2}] [expr {$band - 0.05}] [expr {$vx + 0.2}] [expr {$strip_bottom + 0.5}]
+via via3 $vx [expr {$band + 0.25}]
+rect m3 [expr {$vx - 0.25}] $band [expr {$vmid_x + 0.25}] [expr {$band + 0.5}]
+via via3 $vmid_x [expr {$band + 0.25}]
+rect m4 [expr {$vmid_x - 0.2}] $band [expr {$vmid_x + 0.2}] [expr {$band + 1.5}]
+rect m5 [expr {$strip_x + $rail_bottom}] $band [expr {$strip_x + $edge_top}] [expr {$strip_bottom + 0.5}]
+rect m5 [expr {$strip_x + $rail_bottom}] $band [expr {$vdd_x + 0.3}] [expr {$band + 1.5}]
+rect m4 [expr {$vdd_x - 0.2}] $band [expr {$vdd_x + 0.2}] [expr {$band + 1.5}]
+via via4 $vdd_x [expr {$band + 0.75}]
+
+# IREF, PD and FAST on Metal5 from their lanes over strip b to the west edge
+foreach net {IREF PD FAST} {
+    set y [expr {$a_y - $port_x($net)}]
+    rect m5 $west_edge [expr {$y - 0.3}] [expr {$strip_x + 0.7}] [expr {$y + 0.3}]
+    set port_y($net) $y
+}
+
+# Bias filter east of the tank column: CF as two columns of four units,
+# RF folded under the west column and RC under the east one
+# Each resistor takes an even count of long segments, so both of its free
+# pads are at the foot, where the array's nets arrive from below.
+set cf_bb [expr {$cf_side + 1.2}]
+set cf_pitch [expr {$cf_bb + 1.4}]
+set filter_x 66.5
+set filter_y 40.0
+set column_h [expr {3 * $cf_pitch + $cf_bb}]
+for {set column 0} {$column < 2} {incr column} {
+    set x0 [expr {$filter_x + $column * $cf_pitch}]
+    for {set row 0} {$row < 4} {incr row} {
+        set y0 [expr {$filter_y + $row * $cf_pitch}]
+        place cap_cmim cf[expr {4 * $column + $row + 1}] $x0 $y0 w $cf_side l $cf_side
+        if {$row > 0} {
+            rect m5 [expr {$x0 + 13.6}] [expr {$y0 - 1.4}] [expr {$x0 + 17.6}] $y0
+        }
+        if {$column > 0} {
+            rect m5 [expr {$x0 - 1.4}] [expr {$y0 + 13.6}] $x0 [expr {$y0 + 17.6}]
+        }
+    }
+    set middle [expr {$x0 + $cf_bb / 2.0}]
+    rect m6 [expr {$middle - 1.0}] [expr {$filter_y + $cf_bb / 2.0}] [expr {$middle + 1.0}] [expr {$filter_y + $column_h - $cf_bb / 2.0}]
+}
+set filter_right [expr {$filter_x + $cf_pitch + $cf_bb}]
+set row_middle [expr {$filter_y + $cf_bb / 2.0}]
+rect m6 [expr {$filter_x + $cf_bb / 2.0}] [expr {$row_middle - 1.0}] [expr {$filter_x + $cf_pitch + $cf_bb / 2.0}] [expr {$row_middle + 1.0}]
+
+set segment_pitch 1.6
+set segment_count 18
+proc segments {name length left bottom} {
+    global segment_pitch segment_count pad_low pad_high
+    set hundredths [expr {round($length * 100)}]
+    for {set j 0} {$j < $segment_count} {incr j} {
+        set piece [expr {($hundredths / $segment_count + ($j < $hundredths % $segment_count)) / 100.0}]
+        set xc [expr {$left + $j * $segment_pitch}]
+        place rhigh $name$j [expr {$xc - 0.25}] $bottom w 0.5 l $piece bar 0 guard 0
+        set pad_low($name,$j) [expr {$bottom + 0.19}]
+        set pad_high($name,$j) [expr {$bottom + $piece + 0.67}]
+        if {$j > 0} {
+            set join [expr {$j % 2 ? $pad_high($name,$j) : $pad_low($name,$j)}]
+            rect m2 [expr {$xc - $segment_pitch - 0.18}] [expr {$join - 0.185}] [expr {$xc + 0.18}] [expr {$join + 0.185}]
+        }
+    }
+}
+set longest [expr {ceil(100.0 * $rf_length / $segment_count) / 100.0}]
+set segment_y [expr {$filter_y + ($column_h - $longest - 0.86) / 2.0}]
+set margin [expr {($cf_bb - ($segment_count - 1) * $segment_pitch) / 2.0}]
+set rf_left [expr {$filter_x + $margin}]
+set rc_left [expr {$rf_left + $cf_pitch}]
+segments rf $rf_length $rf_left $segment_y
+segments rc $rc_length $rc_left $segment_y
+set last [expr {$segment_count - 1}]
+
+# Array nets up the east side on Metal4, fanned out under the block on Metal3
+set filter_via 127.0
+set nbuf_east 128.6
+rect m2 [expr {$pitch - 3.52}] [expr {$y_mirror + 2.255}] [expr {$filter_via + 0.3}] [expr {$y_mirror + 2.545}]
+rect m4 [expr {$nbuf_x - 0.3}] 1.1 [expr {$nbuf_east + 0.2}] 1.5
+via via3 $nbuf_east 1.3
+foreach net {cascode_gate cascode_raw filtered_gate} vx [list $east_via $raw_via $filter_via] \
+        bar [list [expr {$y_cascode + 2.4}] $raw_y [expr {$y_mirror + 2.4}]] {
+    rect via2 [expr {$vx - 0.1}] [expr {$bar - 0.2}] [expr {$vx + 0.1}] [expr {$bar + 0.2}]
+    rect m3 [expr {$vx - 0.4}] [expr {$bar - 0.25}] [expr {$vx + 0.4}] [expr {$bar + 0.25}]
+    via via3 $vx $bar
+    set riser_foot($net) $bar
+}
+set riser_foot(NBUF) 1.3
+foreach net {cascode_raw cascode_gate NBUF filtered_gate} vx [list $raw_via $east_via $nbuf_east $filter_via] \
+        pad [list [expr {$rc_left + $last * $segment_pitch}] $rc_left [expr {$rf_left + $last * $segment_pitch}] $rf_left] \
+        level {32.0 33.0 34.0 35.0} {
+    rect m4 [expr {$vx - 0.2}] [expr {$riser_foot($net) - 0.2}] [expr {$vx + 0.2}] [expr {$level + 0.2}]
+    via via3 $vx $level
+    rect m3 [expr {min($vx, $pad) - 0.25}] [expr {$level - 0.25}] [expr {max($vx, $pad) + 0.25}] [expr {$level + 0.25}]
+    rect via2 [expr {$pad - 0.1}] [expr {$level - 0.2}] [expr {$pad + 0.1}] [expr {$level + 0.2}]
+    rect m2 [expr {$pad - 0.15}] [expr {$level - 0.25}] [expr {$pad + 0.15}] [expr {$segment_y + 0.375}]
+}
+
+# filtered_gate up to the top plates, and the bottom plates down to the ring
+rect m4 [expr {$filter_via - 0.2}] 35.0 [expr {$filter_via + 0.2}] 37.8
+via via4 $filter_via 37.0
+rect m5 [expr {$filter_via - 1.0}] 36.0 [expr {$filter_via + 1.0}] 38.0
+rect via5 [expr {$filter_via - 0.31}] 36.69 [expr {$filter_via + 0.31}] 37.31
+rect m6 [expr {$filter_via - 1.0}] 36.0 [expr {$filter_via + 1.0}] [expr {$filter_y + 5.0}]
+rect m5 [expr {$ring_x - 1.3}] $ring_top $east_ring [expr {$filter_y + 0.5}]
+foreach layer {via1 via2 via3 via4} {
+    rect $layer [expr {$ring_x + 0.1}] [expr {$ring_top + 0.1}] [expr {$ring_x + 0.7}] [expr {$edge_top - 0.1}]
+}
+
+# Port labels
+pin VDD metal5 [expr {$vdd_x - 0.3}] $band [expr {$vdd_x + 0.3}] [expr {$band + 1.5}] 1
+pin VSS metal1 [expr {$strip_x - $ring_w}] $ring_top $east_ring $edge_top 2
+foreach net {IREF PD FAST} index {3 4 5} {
+    pin $net metal5 $west_edge [expr {$port_y($net) - 0.3}] [expr {$west_edge + 1.0}] [expr {$port_y($net) + 0.3}] $index
+}
 pin TAIL metal3 -$tail_half $ring_top $tail_half $edge_top 6
-pin NBUF metal4 [expr {$nbuf_x - 0.3}] $edge_bottom [expr {$nbuf_x + 0.3}] 1.0 7
-pin VMID metal4 [expr {$vmid_x - 0.2}] $ring_top [expr {$vmid_x + 0.2}] $edge_top 8
+pin NBUF metal4 [expr {$nbuf_x - 0.3}] 0 [expr {$nbuf_x + 0.3}] 1.0 7
+pin VMID metal4 [expr {$vmid_x - 0.2}] $band [expr {$vmid_x + 0.2}] [expr {$band + 1.5}] 8
+
+# Reserved, empty for now: sites for a TAIL capacitor of up to four 30 um
+# units either side of the tank column, clear of the TAIL risers
+set tail_cap_site [list 31.0 [expr {$edge_top + 9.5}] 63.0 [expr {$edge_top + 9.5 + 2 * $cf_bb + 1.4}]]
+lassign $clamp_room clamp_x1 clamp_x2
+puts "tail capacitor sites: x = +-[lindex $tail_cap_site 0] to +-[lindex $tail_cap_site 2], y = [lindex $tail_cap_site 1] to [lindex $tail_cap_site 3]"
+puts "clamp room: x = [expr {$strip_x - $edge_top}] to $strip_x, y = [expr {$b_y + $clamp_x1}] to [expr {$b_y + $clamp_x2}]"
 
 select top cell
 puts "vco_tail bbox [box values]"
