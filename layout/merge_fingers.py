@@ -98,7 +98,7 @@ def fold_small(lines, ground="VSS"):
     return kept[:end] + grounded + kept[end:]
 
 
-RESISTOR = re.compile(r"^l=([0-9.eE+-]+)u$")
+RESISTOR = re.compile(r"^l=([0-9.eE+-]+)([mun])$")
 
 
 def resistor(line):
@@ -109,9 +109,10 @@ def resistor(line):
     lengths = [RESISTOR.match(field) for field in fields[5:]]
     found = [match for match in lengths if match]
     if len(found) != 1:
-        raise SystemExit(f"error: a resistor line without one length in um: {line.strip()}")
+        raise SystemExit(f"error: a resistor line without one length: {line.strip()}")
     rest = tuple(field for field, match in zip(fields[5:], lengths) if not match)
-    return fields[1], fields[2], fields[3], fields[4], float(found[0].group(1)), rest
+    length = float(found[0].group(1)) * SCALE[found[0].group(2)] * 1e6
+    return fields[1], fields[2], fields[3], fields[4], length, rest
 
 
 def join_series(lines, ground="VSS"):
