@@ -110,3 +110,10 @@ def test_segment_with_a_coupling_stays(tmp_path):
     resistors = [line for line in merged.read_text().splitlines() if "rhigh" in line]
     assert "XJ0 A net_2 VSS rhigh l=22u w=0.5u" in resistors
     assert len(resistors) == 4
+
+
+def test_segments_in_millimetres_join(tmp_path):
+    text = SEGMENTS.replace("l=10u", "l=0.12167m").replace("l=12u", "l=0.12166m")
+    done, merged = merge(tmp_path, text)
+    assert done.returncode == 0, done.stderr
+    assert "XJ0 A B VSS rhigh l=251.33u w=0.5u" in merged.read_text().splitlines()
