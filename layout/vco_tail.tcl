@@ -143,7 +143,7 @@ for {set i 0} {$i < [llength $above]} {incr i} {
 # low sides face each other across strip_x and every net that crosses the
 # cut turns over the top as one of a set of nested loops.
 set strip_x -138.5
-set strip_bottom 31.0
+set strip_bottom [expr {$edge_top + 3.6}]
 set strip_east -130.4
 set strip_start -131.2
 
@@ -667,7 +667,8 @@ foreach net {IREF PD FAST} {
 set cf_bb [expr {$cf_side + 1.2}]
 set cf_pitch [expr {$cf_bb + 1.4}]
 set filter_x 66.5
-set filter_y 40.0
+set fan_y [expr {$edge_top + 4.6}]
+set filter_y [expr {$fan_y + 8.0}]
 set column_h [expr {3 * $cf_pitch + $cf_bb}]
 for {set column 0} {$column < 2} {incr column} {
     set x0 [expr {$filter_x + $column * $cf_pitch}]
@@ -730,7 +731,8 @@ foreach net {cascode_gate cascode_raw filtered_gate} vx [list $east_via $raw_via
 set riser_foot(NBUF) 1.3
 foreach net {cascode_raw cascode_gate NBUF filtered_gate} vx [list $raw_via $east_via $nbuf_east $filter_via] \
         pad [list [expr {$rc_left + $last * $segment_pitch}] $rc_left [expr {$rf_left + $last * $segment_pitch}] $rf_left] \
-        level {32.0 33.0 34.0 35.0} {
+        step {0 1 2 3} {
+    set level [expr {$fan_y + $step}]
     rect m4 [expr {$vx - 0.2}] [expr {$riser_foot($net) - 0.2}] [expr {$vx + 0.2}] [expr {$level + 0.2}]
     via via3 $vx $level
     rect m3 [expr {min($vx, $pad) - 0.25}] [expr {$level - 0.25}] [expr {max($vx, $pad) + 0.25}] [expr {$level + 0.25}]
@@ -739,11 +741,12 @@ foreach net {cascode_raw cascode_gate NBUF filtered_gate} vx [list $raw_via $eas
 }
 
 # filtered_gate up to the top plates, and the bottom plates down to the ring
-rect m4 [expr {$filter_via - 0.2}] 35.0 [expr {$filter_via + 0.2}] 37.8
-via via4 $filter_via 37.0
-rect m5 [expr {$filter_via - 1.0}] 36.0 [expr {$filter_via + 1.0}] 38.0
-rect via5 [expr {$filter_via - 0.31}] 36.69 [expr {$filter_via + 0.31}] 37.31
-rect m6 [expr {$filter_via - 1.0}] 36.0 [expr {$filter_via + 1.0}] [expr {$filter_y + 5.0}]
+set stack_y [expr {$fan_y + 5.0}]
+rect m4 [expr {$filter_via - 0.2}] [expr {$fan_y + 3.0}] [expr {$filter_via + 0.2}] [expr {$stack_y + 0.8}]
+via via4 $filter_via $stack_y
+rect m5 [expr {$filter_via - 1.0}] [expr {$stack_y - 1.0}] [expr {$filter_via + 1.0}] [expr {$stack_y + 1.0}]
+rect via5 [expr {$filter_via - 0.31}] [expr {$stack_y - 0.31}] [expr {$filter_via + 0.31}] [expr {$stack_y + 0.31}]
+rect m6 [expr {$filter_via - 1.0}] [expr {$stack_y - 1.0}] [expr {$filter_via + 1.0}] [expr {$filter_y + 5.0}]
 rect m5 [expr {$ring_x - 1.3}] $ring_top $east_ring [expr {$filter_y + 0.5}]
 foreach layer {via1 via2 via3 via4} {
     rect $layer [expr {$ring_x + 0.1}] [expr {$ring_top + 0.1}] [expr {$ring_x + 0.7}] [expr {$edge_top - 0.1}]
