@@ -113,7 +113,6 @@ place sg13_lv_nmos dummy_w [expr {-$dummy_x - $dummy_w}] $y_mirror {*}$dummy
 place sg13_lv_nmos dummy_e $dummy_x $y_mirror {*}$dummy
 pair m1 $dummy_x $y_mirror $ring_x [expr {$y_mirror + 2.55}]
 
-
 # West periphery: one device row with source and drain tracks below it and
 # gate tracks above it, on Metal3, drawn in row coordinates and cut in two
 # strips. Nets local to the bias branch or the fast charge share a slot with
@@ -172,7 +171,6 @@ rect via1 -0.1 [expr {$raw_y - 0.1}] 0.1 [expr {$raw_y + 0.1}]
 rect m2 [expr {$west_pd - 0.8}] [expr {$y_footer + 12.255}] [expr {$array_x - 2.8}] [expr {$y_footer + 12.545}]
 rect m2 [expr {$west_filter - 0.8}] [expr {$y_mirror + 2.255}] [expr {3.52 - $pitch}] [expr {$y_mirror + 2.545}]
 
-
 # Metal3 sheets, one per net, broken at the reference column
 set inner [expr {$pitch - $mirror_half}]
 set sheet_x [expr {$half_columns * $pitch + $cascode_half}]
@@ -214,7 +212,6 @@ foreach {low high} [list [expr {$y_mirror + 3.3}] [expr {$y_cascode + 0.7}] \
     pair via4 6.1 [expr {$low + 0.1}] 6.7 [expr {$high - 0.1}]
     rect m5 -6.8 $low 6.8 $high
 }
-
 
 proc reach {side net x} {
     global span strip
@@ -326,7 +323,6 @@ proc folded {name x count length first last} {
     return [expr {$x - 2.0 * ($count - 1)}]
 }
 
-
 # Strip a
 set strip a
 load vco_tail_bias_a
@@ -428,7 +424,6 @@ link [expr {$center(mrr) + 0.88}] replica_gate
 set x [expr {$x - 1.5}]
 resistor rppd rb $x 0.5 $rb_length cascode_raw replica_gate
 
-
 # The cut, between RB and the divider
 set cut [expr {$x - 1.0}]
 
@@ -444,6 +439,7 @@ rect m5 $rail_left $rail_bottom $strip_east $edge_top
 # Strip b
 set strip b
 load vco_tail_bias_b
+
 # Divider resistors
 set x [expr {$x - 2.0}]
 resistor rhigh rvt $x 0.5 $rv_length divider_top VMID
@@ -492,7 +488,6 @@ for {set k 1} {$k <= $cch_units} {incr k} {
 }
 set tracks_left [expr {$x - 2.6}]
 
-
 # CV west of the ring: bottom plate on the ring, top plate to the VMID wire
 set west_ring [expr {$tracks_left - 1.5}]
 set cv_bb [expr {$cv_side + 1.2}]
@@ -509,7 +504,6 @@ rect m5 [expr {$cv_right + 1.4}] 19.2 [expr {$cv_right + 3.4}] 20.8
 rect via5 [expr {$cv_right + 1.7}] 19.69 [expr {$cv_right + 2.32}] 20.31
 via via4 [expr {$cv_right + 3.0}] 20.0
 rect m4 [expr {$cv_right + 2.8}] 19.8 [expr {$cv_right + 3.2}] [expr {$vmid_y + 0.2}]
-
 rect m4 [expr {$cv_right + 2.8}] [expr {$vmid_y - 0.2}] $cut [expr {$vmid_y + 0.2}]
 
 # Tracks
