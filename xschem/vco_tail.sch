@@ -90,6 +90,8 @@ detector load} 1230 410 0 0 0.2 0.2 {}
 T {detector, trips below the diode voltage
 because it runs at about a quarter
 of the mirror density} 1240 610 0 0 0.2 0.2 {}
+T {PD clamp, keeps the detector
+from floating at sf hot} 1480 610 0 0 0.2 0.2 {}
 T {30 kOhm, holds the charger gates
 at VDD when the detector trips
 or the enable opens} 1720 110 0 0 0.2 0.2 {}
@@ -364,6 +366,9 @@ N 1340 460 1340 490 {lab=detect}
 N 1300 520 1260 520 {lab=filtered_gate}
 N 1340 520 1420 520 {lab=VSS}
 N 1340 550 1340 580 {lab=VSS}
+N 1560 470 1560 490 {lab=detect}
+N 1560 520 1620 520 {lab=VSS}
+N 1560 550 1560 580 {lab=VSS}
 N 1700 240 1700 300 {lab=charge_gate}
 N 1660 330 1620 330 {lab=detect}
 N 1700 330 1780 330 {lab=VSS}
@@ -615,3 +620,10 @@ as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1620 330 0 0 {name=l85 sig_type=std_logic lab=detect}
 C {lab_pin.sym} 1780 330 2 0 {name=l86 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 390 2 0 {name=l87 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 520 0 0 {name=MPD5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1560 470 0 0 {name=l88 sig_type=std_logic lab=detect}
+C {lab_pin.sym} 1520 520 0 0 {name=l89 sig_type=std_logic lab=pd_buf}
+C {lab_pin.sym} 1620 520 2 0 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1560 580 2 0 {name=l91 sig_type=std_logic lab=VSS}
