@@ -413,9 +413,9 @@ as=8.8p ad=7.6p ps=56.8u pd=47.6u}
 C {lab_pin.sym} -720 -630 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -580 -600 2 0 {name=l8 sig_type=std_logic lab=pd_inv}
 C {lab_wire.sym} -600 -540 0 0 {name=l9 sig_type=std_logic lab=bias_sink}
-C {sg13g2_pr/sg13_lv_nmos.sym} -360 -260 0 0 {name=MBS w=32u l=1u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -360 -260 0 0 {name=MBS w=16u l=0.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.04p ad=6.08p ps=42.8u pd=35.8u}
+as=3.52p ad=3.52p ps=23.6u pd=23.6u}
 C {sg13g2_pr/sg13_hv_nmos.sym} -360 -100 0 0 {name=MFS w=24u l=0.45u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.28p ad=5.28p ps=33.2u pd=33.2u}
@@ -424,9 +424,9 @@ C {lab_pin.sym} -300 -260 2 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -340 -180 0 0 {name=l12 sig_type=std_logic lab=bias_foot}
 C {lab_pin.sym} -420 -100 0 0 {name=l13 sig_type=std_logic lab=pd_inv}
 C {sg13g2_pr/rppd.sym} -40 -480 0 0 {name=RB w=0.5e-6 l=5.77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 -260 0 0 {name=MRR w=32u l=1u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 -260 0 0 {name=MRR w=16u l=0.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.04p ad=6.08p ps=42.8u pd=35.8u}
+as=3.52p ad=3.52p ps=23.6u pd=23.6u}
 C {sg13g2_pr/sg13_hv_nmos.sym} -60 -100 0 0 {name=MFC w=24u l=0.45u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.28p ad=5.28p ps=33.2u pd=33.2u}
@@ -444,9 +444,9 @@ as=3.64p ad=3.04p ps=23.64u pd=19.04u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 -420 0 0 {name=MCR w=12u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.88p ad=2.28p ps=18.88u pd=14.28u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 -260 0 0 {name=MREF w=32u l=1u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -260 0 0 {name=MREF w=16u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.68p ad=6.08p ps=42.68u pd=38.08u}
+as=3.64p ad=3.04p ps=23.64u pd=19.04u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 180 -100 0 0 {name=MFR w=24u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.16p ad=4.56p ps=49.36u pd=24.76u}
@@ -493,9 +493,9 @@ C {lab_pin.sym} 1890 -230 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -420 0 0 {name=MCA w=180u l=0.13u ng=90 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=34.8p ad=34.2p ps=218.8u pd=214.2u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -260 0 0 {name=MTA w=480u l=1u ng=240 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -260 0 0 {name=MTA w=240u l=0.5u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=91.8p ad=91.2p ps=575.8u pd=571.2u}
+as=46.2p ad=45.6p ps=290.2u pd=285.6u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -100 0 0 {name=MFA w=360u l=0.45u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=72p ad=68.4p ps=396u pd=371.4u}
@@ -505,9 +505,9 @@ C {lab_pin.sym} 2060 -100 0 0 {name=l44 sig_type=std_logic lab=pd_inv}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2340 -420 0 0 {name=MCB w=180u l=0.13u ng=90 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=34.8p ad=34.2p ps=218.8u pd=214.2u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2340 -260 0 0 {name=MTB w=480u l=1u ng=240 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 -260 0 0 {name=MTB w=240u l=0.5u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=91.8p ad=91.2p ps=575.8u pd=571.2u}
+as=46.2p ad=45.6p ps=290.2u pd=285.6u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2340 -100 0 0 {name=MFB w=360u l=0.45u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=72p ad=68.4p ps=396u pd=371.4u}
