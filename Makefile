@@ -17,11 +17,19 @@ COSIM := build/cosim/wake_seq_cosim.so
 
 all: netlist cosim extract
 
-netlist: $(NETLISTS) build/vco_core.spice
+netlist: $(NETLISTS) build/vco_core.spice build/vco_tail_cut.spice
 
 # the drawn core and its three leaves in one netlist, for LVS and the schematic view
 build/vco_core.spice: spice/vco_core.spice $(LEAVES:%=build/%.spice)
 	cat $^ > $@
+
+# the tail with its fast-charge loop cut at the detector's gate, for the loop-gain bench
+build/vco_tail_cut.spice: build/vco_tail.spice
+	sed -e 's/^\.subckt vco_tail \(.*\)$$/.subckt vco_tail_cut \1 filtered_gate detector_gate/' \
+	    -e 's/^XMDT detect filtered_gate /XMDT detect detector_gate /' \
+	    -e 's/^\.ends$$/.ends vco_tail_cut/' $< > $@
+	@test $$(grep -c -e '^\.subckt vco_tail_cut ' -e '^XMDT detect detector_gate ' $@) = 2 || \
+	  { echo "error: $@ has no cut at the detector's gate"; rm -f $@; exit 1; }
 
 # xschem wants a ~/.xschem folder, and undo in memory when several start at once
 build/%.spice: xschem/%.sch
