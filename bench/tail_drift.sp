@@ -5,12 +5,8 @@
 
 * The wake bench's sequence: clock edges at 3 ns + k * 25 ns and PD falling at 20 ns, so the
 * second flop releases at 53 ns, FAST falls 6 cycles later (plus the sequencer's 1 ns) and READY
-* rises 13 cycles later.
-.param t_on=20n t_fast=204n t_ready=379n t_end=300u tail_hold=0.6
-
-* K_I bound: the largest carrier shift per tail current found, at fast_cold and code 7 with the
-* macro's own tail current stepped by 2% (180 MHz/mA on the schematic, 198 before the TAIL capacitor)
-.param k_i_bound=200
+* rises 13 cycles later (379 ns). The tail current flows out of Vtail, so i(vtail) is negative.
+.param t_on=20n t_fast=204n tail_hold=0.6
 
 Vsup vdd 0 {vdd}
 
@@ -46,8 +42,11 @@ meas tran gate_end find v(xtail.filtered_gate) at=300u
 meas tran tail_ready find i(vtail) at=379n
 meas tran tail_end find i(vtail) at=300u
 let residual_mv = (gate_end - gate_ready) * 1e3
-let tail_change_ua = (tail_end - tail_ready) * 1e6
-let tail_ma = tail_end * 1e3
+let tail_change_ua = (tail_ready - tail_end) * 1e6
+let tail_ma = -tail_end * 1e3
+* K_I bound of 200 MHz/mA: the largest carrier shift per tail current found is at fast_cold and
+* code 7, with the macro's own tail current stepped by 2% (163 to 181 MHz/mA on the schematic with
+* the TAIL capacitor, 198 without it)
 let drift_mhz = 200 * abs(tail_end - tail_ready) * 1e3
 echo "residual_mv = $&residual_mv"
 echo "tail_change_ua = $&tail_change_ua"
