@@ -89,16 +89,16 @@ T {charger of the filtered node,
 about 0.5 mA at the start} 560 540 0 0 0.2 0.2 {}
 T {charger of the cascode
 gate capacitor} 960 540 0 0 0.2 0.2 {}
-T {100 kOhm
-detector load} 1230 410 0 0 0.2 0.2 {}
+T {33 kOhm detector load, low
+for the loop's phase margin} 1230 410 0 0 0.2 0.2 {}
 T {detector, trips below the diode voltage
-because it runs at about a quarter
-of the mirror density} 1240 610 0 0 0.2 0.2 {}
+because it runs at about half
+the mirror density; 3x wider with RD/3} 1240 610 0 0 0.2 0.2 {}
 T {PD clamp, keeps the detector
 from floating at sf hot} 1480 610 0 0 0.2 0.2 {}
-T {30 kOhm, holds the charger gates
-at VDD when the detector trips
-or the enable opens} 1720 110 0 0 0.2 0.2 {}
+T {10 kOhm, holds the charger gates
+at VDD when the detector trips;
+low for the loop's phase margin} 1720 110 0 0 0.2 0.2 {}
 T {inverts the detector} 1720 400 0 0 0.2 0.2 {}
 N -1300 -620 -1160 -620 {lab=VDD}
 N -1160 -620 -1160 -590 {lab=VDD}
@@ -609,15 +609,15 @@ as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 960 440 0 0 {name=l77 sig_type=std_logic lab=charge_gate}
 C {lab_pin.sym} 1120 440 2 0 {name=l78 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1040 500 0 0 {name=l79 sig_type=std_logic lab=cascode_cap}
-C {sg13g2_pr/rppd.sym} 1340 430 0 0 {name=RD w=0.5e-6 l=192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1340 430 0 0 {name=RD w=0.5e-6 l=64e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 1340 475 0 0 {name=l80 sig_type=std_logic lab=detect}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 520 0 0 {name=MDT w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 520 0 0 {name=MDT w=12u l=0.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=2.88p ad=2.88p ps=17.44u pd=17.44u}
 C {lab_pin.sym} 1260 520 0 0 {name=l81 sig_type=std_logic lab=filtered_gate}
 C {lab_pin.sym} 1420 520 2 0 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1340 580 2 0 {name=l83 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1700 210 0 0 {name=RG w=0.5e-6 l=57.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 210 0 0 {name=RG w=0.5e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 1700 270 0 0 {name=l84 sig_type=std_logic lab=charge_gate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 330 0 0 {name=MIV w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
