@@ -9,18 +9,20 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from meas.wave import (MeasureError, crossings, envelope, frequency, largest, read_table,  # noqa: E402
-                       settling_time, smallest, steps_pct, window, window_envelope)
+from meas.wave import (MeasureError, constants, crossings, envelope, frequency, largest,  # noqa: E402
+                       read_table, settling_time, smallest, steps_pct, time_mean, window, window_envelope)
 
+SHARED = constants()
 CODES = 8
-CODE_NS = 22.0
+CODE_NS = SHARED["code_ns"]
 CODE_SETTLE_NS = 10.0
-PUSH_VOLTS = 0.05
+PUSH_VOLTS = SHARED["push_volts"]
 WAKE_WINDOW = 1e-9
 FINAL_WINDOW = 30e-9
 CARRIER_FLOOR = 0.1
 FM_WINDOW = 15e-9
 FM_OFFSET = 1e6
+FM_CODES = (0, 4, 7)
 KICK_GROWTH = 10
 START_LOW, START_HIGH = 0.5e-3, 2e-3
 
@@ -101,8 +103,7 @@ def wake(folder):
     show("f_ghz", frequency(time, data["tank"], start=end - 30e-9) / 1e9)
     _, out = window(time, data["out"], end - 30e-9)
     show("swing_mvpp", np.ptp(out) * 1e3)
-    _, supply = window(time, data["supply"], end - 30e-9)
-    show("idd_ma", -np.mean(supply) * 1e3)
+    show("idd_ma", -time_mean(time, data["supply"], end - 30e-9) * 1e3)
 
 
 def restart(name, data, middles, swings, cause, release, stop, ready):
@@ -112,9 +113,9 @@ def restart(name, data, middles, swings, cause, release, stop, ready):
     if not np.any(last):
         raise MeasureError(f"{name}: no swing recorded in the {FINAL_WINDOW * 1e9:.3g} ns before {stop * 1e9:.4g} ns")
     final = np.mean(swings[last])
-    _, gate = window(data["time"], data["gate"], stop - FINAL_WINDOW, stop)
-    if np.mean(gate) <= 0:
-        raise MeasureError(f"{name}: the filtered gate ends at {np.mean(gate):.3g} V, not charged")
+    gate = time_mean(data["time"], data["gate"], stop - FINAL_WINDOW, stop)
+    if gate <= 0:
+        raise MeasureError(f"{name}: the filtered gate ends at {gate:.3g} V, not charged")
     settled = settling_time(middles[full], swings[full], final)
     risen = ready[(ready > release) & (ready < stop)]
     if len(risen) != 1:
@@ -127,7 +128,7 @@ def restart(name, data, middles, swings, cause, release, stop, ready):
     ready_ns = (risen[0] - release) * 1e9
     figures = {f"{name}_settle_ns": settle_ns, f"{name}_ready_ns": ready_ns,
                f"{name}_ready_after_settle_ns": ready_ns - settle_ns, f"{name}_dip_pct": 100 * np.min(dip) / final,
-               f"{name}_gate_pct": 100 * np.interp(release, data["time"], data["gate"]) / np.mean(gate)}
+               f"{name}_gate_pct": 100 * np.interp(release, data["time"], data["gate"]) / gate}
     return final, figures
 
 
@@ -208,34 +209,65 @@ def startup(folder):
     show("gm_ratio", smallest(ratios, "ratio"))
 
 
-def tail_fm_terms(folder):
-    """Carrier shift per ampere of tail current, the tail's noise current at 1 MHz, and the tail current."""
-    low = read_table(folder / "fm_low.txt", ["time", "tank", "tail"])
-    high = read_table(folder / "fm_high.txt", ["time", "tank", "tail"])
-    noise = read_table(folder / "fm_noise.txt", ["frequency", "noise"], min_rows=5)
-    start = low["time"][-1] - FM_WINDOW
-    shift = frequency(high["time"], high["tank"], start) - frequency(low["time"], low["tank"], start)
-    step = np.mean(high["tail"]) - np.mean(low["tail"])
-    if step <= 0:
-        raise MeasureError(f"the reference step moves the tail by {step * 1e6:.3g} uA, a rise expected")
+def spectrum_at(frequencies, density, at, what):
+    """A noise density at one frequency, interpolated on log scales."""
+    if not frequencies[0] <= at <= frequencies[-1]:
+        raise MeasureError(f"{what}: sweep {frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz misses {at:.4g} Hz")
+    if np.any(density <= 0):
+        raise MeasureError(f"{what}: noise spectrum is not positive")
+    return float(np.exp(np.interp(np.log(at), np.log(frequencies), np.log(density))))
 
-    spectrum = noise["frequency"]
-    if not spectrum[0] <= FM_OFFSET <= spectrum[-1]:
-        raise MeasureError(f"noise sweep {spectrum[0]:.3g} to {spectrum[-1]:.3g} Hz misses {FM_OFFSET:.3g} Hz")
-    if np.any(noise["noise"] <= 0):
-        raise MeasureError("noise spectrum is not positive")
-    current = np.exp(np.interp(np.log(FM_OFFSET), np.log(spectrum), np.log(noise["noise"])))
-    return shift / step, current, np.mean(low["tail"])
+
+def tail_fm_terms(folder):
+    """The tail's part of the phase noise, from the files of the tail FM deck.
+
+    At each code of FM_CODES, the carrier and its shift per ampere of the macro's own tail current for a
+    2% step of the reference. From the replicas, the tail's noise current at 1 MHz, its noise current
+    into the pair's sources around twice the carrier, and the pair's admittance at TAIL there."""
+    terms = {"carrier": {}, "slope": {}, "tail": {}}
+    for code in FM_CODES:
+        low = read_table(folder / f"fm_{code}_low.txt", ["time", "tank", "tail"])
+        high = read_table(folder / f"fm_{code}_high.txt", ["time", "tank", "tail"])
+        start = low["time"][-1] - FM_WINDOW
+        f_low = frequency(low["time"], low["tank"], start)
+        shift = frequency(high["time"], high["tank"], start) - f_low
+        tail = time_mean(low["time"], low["tail"], start)
+        step = time_mean(high["time"], high["tail"], start) - tail
+        if step <= 0:
+            raise MeasureError(f"code {code}: the reference step moves the tail by {step * 1e6:.3g} uA, a rise expected")
+        terms["carrier"][code], terms["slope"][code], terms["tail"][code] = f_low, shift / step, tail
+
+    noise = read_table(folder / "fm_noise.txt", ["frequency", "noise"], min_rows=5)
+    terms["i_n"] = spectrum_at(noise["frequency"], noise["noise"], FM_OFFSET, "fm_noise.txt")
+    far = read_table(folder / "fm_2f0.txt", ["frequency", "noise"], min_rows=5)
+    if np.any(far["noise"] <= 0):
+        raise MeasureError("fm_2f0.txt: noise spectrum is not positive")
+    terms["far"] = (far["frequency"], far["noise"])
+    pair = read_table(folder / "fm_pair.txt", ["frequency", "pair_g", "pair_c"], min_rows=1)
+    terms["pair_g"], terms["pair_c"] = float(pair["pair_g"][0]), float(pair["pair_c"][0])
+    if terms["pair_g"] <= 0 or terms["pair_c"] <= 0:
+        raise MeasureError(f"the pair loads TAIL with {terms['pair_g']:.3g} S and {terms['pair_c']:.3g} F, "
+                           "both positive expected")
+    return terms
+
+
+def fm_dbc(slope, current, offset=FM_OFFSET):
+    """Narrowband FM: a noise current moves the carrier by slope * current per rtHz."""
+    return 20 * np.log10(abs(slope) * current / (np.sqrt(2) * offset))
 
 
 def tail_fm(folder):
-    slope, current, tail = tail_fm_terms(folder)
-
-    # narrowband FM: the tail's noise current moves the carrier by slope * current per rtHz
-    show("fm_1m_dbc", 20 * np.log10(abs(slope) * current / (np.sqrt(2) * FM_OFFSET)))
-    show("k_i_mhz_per_ma", slope / 1e9)
-    show("i_n_pa", current * 1e12)
-    show("tail_ma", tail * 1e3)
+    terms = tail_fm_terms(folder)
+    fm = {code: fm_dbc(slope, terms["i_n"]) for code, slope in terms["slope"].items()}
+    far = {code: spectrum_at(*terms["far"], 2 * terms["carrier"][code], "fm_2f0.txt") for code in FM_CODES}
+    show("fm_1m_dbc", largest(fm.values(), "FM term"))
+    for code in FM_CODES:
+        show(f"k_i_code{code}_mhz_per_ma", terms["slope"][code] / 1e9)
+    show("i_n_pa", terms["i_n"] * 1e12)
+    show("i_n_2f0_pa", largest(far.values(), "noise at 2 f0") * 1e12)
+    show("pair_g_ms", terms["pair_g"] * 1e3)
+    show("pair_c_ff", terms["pair_c"] * 1e15)
+    show("tail_ma", terms["tail"][4] * 1e3)
 
 
 BENCHES = {"kick": kick, "tune": tune, "wake": wake, "pd_pulse": pd_pulse, "push": push, "startup": startup,

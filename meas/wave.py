@@ -1,6 +1,7 @@
 """Waveform measurements for the oscillator benches: frequency from zero crossings, envelope, settling."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,32 @@ import numpy as np
 
 class MeasureError(Exception):
     """A waveform that can't give the figure asked for."""
+
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE number with its scale factor (3.5p, 22, 10meg)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not match:
+        raise MeasureError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def constants(path=Path(__file__).resolve().parent.parent / "bench" / "constants.inc"):
+    """The values of the .param lines of the shared include, by name."""
+    if not Path(path).is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+                values[name] = spice_number(value)
+    for name in ("code_ns", "push_volts", "tran_step"):
+        if name not in values:
+            raise MeasureError(f"{path}: no .param {name}")
+    return values
 
 
 def read_table(path, columns, min_rows=20):
@@ -52,6 +79,14 @@ def window(time, value, start=None, stop=None):
     return time[keep], value[keep]
 
 
+def time_mean(time, value, start=None, stop=None):
+    """Mean over time by the trapezoid rule, since ngspice's time points are unevenly spaced."""
+    time, value = window(np.asarray(time, dtype=float), np.asarray(value, dtype=float), start, stop)
+    if len(time) < 2 or time[-1] <= time[0]:
+        raise MeasureError(f"{len(time)} samples in the window, too few for a mean over time")
+    return np.trapezoid(value, time) / (time[-1] - time[0])
+
+
 def crossings(time, value, level=0.0, edge="rise"):
     """Times where the value crosses the level, by linear interpolation."""
     if edge not in ("rise", "fall"):
@@ -69,7 +104,7 @@ def crossings(time, value, level=0.0, edge="rise"):
 def frequency(time, value, start=None, stop=None, min_cycles=5):
     """Mean frequency from the rising zero crossings inside the window."""
     time, value = window(time, value, start, stop)
-    edges = crossings(time, value - np.mean(value) if len(value) else value)
+    edges = crossings(time, value - time_mean(time, value) if len(value) > 1 else value)
     if len(edges) < min_cycles + 1:
         raise MeasureError(f"{len(edges)} rising crossings in the window, at least {min_cycles + 1} needed")
     return (len(edges) - 1) / (edges[-1] - edges[0])

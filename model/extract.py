@@ -2,247 +2,137 @@
 """Model bench: the real-number model's parameters from the macro at one corner, and the model against the transistors."""
 
 import argparse
-import math
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from meas.post import tail_fm_terms  # noqa: E402
-from meas.wave import MeasureError, crossings, envelope, frequency, read_table, window  # noqa: E402
+from meas.post import FM_CODES, fm_dbc, spectrum_at, tail_fm_terms  # noqa: E402
+from meas.wave import MeasureError, constants, crossings, envelope, frequency, read_table, time_mean, window  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CODES = 8
 FIT_CODES = (0, 7)
 OFFSET_HZ = 1e6
-PUSH_VOLTS = 0.05
-SWEEP = (3e9, 9e9, 601)
 KICK_V = 0.2
 FIT_NS = 25.0
 FIT_WINDOW_NS = 12.0
-STEP_NS = 22.0
 STEP_SETTLE_NS = 10.0
 CHARGE_LEVEL = 0.9
 MODEL_SETTLE_NS = 20.0
+# a typical LDO's noise on VDD at 1 MHz
+SUPPLY_NOISE_V = 20e-9
+# the switching pair turns the tail's noise at twice the carrier into phase noise with this weight
+PAIR_CONVERSION = 4 / 9
 
 
 # decks
 
-def macro_subckt(coil=True):
+def macro_text(coil=True):
     """vco_macro from spice/, reaching the cells that signoff supplies; without the coil for the bias run."""
     lines = []
     for line in (ROOT / "spice" / "vco_macro.spice").read_text().splitlines():
         if line.lower().startswith(".include"):
             continue
-        if line.startswith("Xcoil"):
-            # centre-tap meter, so that the tail current is read at the coil
-            lines.append("Vtap VDD CT 0")
-            if coil:
-                lines.append("Xcoil TP TN CT VSS coil_sym")
-            else:
-                lines.append("Rtp TP CT 5.5")
-                lines.append("Rtn TN CT 5.5")
+        if line.startswith("Xcoil") and not coil:
+            # the coil's DC resistance per half, so that the tank stays still
+            lines += ["Rtp TP CT 5.5", "Rtn TN CT 5.5"]
             continue
         lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def wrapper(title, body, parameters, macro, options=None, header=None, netlist=None):
+    """A deck around one of the bench's deck files: the corner, the cells, the macro and the case's values.
+
+    The case's values come after bench/constants.inc, so a value given again there (tran_step in the
+    step study) replaces the shared one."""
+    lines = [f"* {title}",
+             f".include {header or os.environ['SIGNOFF_HEADER']}",
+             f".include {netlist or os.environ['SIGNOFF_NETLIST']}"]
+    if options:
+        lines.append(f".options {options}")
+    lines += [f".include {macro}", f".include {ROOT / 'bench' / 'constants.inc'}"]
+    if parameters:
+        lines.append(".param " + " ".join(f"{name}={value:.9g}" if isinstance(value, float) else f"{name}={value}"
+                                           for name, value in parameters.items()))
+    lines += [f".include {ROOT / 'bench' / body}", ".end", ""]
     return "\n".join(lines)
-
-
-def prologue(title, coil=True):
-    return "\n".join([
-        f"* {title}",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        macro_subckt(coil),
-        f".include {ROOT / 'bench' / 'drive.inc'}",
-        "",
-    ])
 
 
 def code_bits(code):
     return code & 1, (code >> 1) & 1, (code >> 2) & 1
 
 
-def ac_deck():
-    """.ac with the pair biased and with the reference nearly off, and .noise biased, at every code."""
-    start, stop, points = SWEEP
-    lines = [prologue("model: tank admittance and noise at every code"),
-             f".include {ROOT / 'bench' / 'pins.inc'}",
-             ".param pd_start=0 t_on=1u fast=0 b0=0 b1=0 b2=0",
-             "Vpin iref iref_pin 0",
-             "Xmacro vdd 0 iref_pin pd fast b0 b1 b2 outp outn vco_macro",
-             "Itank xmacro.tn xmacro.tp dc 0 ac 1",
-             "* KLU gives wrong .noise",
-             ".options sparse",
-             ".control",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "set numdgt=10",
-             "op",
-             "let iref = i(vpin)",
-             "let tail = i(v.xmacro.vtap)",
-             "wrdata op.txt iref tail"]
+def decks(folder, compare):
+    """Every deck of the bench, each to run in its own folder, by name."""
+    macro, still = folder / "macro.spice", folder / "macro_still.spice"
+    macro.write_text(macro_text())
+    still.write_text(macro_text(coil=False))
+    made = {}
     for code in range(CODES):
         b0, b1, b2 = code_bits(code)
-        lines += [f"alterparam b0 = {b0}", f"alterparam b1 = {b1}", f"alterparam b2 = {b2}",
-                  "alterparam generator_ref = 10u",
-                  "reset",
-                  f"ac lin {points} {start:g} {stop:g}",
-                  "let tank = 1 / (v(xmacro.tp) - v(xmacro.tn))",
-                  "let tank_re = real(tank)",
-                  "let tank_im = imag(tank)",
-                  f"wrdata ac_on_{code}.txt tank_re tank_im",
-                  f"noise v(xmacro.tp, xmacro.tn) itank lin {points} {start:g} {stop:g}",
-                  "setplot previous",
-                  "let current = inoise_spectrum",
-                  f"wrdata noise_on_{code}.txt current",
-                  # 1 nA, as in the startup bench: no current at all has no operating point when cold
-                  "alterparam generator_ref = 1n",
-                  "reset",
-                  f"ac lin {points} {start:g} {stop:g}",
-                  "let tank = 1 / (v(xmacro.tp) - v(xmacro.tn))",
-                  "let tank_re = real(tank)",
-                  f"wrdata ac_off_{code}.txt tank_re"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+        made[f"ac_{code}"] = wrapper(f"model: tank admittance and noise at code {code}", "model_ac.sp",
+                                     {"b0": b0, "b1": b1, "b2": b2}, macro)
+    for code in FIT_CODES:
+        b0, b1, b2 = code_bits(code)
+        for name, supply_step in (("low", 0.0), ("high", "{push_volts}")):
+            made[f"fit_{code}_{name}"] = wrapper(
+                f"model: large-signal frequency at code {code}, supply {name}", "model_fit.sp",
+                {"b0": b0, "b1": b1, "b2": b2, "supply_step": supply_step, "kick": KICK_V, "fit_ns": FIT_NS}, macro)
+    made["bias"] = wrapper("model: power-down current and the charge of the bias", "model_bias.sp", {}, still)
+    made["tail_fm"] = wrapper("model: tail FM and the tail's noise", "tail_fm.inc", {}, macro)
+    if compare:
+        made["step"] = wrapper("model: every code in turn", "model_step.sp", {}, macro)
+    return made
 
 
-def start_lines(kick):
-    """Operating point first, then the transient from it with a differential kick on the tank."""
-    return ["reset", "op",
-            "let tp_bias = v(xmacro.tp)", "let tn_bias = v(xmacro.tn)",
-            "alterparam tp_start = $&tp_bias", "alterparam tn_start = $&tn_bias",
-            f"alterparam kick = {kick}", "reset"]
+def job_count():
+    """The cores that signoff gives the command, which it passes as OMP_NUM_THREADS."""
+    value = os.environ.get("OMP_NUM_THREADS", "")
+    if not re.fullmatch(r"[1-9]\d*", value):
+        raise MeasureError(f"OMP_NUM_THREADS is {value!r}, not a core count; run the bench under signoff")
+    return int(value)
 
 
-def fit_deck(vdd, code, name):
-    """A transient at one fit code, at the corner's supply (low) or 50 mV above (high), from a 200 mV kick."""
-    b0, b1, b2 = code_bits(code)
-    supply = vdd + (PUSH_VOLTS if name == "high" else 0.0)
-    lines = [prologue(f"model: large-signal frequency at code {code}, supply {name}"),
-             f".include {ROOT / 'bench' / 'pins.inc'}",
-             f".param pd_start=0 t_on=1u fast=0 b0={b0} b1={b1} b2={b2}",
-             ".param tp_start={vdd} tn_start={vdd} kick=0",
-             "Xmacro vdd 0 iref pd fast b0 b1 b2 outp outn vco_macro",
-             ".ic v(xmacro.tp)={tp_start+kick/2} v(xmacro.tn)={tn_start-kick/2}",
-             ".save v(xmacro.tp) v(xmacro.tn) i(vsup)",
-             ".control",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             f"alterparam vdd = {supply:.4f}"]
-    lines += start_lines(KICK_V)
-    lines += [f"tran 3.5p {FIT_NS:g}n 0 3.5p",
-              "let tank = v(xmacro.tp) - v(xmacro.tn)",
-              "let supply = -i(vsup)",
-              f"wrdata fit_{code}_{name}.txt tank supply",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
+def failed(log, status):
+    if status != 0:
+        return True
+    return any(re.match(r"\s*(error|Error|ERROR)\b", line) or "simulation(s) aborted" in line
+               for line in log.read_text(errors="replace").splitlines())
 
 
-def step_deck():
-    """One transient through every code, 22 ns each, as the transistors' answer to the model."""
-    b0 = f"pulse(0 {{vdd}} {STEP_NS:g}n 100p 100p {STEP_NS - 0.1:g}n {2 * STEP_NS:g}n)"
-    b1 = f"pulse(0 {{vdd}} {2 * STEP_NS:g}n 100p 100p {2 * STEP_NS - 0.1:g}n {4 * STEP_NS:g}n)"
-    b2 = f"pulse(0 {{vdd}} {4 * STEP_NS:g}n 100p 100p {4 * STEP_NS - 0.1:g}n {8 * STEP_NS:g}n)"
-    lines = [prologue("model: every code in turn"),
-             ".param pd_start=0 t_on=1u",
-             ".param tp_start={vdd} tn_start={vdd} kick=0",
-             "Vfast fast_drive 0 0", "Rfast fast_drive fast 1k",
-             f"Vb0 b0_drive 0 {b0}", "Rb0 b0_drive b0 1k",
-             f"Vb1 b1_drive 0 {b1}", "Rb1 b1_drive b1 1k",
-             f"Vb2 b2_drive 0 {b2}", "Rb2 b2_drive b2 1k",
-             "Xmacro vdd 0 iref pd fast b0 b1 b2 outp outn vco_macro",
-             ".ic v(xmacro.tp)={tp_start+kick/2} v(xmacro.tn)={tn_start-kick/2}",
-             ".save v(xmacro.tp) v(xmacro.tn)",
-             ".control",
-             "set wr_singlescale",
-             "set wr_vecnames"]
-    lines += start_lines(1e-3)
-    lines += [f"tran 3.5p {CODES * STEP_NS:g}n 0 3.5p",
-              "let tank = v(xmacro.tp) - v(xmacro.tn)",
-              "wrdata step.txt tank",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def bias_deck():
-    """PD current, then the charge of the tail's gates after PD falls with FAST high, the coil replaced
-    by its DC resistance so that the tank stays still."""
-    lines = [prologue("model: power-down current and the charge of the bias", coil=False),
-             f".include {ROOT / 'bench' / 'pins.inc'}",
-             ".param pd_start=1 t_on=100n fast=1 b0=0 b1=0 b2=1",
-             "Xmacro vdd 0 iref pd fast b0 b1 b2 outp outn vco_macro",
-             ".save i(vsup) i(v.xmacro.vtap)",
-             ".control",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "tran 100p 400n 0 100p",
-             "let supply = -i(vsup)",
-             "let tail = i(v.xmacro.vtap)",
-             "wrdata bias.txt supply tail",
-             ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def tail_decks():
-    """The tail FM bench, reaching the cells that signoff supplies, as two decks that run side by side:
-    the transient at the bias with the .noise run, and the transient with 2% more reference."""
-    text = (ROOT / "bench" / "tail_fm.sp").read_text()
-    lines = []
-    for line in text.splitlines():
-        match = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
-        if match and match.group(1) == "spice/vco_macro.spice":
-            lines.append(prologue("model: tail FM").rstrip())
-        elif match and match.group(1) == "bench/drive.inc":
-            continue
-        elif match:
-            lines.append(f".include {ROOT / match.group(1)}")
-        else:
-            lines.append(line)
-
-    def anchor(test, what):
-        found = [index for index, line in enumerate(lines) if test(line)]
-        if len(found) != 1:
-            raise MeasureError(f"bench/tail_fm.sp: {len(found)} lines of {what}, one expected")
-        return found[0]
-
-    starts = [index for index, line in enumerate(lines) if line.startswith(".include") and line.endswith("start_op.inc")]
-    if len(starts) != 2:
-        raise MeasureError(f"bench/tail_fm.sp: {len(starts)} transient starts, two expected")
-    step = anchor(lambda line: line.startswith("* 2% more reference"), "the reference step")
-    noise = anchor(lambda line: line.startswith("* noise of the replica"), "the noise run")
-    end = anchor(lambda line: line.strip() == ".endc", ".endc")
-    if not starts[0] < step < starts[1] < noise < end:
-        raise MeasureError("bench/tail_fm.sp: its parts are not in the order bias, step, noise")
-    low = lines[:step] + lines[noise:]
-    high = lines[:starts[0]] + lines[step:noise] + lines[end:]
-    return "\n".join(low) + "\n", "\n".join(high) + "\n"
-
-
-def run_decks(folder, decks):
-    """Runs the decks side by side, one ngspice thread each, and fails if any of them failed."""
-    running = []
-    for name, text in decks.items():
-        deck = folder / f"{name}.sp"
-        deck.write_text(text)
-        log = folder / f"{name}.log"
-        with open(log, "w") as output:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                       stderr=subprocess.STDOUT)
-        running.append((deck, log, process))
-    failures = []
-    for deck, log, process in running:
-        status = process.wait()
-        failed = status != 0
-        for line in log.read_text(errors="replace").splitlines():
-            if re.match(r"\s*(error|Error|ERROR)\b", line) or "simulation(s) aborted" in line:
-                failed = True
-        if failed:
-            failures.append(f"ngspice failed on {deck.name} (exit {status}), see {log}")
+def run_decks(folder, made, jobs):
+    """Runs each deck in its own folder, at most jobs at once, one ngspice thread each, and fails if any failed."""
+    waiting = list(made.items())
+    running, failures = [], []
+    while waiting or running:
+        while waiting and len(running) < jobs:
+            name, text = waiting.pop(0)
+            place = folder / name
+            place.mkdir(exist_ok=True)
+            (place / "deck.sp").write_text(text)
+            log = place / "deck.log"
+            with open(log, "w") as output:
+                process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=place, stdout=output,
+                                           stderr=subprocess.STDOUT)
+            running.append((name, log, process))
+        pid, status, usage = os.wait4(-1, 0)
+        for entry in running:
+            name, log, process = entry
+            if process.pid == pid:
+                process.returncode = os.waitstatus_to_exitcode(status)
+                running.remove(entry)
+                print(f"deck {name}: {usage.ru_utime + usage.ru_stime:.1f} s of CPU")
+                if failed(log, process.returncode):
+                    failures.append(f"ngspice failed on {name} (exit {process.returncode}), see {log}")
+                break
     if failures:
         raise MeasureError("; ".join(failures))
 
@@ -287,7 +177,7 @@ def large_signal(time, tank, start):
 
 def charge_time(time, tail, release):
     """Time from the release until the tail current is within 10% of its final value."""
-    final = np.mean(window(time, tail, time[-1] - 50e-9)[1])
+    final = time_mean(time, tail, time[-1] - 50e-9)
     if final <= 0:
         raise MeasureError(f"tail current {final:.3g} A after the release, not positive")
     after = time > release
@@ -298,6 +188,18 @@ def charge_time(time, tail, release):
     if last == len(time) - 1:
         raise MeasureError("the tail current never reaches 90% of its final value")
     return time[last + 1] - release
+
+
+def tail_factor(frequencies, density, f0, loss, temp_c):
+    """Noise factor of the tail's noise current at twice the carrier, as the switching pair converts it."""
+    current = spectrum_at(frequencies, density, 2 * f0, "tail noise at 2 f0")
+    return PAIR_CONVERSION * current ** 2 / (4 * BOLTZMANN * (temp_c + 273.15) * loss)
+
+
+def per_code(slopes):
+    """Carrier shift per tail current at every code, linear between the measured codes."""
+    measured = sorted(slopes)
+    return {code: float(np.interp(code, measured, [slopes[known] for known in measured])) for code in range(CODES)}
 
 
 def two_point(values):
@@ -345,8 +247,9 @@ module model_run;
       $display("wake %0d %.9g", value, ($realtime - released) * 1.0e-9);
       edges = 0;
       #{MODEL_SETTLE_NS:g};
-      $display("code %0d %.9g %.9g %.9g %.9g %.9g %.9g", value, freq, amplitude, idd, pn, pn_total,
-               (edges - 1) / ((last_edge - first_edge) * 1.0e-9));
+      $display("code %0d %.9g %.9g %.9g %.9g %.9g %.9g %.9g %.9g %.9g %.9g", value, freq, amplitude, idd, pn,
+               pn_total, (edges - 1) / ((last_edge - first_edge) * 1.0e-9), model.leeson_tank,
+               model.leeson_tail, model.tail_fm, model.supply_fm);
     end
     $finish;
   end
@@ -385,57 +288,53 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def measure(folder, corner, vdd, temp_c, compare):
-    # every deck at once: they share no results
-    decks = {"ac": ac_deck(), "bias": bias_deck()}
-    for code in FIT_CODES:
-        for name in ("low", "high"):
-            decks[f"fit_{code}_{name}"] = fit_deck(vdd, code, name)
-    decks["tail_fm_low"], decks["tail_fm_high"] = tail_decks()
-    if compare:
-        decks["step"] = step_deck()
-    run_decks(folder, decks)
+def dbc(power):
+    return 10 * np.log10(power)
+
+
+def measure(folder, corner, vdd, temp_c, compare, jobs):
+    run_decks(folder, decks(folder, compare), jobs)
 
     # tank at every code
-    bias = read_table(folder / "op.txt", ["iref", "tail"], min_rows=1)
+    bias = read_table(folder / "ac_0" / "op.txt", ["iref", "tail"], min_rows=1)
     iref, tail = float(bias["iref"][0]), float(bias["tail"][0])
     if iref <= 0 or tail <= 0:
         raise MeasureError(f"reference {iref:.3g} A and tail {tail:.3g} A at the operating point")
+    terms = tail_fm_terms(folder / "tail_fm")
     tank = {}
     for code in range(CODES):
-        biased = read_table(folder / f"ac_on_{code}.txt", ["frequency", "tank_re", "tank_im"], min_rows=5)
-        idle = read_table(folder / f"ac_off_{code}.txt", ["frequency", "tank_re"], min_rows=5)
-        noise = read_table(folder / f"noise_on_{code}.txt", ["frequency", "current"], min_rows=5)
+        place = folder / f"ac_{code}"
+        biased = read_table(place / "ac_on.txt", ["frequency", "tank_re", "tank_im"], min_rows=5)
+        idle = read_table(place / "ac_off.txt", ["frequency", "tank_re"], min_rows=5)
+        noise = read_table(place / "noise_on.txt", ["frequency", "current"], min_rows=5)
         if not (np.array_equal(biased["frequency"], idle["frequency"])
                 and np.array_equal(biased["frequency"], noise["frequency"])):
             raise MeasureError(f"code {code}: the sweeps have different frequencies")
         f0, capacitance, loss, pair = resonance(biased["frequency"], biased["tank_re"], biased["tank_im"],
                                                 idle["tank_re"])
-        factor = noise_factor(noise["frequency"], noise["current"], f0, loss, temp_c)
-        tank[code] = {"f0": f0, "c": capacitance, "loss": loss, "pair": pair, "noise": factor,
+        tank[code] = {"f0": f0, "c": capacitance, "loss": loss, "pair": pair,
+                      "noise": noise_factor(noise["frequency"], noise["current"], f0, loss, temp_c),
+                      "tail": tail_factor(*terms["far"], f0, loss, temp_c),
                       "q": 2 * np.pi * f0 * capacitance / loss}
 
-    # large-signal frequency and swing at the fit codes
+    # large-signal frequency, swing and supply current at the fit codes
     fits = {}
     for code in FIT_CODES:
         fits[code] = {}
         for name in ("low", "high"):
-            data = read_table(folder / f"fit_{code}_{name}.txt", ["time", "tank", "supply"])
+            data = read_table(folder / f"fit_{code}_{name}" / "fit.txt", ["time", "tank", "supply"])
             start = data["time"][-1] - FIT_WINDOW_NS * 1e-9
             f, amplitude = large_signal(data["time"], data["tank"], start)
-            supply = np.mean(window(data["time"], data["supply"], start)[1])
-            fits[code][name] = (f, amplitude, supply)
+            fits[code][name] = (f, amplitude, time_mean(data["time"], data["supply"], start))
 
     # power-down current and the charge of the bias
-    data = read_table(folder / "bias.txt", ["time", "supply", "tail"])
+    data = read_table(folder / "bias" / "bias.txt", ["time", "supply", "tail"])
     release = 100e-9
-    idd_off = np.mean(window(data["time"], data["supply"], 50e-9, release)[1])
+    idd_off = time_mean(data["time"], data["supply"], 50e-9, release)
     charge = charge_time(data["time"], data["tail"], release)
 
-    # tail FM
-    slope, noise_current, _ = tail_fm_terms(folder)
-
     # the model's parameters: L from the susceptance, C per code from L and the resonance
+    push_volts = constants()["push_volts"]
     inductance = np.mean([1 / ((2 * np.pi * tank[code]["f0"]) ** 2 * tank[code]["c"]) for code in FIT_CODES])
     small = {code: 1 / ((2 * np.pi * tank[code]["f0"]) ** 2 * inductance) for code in range(CODES)}
     swing = {code: 1 / ((2 * np.pi * fits[code]["low"][0]) ** 2 * inductance) - small[code] for code in FIT_CODES}
@@ -443,14 +342,12 @@ def measure(folder, corner, vdd, temp_c, compare):
     swing0, swing_step = two_point(swing)
     loss0, loss_step = two_point({code: tank[code]["loss"] for code in range(CODES)})
     noise0, noise_step = two_point({code: tank[code]["noise"] for code in range(CODES)})
-    pushing = np.mean([(fits[code]["high"][0] - fits[code]["low"][0]) / PUSH_VOLTS for code in FIT_CODES])
+    tail0, tail_step = two_point({code: tank[code]["tail"] for code in range(CODES)})
+    amplitude0, amplitude_step = two_point({code: fits[code]["low"][1] for code in FIT_CODES})
+    push0, push_step = two_point({code: (fits[code]["high"][0] - fits[code]["low"][0]) / push_volts
+                                  for code in FIT_CODES})
     idd_on = np.mean([fits[code]["low"][2] for code in FIT_CODES])
-
-    # Where the tail's current into the tank's loss asks for more than the transient reached, the
-    # supply limits the swing; the limit is the larger swing of the two fit codes.
-    limited = [fits[code]["low"][1] for code in FIT_CODES
-               if fits[code]["low"][1] < 0.95 * (2 / np.pi) * tail / tank[code]["loss"]]
-    swing_limit = max(limited) if limited else 10.0
+    slopes = per_code(terms["slope"])
 
     parameters = {
         "TempC": temp_c, "VddNominal": vdd, "IrefNominal": iref,
@@ -458,9 +355,11 @@ def measure(folder, corner, vdd, temp_c, compare):
         "CapSwingF": swing0, "CapSwingStepF": swing_step,
         "LossCode0S": loss0, "LossStepS": loss_step, "NoiseCode0": noise0, "NoiseStep": noise_step,
         "PairS": min(tank[code]["pair"] for code in range(CODES)),
-        "TailPerIref": tail / iref, "SwingLimitV": swing_limit, "IddPerIref": idd_on / iref,
-        "IddOffA": idd_off, "PushingHzPerV": pushing, "ChargeS": charge,
-        "TailHzPerA": abs(slope), "TailNoiseA": noise_current,
+        "AmplitudeCode0V": amplitude0, "AmplitudeStepV": amplitude_step, "IddPerIref": idd_on / iref,
+        "IddOffA": idd_off, "PushingHzPerV": push0, "PushingStepHzPerV": push_step, "ChargeS": charge,
+        "TailFactorCode0": tail0, "TailFactorStep": tail_step,
+        "TailHzPerA0": abs(slopes[0]), "TailHzPerA4": abs(slopes[4]), "TailHzPerA7": abs(slopes[7]),
+        "TailNoiseA": terms["i_n"], "SupplyNoiseV": SUPPLY_NOISE_V,
     }
     with open(folder / "model_parameters.txt", "w") as output:
         output.write(f"# generated by model/extract.py at {corner}: fit codes {FIT_CODES[0]} and {FIT_CODES[1]}\n")
@@ -473,26 +372,42 @@ def measure(folder, corner, vdd, temp_c, compare):
         if abs(clock - model[code][0]) > 0.002 * model[code][0]:
             raise MeasureError(f"code {code}: the model's clock runs at {clock:.6g} Hz, not {model[code][0]:.6g}")
 
-    # figures
+    # Each phase-noise term is an estimate (no periodic noise analysis), at its worst code.
     show("pn_1m_dbc", max(model[code][3] for code in range(CODES)))
     show("pn_total_1m_dbc", max(model[code][4] for code in range(CODES)))
+    show("pn_tank_est_1m_dbc", max(dbc(model[code][6]) for code in range(CODES)))
+    show("pn_tail_2f0_est_1m_dbc", max(dbc(model[code][7]) for code in range(CODES)))
+    show("pn_tail_fm_est_1m_dbc", max(dbc(model[code][8]) for code in range(CODES)))
+    show("pn_supply_est_1m_dbc", max(dbc(model[code][9]) for code in range(CODES)))
     show("noise_factor", max(tank[code]["noise"] for code in range(CODES)))
+    show("tail_factor", max(tank[code]["tail"] for code in range(CODES)))
     show("q_loaded", min(tank[code]["q"] for code in range(CODES)))
     show("swing_v", min(model[code][1] for code in range(CODES)))
     show("wake_ns", max(wake.values()) * 1e9)
     show("idd_ma", model[0][2] * 1e3)
-    show("k_i_mhz_per_ma", slope / 1e9)
-    show("i_n_pa", noise_current * 1e12)
+    for code in FM_CODES:
+        show(f"k_i_code{code}_mhz_per_ma", terms["slope"][code] / 1e9)
+    show("i_n_pa", terms["i_n"] * 1e12)
+    show("i_n_2f0_pa", max(spectrum_at(*terms["far"], 2 * tank[code]["f0"], "tail noise at 2 f0")
+                           for code in range(CODES)) * 1e12)
+    show("pair_g_ms", terms["pair_g"] * 1e3)
+    show("pair_c_ff", terms["pair_c"] * 1e15)
+    show("k_vdd_code0_mhz_per_v", push0 / 1e6)
+    show("k_vdd_code7_mhz_per_v", (push0 + 7 * push_step) / 1e6)
     for code in range(CODES):
         print(f"code {code}: .ac {tank[code]['f0'] / 1e9:.4f} GHz, Q_L {tank[code]['q']:.2f}, "
-              f"F {tank[code]['noise']:.2f}, model {model[code][0] / 1e9:.4f} GHz, "
-              f"{model[code][3]:.1f} dBc/Hz ({'fit' if code in FIT_CODES else 'predicted'})")
+              f"F {tank[code]['noise']:.2f} + {tank[code]['tail']:.2f} (2 f0), model {model[code][0] / 1e9:.4f} GHz, "
+              f"{model[code][1]:.3f} V, Leeson {model[code][3]:.1f}, tank {dbc(model[code][6]):.1f}, "
+              f"2 f0 {dbc(model[code][7]):.1f}, tail FM {dbc(model[code][8]):.1f}, "
+              f"supply {dbc(model[code][9]):.1f}, total {model[code][4]:.1f} dBc/Hz "
+              f"({'fit' if code in FIT_CODES else 'predicted'})")
 
     if compare:
-        data = read_table(folder / "step.txt", ["time", "tank"])
+        data = read_table(folder / "step" / "step.txt", ["time", "tank"])
+        code_ns = constants()["code_ns"]
         errors = []
         for code in range(CODES):
-            start, stop = (code * STEP_NS + STEP_SETTLE_NS) * 1e-9, (code + 1) * STEP_NS * 1e-9
+            start, stop = (code * code_ns + STEP_SETTLE_NS) * 1e-9, (code + 1) * code_ns * 1e-9
             transistors = frequency(data["time"], data["tank"], start, stop)
             error = 100 * (model[code][0] - transistors) / transistors
             errors.append(abs(error))
@@ -519,7 +434,7 @@ def main():
         return 2
     compare = arguments.compare == "always" or (arguments.compare == "typ" and corner == "typ")
     try:
-        measure(Path(os.environ["SIGNOFF_DIR"]), corner, vdd, temp_c, compare)
+        measure(Path(os.environ["SIGNOFF_DIR"]), corner, vdd, temp_c, compare, job_count())
     except MeasureError as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1

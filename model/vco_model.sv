@@ -1,11 +1,9 @@
-// Real-number model of the oscillator macro for chip simulations. The tank sets
-// the frequency from L and the band code's capacitance, with the large-signal
-// shift of the off units added, and the amplitude follows the tail current
-// into the loaded tank until the supply headroom limits it. After PD falls the
-// settled flag rises once the mirror gates have charged and the envelope has
-// grown from the noise floor, and the clock toggles at the modelled frequency
-// while the macro is awake. The phase noise is a Leeson estimate, with the
-// tail's FM term added beside it.
+// Real-number model of the oscillator macro for chip simulations. The frequency
+// comes from L and the band code's large-signal capacitance, and the amplitude is
+// each code's fitted swing, scaled down with a reference below nominal. After PD
+// falls, settled rises once the mirror gates have charged and the envelope has
+// grown from the noise floor, and the clock runs while the macro is awake. The
+// phase noise is the power sum of the Leeson, tail and supply estimates at 1 MHz.
 
 `timescale 1ns / 1fs
 
@@ -30,16 +28,26 @@ module vco_model #(
     parameter real PairS        = 8.0e-3,
 
     // bias and supply
-    parameter real TailPerIref  = 30.0,
-    parameter real SwingLimitV  = 1.0,
+    parameter real AmplitudeCode0V = 0.9,
+    parameter real AmplitudeStepV = 0.0,
     parameter real IddPerIref   = 67.0,
     parameter real IddOffA      = 10.0e-9,
     parameter real PushingHzPerV = 30.0e6,
+    parameter real PushingStepHzPerV = 0.0,
     parameter real ChargeS      = 45.0e-9,
 
-    // tail noise turned into FM
-    parameter real TailHzPerA   = 150.0e9,
-    parameter real TailNoiseA   = 10.0e-12
+    // tail noise at twice the carrier, as a noise factor beside the tank's
+    parameter real TailFactorCode0 = 0.0,
+    parameter real TailFactorStep = 0.0,
+
+    // tail noise turned into FM, carrier shift per tail current at codes 0, 4 and 7
+    parameter real TailHzPerA0  = 150.0e9,
+    parameter real TailHzPerA4  = 150.0e9,
+    parameter real TailHzPerA7  = 150.0e9,
+    parameter real TailNoiseA   = 10.0e-12,
+
+    // supply noise at the offset
+    parameter real SupplyNoiseV = 20.0e-9
 ) (
     input  logic       pd,
     input  logic [2:0] code,
@@ -60,13 +68,16 @@ module vco_model #(
 
   real capacitance;
   real loss;
-  real tail;
+  real pushing;
   real awake_v;
-  real noise_factor;
+  real leeson_unit;
   real signal_power;
   real loaded_q;
-  real leeson;
+  real leeson_tank;
+  real leeson_tail;
+  real tail_slope;
   real tail_fm;
+  real supply_fm;
   real noise_floor;
   real wake_s;
 
@@ -74,29 +85,35 @@ module vco_model #(
   always_comb begin
     capacitance = CapCode0F - code * CapStepF + CapSwingF + code * CapSwingStepF;
     loss        = LossCode0S + code * LossStepS;
-    freq_hz     = 1.0 / (2.0 * Pi * $sqrt(InductanceH * capacitance))
-                + PushingHzPerV * (vdd - VddNominal);
+    pushing     = PushingHzPerV + code * PushingStepHzPerV;
+    freq_hz     = 1.0 / (2.0 * Pi * $sqrt(InductanceH * capacitance)) + pushing * (vdd - VddNominal);
     loaded_q    = 2.0 * Pi * freq_hz * capacitance / loss;
   end
 
   // amplitude and supply current
   always_comb begin
-    tail = TailPerIref * iref;
-    awake_v = (2.0 / Pi) * tail / loss;
-    if (awake_v > SwingLimitV) awake_v = SwingLimitV;
+    awake_v = AmplitudeCode0V + code * AmplitudeStepV;
+    if (iref < IrefNominal) awake_v = awake_v * iref / IrefNominal;
     amplitude_v = pd ? 0.0 : awake_v;
     idd_a = pd ? IddOffA : IddPerIref * iref;
   end
 
-  // Leeson at 1 MHz, and the tail's FM term added as uncorrelated noise
+  // Leeson at 1 MHz with the tank's F and the tail's 2 f0 term as two noise factors, and the
+  // tail's and the supply's FM added as uncorrelated noise
   always_comb begin
-    noise_factor    = NoiseCode0 + code * NoiseStep;
-    signal_power    = (awake_v > 0.0) ? awake_v ** 2 * loss / 2.0 : 1.0e-30;
-    leeson          = 2.0 * noise_factor * Boltzmann * (TempC + 273.15) / signal_power
-                    * (1.0 + (freq_hz / (2.0 * loaded_q * OffsetHz)) ** 2);
-    pn_1m_dbc       = 10.0 * $log10(leeson);
-    tail_fm         = (TailHzPerA * TailNoiseA / ($sqrt(2.0) * OffsetHz)) ** 2;
-    pn_total_1m_dbc = 10.0 * $log10(leeson + tail_fm);
+    signal_power = (awake_v > 0.0) ? awake_v ** 2 * loss / 2.0 : 1.0e-30;
+    leeson_unit  = 2.0 * Boltzmann * (TempC + 273.15) / signal_power
+                 * (1.0 + (freq_hz / (2.0 * loaded_q * OffsetHz)) ** 2);
+    leeson_tank  = (NoiseCode0 + code * NoiseStep) * leeson_unit;
+    leeson_tail  = (TailFactorCode0 + code * TailFactorStep) * leeson_unit;
+    if (code <= 4)
+      tail_slope = TailHzPerA0 + (TailHzPerA4 - TailHzPerA0) * code / 4.0;
+    else
+      tail_slope = TailHzPerA4 + (TailHzPerA7 - TailHzPerA4) * (code - 4) / 3.0;
+    tail_fm         = (tail_slope * TailNoiseA / ($sqrt(2.0) * OffsetHz)) ** 2;
+    supply_fm       = (pushing * SupplyNoiseV / ($sqrt(2.0) * OffsetHz)) ** 2;
+    pn_1m_dbc       = 10.0 * $log10(leeson_tank + leeson_tail);
+    pn_total_1m_dbc = 10.0 * $log10(leeson_tank + leeson_tail + tail_fm + supply_fm);
   end
 
   // The envelope grows from the tank's thermal floor sqrt(kT/C) at (G_pair - G_tank) / 2C

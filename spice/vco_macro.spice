@@ -4,7 +4,9 @@
 
 .subckt vco_macro VDD VSS IREF PD FAST B0 B1 B2 OUTP OUTN
 Xcore VDD VSS IREF PD FAST B0 B1 B2 TP TN NBUF vco_core
-Xcoil TP TN VDD VSS coil_sym
+* 0 V meter in the centre-tap lead, which carries exactly the pair's tail current
+Vtap VDD CT 0
+Xcoil TP TN CT VSS coil_sym
 Xbuffer TP TN OUTP OUTN NBUF PD VDD VSS vco_buffer
 
 * estimated loads of the wires that leave the core

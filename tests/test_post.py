@@ -251,15 +251,30 @@ def test_push_is_a_magnitude(tmp_path):
     assert figures(run("push", tmp_path).stdout)["mhz_per_v"] == pytest.approx(40, rel=0.02)
 
 
-def tail_fm_files(folder, shift=-9.3e6, tails=(3.0e-3, 3.06e-3), noise_1m=0.2e-9):
-    time = np.arange(0, 30e-9, 1e-12)
-    for name, frequency, tail in (("fm_low", 5.2e9, tails[0]), ("fm_high", 5.2e9 + shift, tails[1])):
-        write(folder / f"{name}.txt", {"time": time, "tank": np.sin(2 * np.pi * frequency * time),
-                                       "tail": np.full_like(time, tail)})
+SHIFTS = {0: -8.0e6, 4: -9.3e6, 7: -10.8e6}
+
+
+def uneven_time(stop, step=1e-12):
+    """Time points of varying spacing, as ngspice writes them."""
+    steps = step * (1 + 0.6 * np.sin(np.arange(int(stop / step)) * 0.37))
+    return np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def tail_fm_files(folder, shifts=SHIFTS, tails=(3.0e-3, 3.06e-3), noise_1m=0.2e-9, noise_2f0=20e-12):
+    time = uneven_time(30e-9)
+    for code, shift in shifts.items():
+        carrier = 5.1e9 + 0.03e9 * code
+        for name, frequency, tail in (("low", carrier, tails[0]), ("high", carrier + shift, tails[1])):
+            write(folder / f"fm_{code}_{name}.txt", {"time": time, "tank": np.sin(2 * np.pi * frequency * time),
+                                                     "tail": np.full_like(time, tail)})
     # flicker below 100 kHz, white above
     spectrum = np.logspace(4, 7, 31)
     noise = noise_1m * np.sqrt(1 + 1e5 / spectrum) / np.sqrt(1.1)
     write(folder / "fm_noise.txt", {"frequency": spectrum, "noise": noise})
+    # rising by half over the sweep around twice the carrier
+    far = np.linspace(9e9, 12e9, 31)
+    write(folder / "fm_2f0.txt", {"frequency": far, "noise": noise_2f0 * (1 + 0.5 * (far - 9e9) / 3e9)})
+    write(folder / "fm_pair.txt", {"frequency": far, "pair_g": np.full_like(far, 0.25), "pair_c": np.full_like(far, 150e-15)})
 
 
 def test_tail_fm_figures(tmp_path):
@@ -267,11 +282,25 @@ def test_tail_fm_figures(tmp_path):
     done = run("tail_fm", tmp_path)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    # 155 MHz/mA times 0.2 nA/rtHz is 31 Hz/rtHz of deviation, -93.2 dBc/Hz at 1 MHz
-    assert found["k_i_mhz_per_ma"] == pytest.approx(-155, rel=2e-3)
+    # 60 uA of step: 10.8 MHz is -180 MHz/mA at code 7, times 0.2 nA/rtHz, -91.9 dBc/Hz at 1 MHz
+    assert found["k_i_code0_mhz_per_ma"] == pytest.approx(-8.0 / 0.06, rel=2e-3)
+    assert found["k_i_code7_mhz_per_ma"] == pytest.approx(-180, rel=2e-3)
     assert found["i_n_pa"] == pytest.approx(200, rel=1e-3)
-    assert found["fm_1m_dbc"] == pytest.approx(20 * np.log10(155e9 * 0.2e-9 / (np.sqrt(2) * 1e6)), abs=0.02)
+    assert found["fm_1m_dbc"] == pytest.approx(20 * np.log10(180e9 * 0.2e-9 / (np.sqrt(2) * 1e6)), abs=0.02)
+    # code 7 runs highest, at 5.31 GHz, so its 2 f0 of 10.62 GHz sees the most noise
+    assert found["i_n_2f0_pa"] == pytest.approx(20 * (1 + 0.5 * (10.62e9 - 9e9) / 3e9), rel=2e-3)
+    assert found["pair_g_ms"] == pytest.approx(250)
+    assert found["pair_c_ff"] == pytest.approx(150)
     assert found["tail_ma"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tail_fm_picks_the_worst_code(tmp_path, order):
+    codes = list(SHIFTS)[::order]
+    shifts = dict(zip(codes, [-12e6, -6e6, -3e6]))
+    tail_fm_files(tmp_path, shifts=shifts)
+    found = figures(run("tail_fm", tmp_path).stdout)
+    assert found["fm_1m_dbc"] == pytest.approx(20 * np.log10(200e9 * 0.2e-9 / (np.sqrt(2) * 1e6)), abs=0.02)
 
 
 def test_tail_fm_needs_a_rising_tail(tmp_path):
@@ -280,10 +309,26 @@ def test_tail_fm_needs_a_rising_tail(tmp_path):
     assert done.returncode != 0 and "rise expected" in done.stderr
 
 
-def test_tail_fm_garbled_noise_fails(tmp_path):
+@pytest.mark.parametrize("name", ["fm_noise.txt", "fm_2f0.txt", "fm_pair.txt", "fm_4_high.txt"])
+def test_tail_fm_garbled_input_fails(tmp_path, name):
     tail_fm_files(tmp_path)
-    (tmp_path / "fm_noise.txt").write_text((ROOT / "tests" / "cases" / "garbled.txt").read_text())
+    (tmp_path / name).write_text((ROOT / "tests" / "cases" / "garbled.txt").read_text())
     assert run("tail_fm", tmp_path).returncode != 0
+
+
+@pytest.mark.parametrize("name", ["fm_2f0.txt", "fm_pair.txt", "fm_7_low.txt"])
+def test_tail_fm_missing_input_fails(tmp_path, name):
+    tail_fm_files(tmp_path)
+    (tmp_path / name).unlink()
+    assert run("tail_fm", tmp_path).returncode != 0
+
+
+def test_tail_fm_noise_sweep_must_reach_twice_the_carrier(tmp_path):
+    tail_fm_files(tmp_path)
+    far = np.linspace(9e9, 10e9, 31)
+    write(tmp_path / "fm_2f0.txt", {"frequency": far, "noise": np.full_like(far, 20e-12)})
+    done = run("tail_fm", tmp_path)
+    assert done.returncode != 0 and "misses" in done.stderr
 
 
 @pytest.mark.parametrize("bench", sorted(post.BENCHES))

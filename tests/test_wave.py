@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from meas.wave import (MeasureError, crossings, envelope, frequency, largest, read_table, settling_time, smallest,
-                       steps_pct, window_envelope)
+                       steps_pct, time_mean, window_envelope)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -117,3 +117,27 @@ def test_time_running_backwards_fails(tmp_path):
     path.write_text("time tank\n" + "\n".join(f"{t:e} 0.1" for t in [0, 2e-12, 1e-12] * 10))
     with pytest.raises(MeasureError, match="backwards"):
         read_table(path, ["time", "tank"])
+
+
+def test_time_mean_weights_uneven_samples():
+    # 1 mA for 10 ns in 1000 fine steps, then 3 mA for 10 ns in 9 coarse ones: 2 mA over time,
+    # against about 1.02 mA as a plain mean of the samples
+    time = np.concatenate([np.linspace(0, 10e-9, 1001), np.linspace(10e-9, 20e-9, 10)])
+    value = np.concatenate([np.full(1001, 1e-3), np.full(10, 3e-3)])
+    assert np.mean(value) < 1.1e-3
+    assert time_mean(time, value) == pytest.approx(2e-3, rel=1e-9)
+    # a ramp is exact under the trapezoid rule whatever the spacing
+    ramp_time = np.sort(np.concatenate([[0, 1e-9], np.random.default_rng(7).uniform(0, 1e-9, 50)]))
+    assert time_mean(ramp_time, 4 * ramp_time / 1e-9) == pytest.approx(2.0, rel=1e-12)
+
+
+def test_time_mean_of_a_window():
+    time = np.array([0, 1, 1.5, 4, 10.0])
+    value = np.array([5, 5, 1, 1, 1.0])
+    assert time_mean(time, value, start=1.5) == pytest.approx(1.0)
+    assert time_mean(time, value, stop=1.0) == pytest.approx(5.0)
+
+
+def test_time_mean_needs_two_samples():
+    with pytest.raises(MeasureError):
+        time_mean(np.array([0.0, 1.0]), np.array([1.0, 2.0]), start=0.5)

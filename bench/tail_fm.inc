@@ -1,0 +1,141 @@
+* tail FM: the macro's carrier against its own tail current, and the tail's noise from replicas
+* Included by bench/tail_fm.sp and by the model bench, after vco_macro and bench/constants.inc.
+
+.include bench/drive.inc
+.include bench/pins.inc
+.param pd_start=0 t_on=1u fast=0 b0=0 b1=0 b2=0
+
+* reference step on top of the generator, pin current through a meter
+.param ref_step=0
+Istep vdd iref {ref_step}
+Vpin iref iref_pin 0
+Xmacro vdd 0 iref_pin pd fast b0 b1 b2 outp outn vco_macro
+
+.include bench/start.inc
+
+* The replicas are the schematics of the tail and the pair, since the macro's core is its extraction.
+* Their bias is the macro's: reference equal to its pin current, and TAIL, TP and TN at its voltages.
+.include build/vco_tail.spice
+.include build/vco_pair.spice
+.param replica_ref=100u replica_tail=0.6 replica_tp=1.2 replica_tn=1.2 load_g=10m load_c=100f
+
+* tail replica for 1 MHz, TAIL held, with a noiseless reference
+Ireplica vdd replica_iref dc {replica_ref} ac 1
+Xreplica vdd 0 replica_iref pd fast replica_tail replica_nbuf replica_vmid vco_tail
+Vsense replica_tail replica_hold 0
+Vhold replica_hold 0 {replica_tail}
+Hsense sense_out 0 Vsense 1
+
+* Tail replica for twice the carrier: TAIL sees the pair's sources as a noiseless conductance and
+* capacitance, and its DC comes through 1 H. The meter reads the current into the conductance.
+Ifar vdd far_iref dc {replica_ref} ac 1
+Xfar vdd 0 far_iref pd fast far_tail far_nbuf far_vmid vco_tail
+Lhold far_tail far_hold 1
+Vfar_hold far_hold 0 {replica_tail}
+Cblock far_tail far_load 1
+Vload far_load far_meter 0
+Gpair far_meter 0 far_meter 0 {load_g}
+Cpair far_tail 0 {load_c}
+Hload load_out 0 Vload 1
+
+* pair replica with TAIL driven, for the pair's admittance at TAIL
+Vpair_tp pair_tp 0 {replica_tp}
+Vpair_tn pair_tn 0 {replica_tn}
+Vpair_tail pair_tail 0 {replica_tail} ac 1
+Xpair_replica pair_tp pair_tn pair_tail 0 vco_pair
+
+* KLU gives wrong .noise
+.options sparse
+
+.save v(xmacro.tp) v(xmacro.tn) i(v.xmacro.vtap) i(vpair_tail)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+
+* replicas at the macro's bias
+op
+let pin_bias = i(vpin)
+let tail_bias = v(xmacro.xcore.tail)
+let tp_bias = v(xmacro.tp)
+let tn_bias = v(xmacro.tn)
+alterparam replica_ref = $&pin_bias
+alterparam replica_tail = $&tail_bias
+alterparam replica_tp = $&tp_bias
+alterparam replica_tn = $&tn_bias
+reset
+
+* The pair's admittance at TAIL around twice the carrier, where it is flat: its value at the
+* middle of the sweep (point 15 of 31) loads the tail replica.
+ac lin 31 9g 12g
+let pair = -i(vpair_tail)
+let pair_g = real(pair)
+let pair_c = imag(pair) / (2 * pi * real(frequency))
+wrdata fm_pair.txt pair_g pair_c
+let middle_g = pair_g[15]
+let middle_c = pair_c[15]
+alterparam load_g = $&middle_g
+alterparam load_c = $&middle_c
+
+* at each code, the carrier at the bias and with 2% more reference, each with its own start
+let stop = 30n
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam b2 = 0
+alterparam ref_step = 0
+.include bench/start_op.inc
+tran $&tran_step $&stop 0 $&tran_step
+let tank = v(xmacro.tp) - v(xmacro.tn)
+let tail = i(v.xmacro.vtap)
+wrdata fm_0_low.txt tank tail
+alterparam ref_step = 2u
+.include bench/start_op.inc
+tran $&tran_step $&stop 0 $&tran_step
+let tank = v(xmacro.tp) - v(xmacro.tn)
+let tail = i(v.xmacro.vtap)
+wrdata fm_0_high.txt tank tail
+
+alterparam b2 = 1
+alterparam ref_step = 0
+.include bench/start_op.inc
+tran $&tran_step $&stop 0 $&tran_step
+let tank = v(xmacro.tp) - v(xmacro.tn)
+let tail = i(v.xmacro.vtap)
+wrdata fm_4_low.txt tank tail
+alterparam ref_step = 2u
+.include bench/start_op.inc
+tran $&tran_step $&stop 0 $&tran_step
+let tank = v(xmacro.tp) - v(xmacro.tn)
+let tail = i(v.xmacro.vtap)
+wrdata fm_4_high.txt tank tail
+
+alterparam b0 = 1
+alterparam b1 = 1
+alterparam ref_step = 0
+.include bench/start_op.inc
+tran $&tran_step $&stop 0 $&tran_step
+let tank = v(xmacro.tp) - v(xmacro.tn)
+let tail = i(v.xmacro.vtap)
+wrdata fm_7_low.txt tank tail
+alterparam ref_step = 2u
+.include bench/start_op.inc
+tran $&tran_step $&stop 0 $&tran_step
+let tank = v(xmacro.tp) - v(xmacro.tn)
+let tail = i(v.xmacro.vtap)
+wrdata fm_7_high.txt tank tail
+
+* noise of the replicas' output currents, 1 V per A
+* .noise writes nothing under a .save list
+alterparam ref_step = 0
+reset
+save all
+noise v(sense_out) ireplica dec 10 10k 10meg
+setplot previous
+let noise = onoise_spectrum
+wrdata fm_noise.txt noise
+noise v(load_out) ifar lin 31 9g 12g
+setplot previous
+let noise = onoise_spectrum
+wrdata fm_2f0.txt noise
+.endc
