@@ -1,6 +1,7 @@
 * kick: vco_macro grows from a 1 mV differential start at code 0
 
 .include spice/vco_macro.spice
+.include bench/constants.inc
 .include bench/drive.inc
 .include bench/pins.inc
 .param pd_start=0 t_on=1u
@@ -22,7 +23,8 @@ set wr_vecnames
 * start from the operating point
 .include bench/start_op.inc
 
-tran 3.5p 60n 0 3.5p
+let stop = 60n
+tran $&tran_step $&stop 0 $&tran_step
 let tank = v(xmacro.tp) - v(xmacro.tn)
 wrdata kick.txt tank
 .endc

@@ -1,6 +1,7 @@
 * pd_pulse: vco_macro restarted by PD during the fast charge and by a 10 ns PD pulse, wake_seq through d_cosim, code 4
 
 .include spice/vco_macro.spice
+.include bench/constants.inc
 
 * PD events
 * Rising clock edges cross mid-rail at 3.05 ns + k * 25 ns, and READY rises 351 ns after the
@@ -73,7 +74,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 .include bench/start_op.inc
-tran 3.5p 840n 0 3.5p
+let stop = 840n
+tran $&tran_step $&stop 0 $&tran_step
 let tank = v(xmacro.tp) - v(xmacro.tn)
 let gate = v(xmacro.xcore.xtail_filtered_gate)
 wrdata pd_pulse.txt tank pd ready fast clk gate

@@ -1,6 +1,7 @@
-* push: vco_macro frequency at vdd and vdd + 50 mV, code 4
+* push: vco_macro frequency at vdd and vdd + push_volts, code 4
 
 .include spice/vco_macro.spice
+.include bench/constants.inc
 .include bench/drive.inc
 .include bench/pins.inc
 .param pd_start=0 t_on=1u
@@ -22,14 +23,15 @@ Xmacro vdd_macro 0 iref pd fast b0 b1 b2 outp outn vco_macro
 set wr_singlescale
 set wr_vecnames
 .include bench/start_op.inc
-tran 1p 50n 0 1p
+let stop = 50n
+tran $&tran_step $&stop 0 $&tran_step
 let tank = v(xmacro.tp) - v(xmacro.tn)
 wrdata push_low.txt tank
 
 * the second start is taken at the raised supply
-alterparam step = 0.05
+alterparam step = $&push_volts
 .include bench/start_op.inc
-tran 1p 50n 0 1p
+tran $&tran_step $&stop 0 $&tran_step
 let tank = v(xmacro.tp) - v(xmacro.tn)
 wrdata push_high.txt tank
 .endc

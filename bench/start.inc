@@ -1,7 +1,7 @@
 * 1 mV differential start on the tank, from the true operating point
-* A .ic alone clamps TP and TN during the operating point, so the coil carries only what the
-* clamps allow. The deck's .control therefore includes bench/start_op.inc before its tran: an op,
-* which .ic does not clamp, whose TP and TN become tp_start and tn_start after a reset.
+* A charge of 0.5 fC into the tank's differential capacitance (about 0.5 pF) in the first 10 ps.
+* An .ic on TP and TN would clamp them during the operating point and leave the coil carrying the
+* clamps' offset current at t = 0, which starts the tank near 16 mV instead.
 
-.param tp_start={vdd} tn_start={vdd}
-.ic v(xmacro.tp)={tp_start+0.5m} v(xmacro.tn)={tn_start-0.5m}
+.param kick_charge=0.5f
+Ikick xmacro.tn xmacro.tp pulse(0 {kick_charge/10p} 0 1p 1p 9p 1)

@@ -1,17 +1,18 @@
-* tune: vco_macro stepped through codes 0 to 7, 22 ns each
+* tune: vco_macro stepped through codes 0 to 7, code_ns each
 
 .include spice/vco_macro.spice
+.include bench/constants.inc
 .include bench/drive.inc
 .param pd_start=0 t_on=1u
 
-* FAST low; B0, B1, B2 count up every 22 ns
+* FAST low; B0, B1, B2 count up every code_ns
 Vfast fast_drive 0 0
 Rfast fast_drive fast 1k
-Vb0 b0_drive 0 pulse(0 {vdd} 22n 100p 100p 21.9n 44n)
+Vb0 b0_drive 0 pulse(0 {vdd} {code_ns*1n} 100p 100p {code_ns*1n-0.1n} {2*code_ns*1n})
 Rb0 b0_drive b0 1k
-Vb1 b1_drive 0 pulse(0 {vdd} 44n 100p 100p 43.9n 88n)
+Vb1 b1_drive 0 pulse(0 {vdd} {2*code_ns*1n} 100p 100p {2*code_ns*1n-0.1n} {4*code_ns*1n})
 Rb1 b1_drive b1 1k
-Vb2 b2_drive 0 pulse(0 {vdd} 88n 100p 100p 87.9n 176n)
+Vb2 b2_drive 0 pulse(0 {vdd} {4*code_ns*1n} 100p 100p {4*code_ns*1n-0.1n} {8*code_ns*1n})
 Rb2 b2_drive b2 1k
 
 Xmacro vdd 0 iref pd fast b0 b1 b2 outp outn vco_macro
@@ -33,7 +34,8 @@ Xmacro vdd 0 iref pd fast b0 b1 b2 outp outn vco_macro
 set wr_singlescale
 set wr_vecnames
 .include bench/start_op.inc
-tran 3.5p 176n 0 3.5p
+let stop = 8 * code_ns * 1n
+tran $&tran_step $&stop 0 $&tran_step
 let tank = v(xmacro.tp) - v(xmacro.tn)
 let out = v(outp) - v(outn)
 

@@ -1,6 +1,7 @@
 * wake: vco_macro woken from PD by wake_seq through d_cosim, code 4
 
 .include spice/vco_macro.spice
+.include bench/constants.inc
 .include bench/drive.inc
 .param pd_start=1 t_on=20n
 
@@ -44,7 +45,8 @@ Inoise xmacro.tp xmacro.tn dc 0 trrandom(2 40p 0 0.64u 0)
 set wr_singlescale
 set wr_vecnames
 .include bench/start_op.inc
-tran 3.5p 450n 0 3.5p
+let stop = 450n
+tran $&tran_step $&stop 0 $&tran_step
 let tank = v(xmacro.tp) - v(xmacro.tn)
 let out = v(outp) - v(outn)
 let supply = i(vsup)

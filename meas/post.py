@@ -35,8 +35,15 @@ def kick(folder):
     data = read_table(folder / "kick.txt", ["time", "tank"])
     time, tank = data["time"], data["tank"]
     end = time[-1]
-    if not START_LOW <= abs(tank[0]) <= START_HIGH:
-        raise MeasureError(f"the run starts from {abs(tank[0]) * 1e3:.3g} mV across the tank, not from 1 mV")
+
+    # the start is the tank's peak in its first half cycle, up to its first falling zero crossing
+    falls = crossings(time, tank, 0.0, "fall")
+    if len(falls) == 0:
+        raise MeasureError("the tank never falls through zero")
+    first = np.max(np.abs(tank[time <= falls[0]]))
+    show("first_peak_mv", first * 1e3)
+    if not START_LOW <= first <= START_HIGH:
+        raise MeasureError(f"the run starts from {first * 1e3:.3g} mV across the tank, not from 1 mV")
     middles, swings = envelope(time, tank)
     late = swings[middles > end - 20e-9]
     if len(late) < 10:

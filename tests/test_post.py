@@ -75,6 +75,18 @@ def test_kick_grows_to_a_steady_carrier(tmp_path):
     assert found["f_ghz"] == pytest.approx(5.0, rel=1e-4)
 
 
+def test_kick_from_a_charge_peaks_in_its_first_half_cycle(tmp_path):
+    # from zero at the operating point, 1.2 mV at the first quarter cycle, growing 4 times a cycle
+    time = np.arange(0, 60e-9, 3e-12)
+    amplitude = np.minimum(1.2e-3 * np.exp(np.log(4) * 5.0e9 * (time - 50e-12)), 1.1)
+    write(tmp_path / "kick.txt", {"time": time, "tank": amplitude * np.sin(2 * np.pi * 5.0e9 * time)})
+    done = run("kick", tmp_path)
+    assert done.returncode == 0, done.stderr
+    # the growth moves the peak a little past the quarter cycle, to 1.23 mV
+    assert figures(done.stdout)["first_peak_mv"] == pytest.approx(1.2, rel=0.03)
+    assert figures(done.stdout)["oscillates"] == 1
+
+
 @pytest.mark.parametrize("growth", [-5e7, 0.0])
 def test_kick_that_decays_or_stays_small_does_not_oscillate(tmp_path, growth):
     kick_file(tmp_path, growth=growth)
