@@ -12,6 +12,7 @@
 * the pushing step sits in series with the supply
 Vstep vdd_macro vdd {step}
 .param step=0
+.csparam push_stop=50n
 Xmacro vdd_macro 0 iref pd fast b0 b1 b2 outp outn vco_macro
 
 .include bench/start.inc
@@ -23,15 +24,14 @@ Xmacro vdd_macro 0 iref pd fast b0 b1 b2 outp outn vco_macro
 set wr_singlescale
 set wr_vecnames
 .include bench/start_op.inc
-let stop = 50n
-tran $&tran_step $&stop 0 $&tran_step
+tran $&tran_step $&push_stop 0 $&tran_step
 let tank = v(xmacro.tp) - v(xmacro.tn)
 wrdata push_low.txt tank
 
 * the second start is taken at the raised supply
 alterparam step = $&push_volts
 .include bench/start_op.inc
-tran $&tran_step $&stop 0 $&tran_step
+tran $&tran_step $&push_stop 0 $&tran_step
 let tank = v(xmacro.tp) - v(xmacro.tn)
 wrdata push_high.txt tank
 .endc

@@ -7,6 +7,7 @@
 
 * reference step on top of the generator, pin current through a meter
 .param ref_step=0
+.csparam fm_stop=30n
 Istep vdd iref {ref_step}
 Vpin iref iref_pin 0
 Xmacro vdd 0 iref_pin pd fast b0 b1 b2 outp outn vco_macro
@@ -47,7 +48,7 @@ Xpair_replica pair_tp pair_tn pair_tail 0 vco_pair
 * KLU gives wrong .noise
 .options sparse
 
-.save v(xmacro.tp) v(xmacro.tn) i(v.xmacro.vtap) i(vpair_tail)
+.save v(xmacro.tp) v(xmacro.tn) v(xmacro.xcore.tail) i(v.xmacro.vtap) i(vpin) i(vpair_tail)
 
 .control
 set wr_singlescale
@@ -79,19 +80,18 @@ alterparam load_g = $&middle_g
 alterparam load_c = $&middle_c
 
 * at each code, the carrier at the bias and with 2% more reference, each with its own start
-let stop = 30n
 alterparam b0 = 0
 alterparam b1 = 0
 alterparam b2 = 0
 alterparam ref_step = 0
 .include bench/start_op.inc
-tran $&tran_step $&stop 0 $&tran_step
+tran $&tran_step $&fm_stop 0 $&tran_step
 let tank = v(xmacro.tp) - v(xmacro.tn)
 let tail = i(v.xmacro.vtap)
 wrdata fm_0_low.txt tank tail
 alterparam ref_step = 2u
 .include bench/start_op.inc
-tran $&tran_step $&stop 0 $&tran_step
+tran $&tran_step $&fm_stop 0 $&tran_step
 let tank = v(xmacro.tp) - v(xmacro.tn)
 let tail = i(v.xmacro.vtap)
 wrdata fm_0_high.txt tank tail
@@ -99,13 +99,13 @@ wrdata fm_0_high.txt tank tail
 alterparam b2 = 1
 alterparam ref_step = 0
 .include bench/start_op.inc
-tran $&tran_step $&stop 0 $&tran_step
+tran $&tran_step $&fm_stop 0 $&tran_step
 let tank = v(xmacro.tp) - v(xmacro.tn)
 let tail = i(v.xmacro.vtap)
 wrdata fm_4_low.txt tank tail
 alterparam ref_step = 2u
 .include bench/start_op.inc
-tran $&tran_step $&stop 0 $&tran_step
+tran $&tran_step $&fm_stop 0 $&tran_step
 let tank = v(xmacro.tp) - v(xmacro.tn)
 let tail = i(v.xmacro.vtap)
 wrdata fm_4_high.txt tank tail
@@ -114,13 +114,13 @@ alterparam b0 = 1
 alterparam b1 = 1
 alterparam ref_step = 0
 .include bench/start_op.inc
-tran $&tran_step $&stop 0 $&tran_step
+tran $&tran_step $&fm_stop 0 $&tran_step
 let tank = v(xmacro.tp) - v(xmacro.tn)
 let tail = i(v.xmacro.vtap)
 wrdata fm_7_low.txt tank tail
 alterparam ref_step = 2u
 .include bench/start_op.inc
-tran $&tran_step $&stop 0 $&tran_step
+tran $&tran_step $&fm_stop 0 $&tran_step
 let tank = v(xmacro.tp) - v(xmacro.tn)
 let tail = i(v.xmacro.vtap)
 wrdata fm_7_high.txt tank tail
