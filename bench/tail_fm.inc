@@ -16,28 +16,18 @@ Xmacro vdd 0 iref_pin pd fast b0 b1 b2 outp outn vco_macro
 
 * The replicas are the schematics of the tail and the pair, since the macro's core is its extraction.
 * Their bias is the macro's: reference equal to its pin current, and TAIL, TP and TN at its voltages.
+* The pair's source, which drives its TAIL, is the input of both .noise runs, since it reaches no node of the tail replica.
 .include build/vco_tail.spice
 .include build/vco_pair.spice
-.param replica_ref=100u replica_tail=0.6 replica_tp=1.2 replica_tn=1.2 load_g=10m load_c=100f
+.param replica_ref=100u replica_tail=0.6 replica_tp=1.2 replica_tn=1.2
 
-* tail replica for 1 MHz, TAIL held, with a noiseless reference
-Ireplica vdd replica_iref dc {replica_ref} ac 1
+* Tail replica with TAIL held and a noiseless reference. The meter reads its short-circuit noise
+* current, and with TAIL driven its output admittance.
+Ireplica vdd replica_iref dc {replica_ref}
 Xreplica vdd 0 replica_iref pd fast replica_tail replica_nbuf replica_vmid vco_tail
 Vsense replica_tail replica_hold 0
-Vhold replica_hold 0 {replica_tail}
+Vhold replica_hold 0 dc {replica_tail} ac 1
 Hsense sense_out 0 Vsense 1
-
-* Tail replica for twice the carrier: TAIL sees the pair's sources as a noiseless conductance and
-* capacitance, and its DC comes through 1 H. The meter reads the current into the conductance.
-Ifar vdd far_iref dc {replica_ref} ac 1
-Xfar vdd 0 far_iref pd fast far_tail far_nbuf far_vmid vco_tail
-Lhold far_tail far_hold 1
-Vfar_hold far_hold 0 {replica_tail}
-Cblock far_tail far_load 1
-Vload far_load far_meter 0
-Gpair far_meter 0 far_meter 0 {load_g}
-Cpair far_tail 0 {load_c}
-Hload load_out 0 Vload 1
 
 * pair replica with TAIL driven, for the pair's admittance at TAIL
 Vpair_tp pair_tp 0 {replica_tp}
@@ -48,7 +38,7 @@ Xpair_replica pair_tp pair_tn pair_tail 0 vco_pair
 * KLU gives wrong .noise
 .options sparse
 
-.save v(xmacro.tp) v(xmacro.tn) v(xmacro.xcore.tail) i(v.xmacro.vtap) i(vpin) i(vpair_tail)
+.save v(xmacro.tp) v(xmacro.tn) v(xmacro.xcore.tail) i(v.xmacro.vtap) i(vpin) i(vpair_tail) i(vsense)
 
 .control
 set wr_singlescale
@@ -67,17 +57,16 @@ alterparam replica_tp = $&tp_bias
 alterparam replica_tn = $&tn_bias
 reset
 
-* The pair's admittance at TAIL around twice the carrier, where it is flat: its value at the
-* middle of the sweep (point 15 of 31) loads the tail replica.
+* the pair's and the tail's admittances at TAIL around twice the carrier
 ac lin 31 9g 12g
 let pair = -i(vpair_tail)
 let pair_g = real(pair)
 let pair_c = imag(pair) / (2 * pi * real(frequency))
 wrdata fm_pair.txt pair_g pair_c
-let middle_g = pair_g[15]
-let middle_c = pair_c[15]
-alterparam load_g = $&middle_g
-alterparam load_c = $&middle_c
+let tail = -i(vsense)
+let tail_g = real(tail)
+let tail_c = imag(tail) / (2 * pi * real(frequency))
+wrdata fm_tail.txt tail_g tail_c
 
 * at each code, the carrier at the bias and with 2% more reference, each with its own start
 alterparam b0 = 0
@@ -125,16 +114,16 @@ let tank = v(xmacro.tp) - v(xmacro.tn)
 let tail = i(v.xmacro.vtap)
 wrdata fm_7_high.txt tank tail
 
-* noise of the replicas' output currents, 1 V per A
+* the replica's short-circuit noise current, 1 V per A, at 1 MHz and around twice the carrier
 * .noise writes nothing under a .save list
 alterparam ref_step = 0
 reset
 save all
-noise v(sense_out) ireplica dec 10 10k 10meg
+noise v(sense_out) vpair_tail dec 10 10k 10meg
 setplot previous
 let noise = onoise_spectrum
 wrdata fm_noise.txt noise
-noise v(load_out) ifar lin 31 9g 12g
+noise v(sense_out) vpair_tail lin 31 9g 12g
 setplot previous
 let noise = onoise_spectrum
 wrdata fm_2f0.txt noise

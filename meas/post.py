@@ -246,15 +246,24 @@ def tail_fm_terms(folder):
 
     noise = read_table(folder / "fm_noise.txt", ["frequency", "noise"], min_rows=5)
     terms["i_n"] = spectrum_at(noise["frequency"], noise["noise"], FM_OFFSET, "fm_noise.txt")
+
+    # The tail's short-circuit noise current divides between its own admittance and the pair's
+    # sources, and only the part into the pair's conductance reaches the switching pair.
     far = read_table(folder / "fm_2f0.txt", ["frequency", "noise"], min_rows=5)
+    pair = read_table(folder / "fm_pair.txt", ["frequency", "pair_g", "pair_c"], min_rows=5)
+    tail = read_table(folder / "fm_tail.txt", ["frequency", "tail_g", "tail_c"], min_rows=5)
+    if not (np.array_equal(far["frequency"], pair["frequency"]) and np.array_equal(far["frequency"], tail["frequency"])):
+        raise MeasureError("fm_2f0.txt, fm_pair.txt and fm_tail.txt: the sweeps have different frequencies")
     if np.any(far["noise"] <= 0):
         raise MeasureError("fm_2f0.txt: noise spectrum is not positive")
-    terms["far"] = (far["frequency"], far["noise"])
-    pair = read_table(folder / "fm_pair.txt", ["frequency", "pair_g", "pair_c"], min_rows=1)
-    terms["pair_g"], terms["pair_c"] = float(pair["pair_g"][0]), float(pair["pair_c"][0])
-    if terms["pair_g"] <= 0 or terms["pair_c"] <= 0:
-        raise MeasureError(f"the pair loads TAIL with {terms['pair_g']:.3g} S and {terms['pair_c']:.3g} F, "
-                           "both positive expected")
+    if np.any(pair["pair_g"] <= 0) or np.any(pair["pair_c"] <= 0):
+        raise MeasureError("fm_pair.txt: the pair's conductance and capacitance at TAIL must be positive")
+    omega = 2 * np.pi * far["frequency"]
+    total = np.hypot(pair["pair_g"] + tail["tail_g"], omega * (pair["pair_c"] + tail["tail_c"]))
+    terms["far"] = (far["frequency"], far["noise"] * pair["pair_g"] / total)
+    middle = len(omega) // 2
+    terms["pair_g"], terms["pair_c"] = float(pair["pair_g"][middle]), float(pair["pair_c"][middle])
+    terms["tail_c"] = float(tail["tail_c"][middle])
     return terms
 
 
@@ -274,6 +283,7 @@ def tail_fm(folder):
     show("i_n_2f0_pa", largest(far.values(), "noise at 2 f0") * 1e12)
     show("pair_g_ms", terms["pair_g"] * 1e3)
     show("pair_c_ff", terms["pair_c"] * 1e15)
+    show("tail_c_ff", terms["tail_c"] * 1e15)
     show("tail_ma", terms["tail"][4] * 1e3)
 
 

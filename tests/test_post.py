@@ -283,10 +283,12 @@ def tail_fm_files(folder, shifts=SHIFTS, tails=(3.0e-3, 3.06e-3), noise_1m=0.2e-
     spectrum = np.logspace(4, 7, 31)
     noise = noise_1m * np.sqrt(1 + 1e5 / spectrum) / np.sqrt(1.1)
     write(folder / "fm_noise.txt", {"frequency": spectrum, "noise": noise})
-    # rising by half over the sweep around twice the carrier
+    # Short-circuit noise rising by half over the sweep around twice the carrier. The pair's 40 mS
+    # beside 200 fF of tail and 100 fF of pair, 20 mS at 10.62 GHz, takes 0.89 of it.
     far = np.linspace(9e9, 12e9, 31)
     write(folder / "fm_2f0.txt", {"frequency": far, "noise": noise_2f0 * (1 + 0.5 * (far - 9e9) / 3e9)})
-    write(folder / "fm_pair.txt", {"frequency": far, "pair_g": np.full_like(far, 0.25), "pair_c": np.full_like(far, 150e-15)})
+    write(folder / "fm_pair.txt", {"frequency": far, "pair_g": np.full_like(far, 40e-3), "pair_c": np.full_like(far, 100e-15)})
+    write(folder / "fm_tail.txt", {"frequency": far, "tail_g": np.full_like(far, 0.1e-3), "tail_c": np.full_like(far, 200e-15)})
 
 
 def test_tail_fm_figures(tmp_path):
@@ -300,9 +302,12 @@ def test_tail_fm_figures(tmp_path):
     assert found["i_n_pa"] == pytest.approx(200, rel=1e-3)
     assert found["fm_1m_dbc"] == pytest.approx(20 * np.log10(180e9 * 0.2e-9 / (np.sqrt(2) * 1e6)), abs=0.02)
     # code 7 runs highest, at 5.31 GHz, so its 2 f0 of 10.62 GHz sees the most noise
-    assert found["i_n_2f0_pa"] == pytest.approx(20 * (1 + 0.5 * (10.62e9 - 9e9) / 3e9), rel=2e-3)
-    assert found["pair_g_ms"] == pytest.approx(250)
-    assert found["pair_c_ff"] == pytest.approx(150)
+    share = 40e-3 / np.hypot(40.1e-3, 2 * np.pi * 10.62e9 * 300e-15)
+    assert 0.88 < share < 0.90
+    assert found["i_n_2f0_pa"] == pytest.approx(20 * (1 + 0.5 * (10.62e9 - 9e9) / 3e9) * share, rel=2e-3)
+    assert found["pair_g_ms"] == pytest.approx(40)
+    assert found["pair_c_ff"] == pytest.approx(100)
+    assert found["tail_c_ff"] == pytest.approx(200)
     assert found["tail_ma"] == pytest.approx(3.0)
 
 
@@ -321,14 +326,14 @@ def test_tail_fm_needs_a_rising_tail(tmp_path):
     assert done.returncode != 0 and "rise expected" in done.stderr
 
 
-@pytest.mark.parametrize("name", ["fm_noise.txt", "fm_2f0.txt", "fm_pair.txt", "fm_4_high.txt"])
+@pytest.mark.parametrize("name", ["fm_noise.txt", "fm_2f0.txt", "fm_pair.txt", "fm_tail.txt", "fm_4_high.txt"])
 def test_tail_fm_garbled_input_fails(tmp_path, name):
     tail_fm_files(tmp_path)
     (tmp_path / name).write_text((ROOT / "tests" / "cases" / "garbled.txt").read_text())
     assert run("tail_fm", tmp_path).returncode != 0
 
 
-@pytest.mark.parametrize("name", ["fm_2f0.txt", "fm_pair.txt", "fm_7_low.txt"])
+@pytest.mark.parametrize("name", ["fm_2f0.txt", "fm_pair.txt", "fm_tail.txt", "fm_7_low.txt"])
 def test_tail_fm_missing_input_fails(tmp_path, name):
     tail_fm_files(tmp_path)
     (tmp_path / name).unlink()
@@ -339,8 +344,18 @@ def test_tail_fm_noise_sweep_must_reach_twice_the_carrier(tmp_path):
     tail_fm_files(tmp_path)
     far = np.linspace(9e9, 10e9, 31)
     write(tmp_path / "fm_2f0.txt", {"frequency": far, "noise": np.full_like(far, 20e-12)})
+    write(tmp_path / "fm_pair.txt", {"frequency": far, "pair_g": np.full_like(far, 40e-3), "pair_c": np.full_like(far, 1e-13)})
+    write(tmp_path / "fm_tail.txt", {"frequency": far, "tail_g": np.full_like(far, 1e-4), "tail_c": np.full_like(far, 2e-13)})
     done = run("tail_fm", tmp_path)
     assert done.returncode != 0 and "misses" in done.stderr
+
+
+def test_tail_fm_sweeps_must_agree(tmp_path):
+    tail_fm_files(tmp_path)
+    far = np.linspace(9e9, 12.5e9, 31)
+    write(tmp_path / "fm_tail.txt", {"frequency": far, "tail_g": np.full_like(far, 1e-4), "tail_c": np.full_like(far, 2e-13)})
+    done = run("tail_fm", tmp_path)
+    assert done.returncode != 0 and "different frequencies" in done.stderr
 
 
 @pytest.mark.parametrize("bench", sorted(post.BENCHES))
