@@ -6,15 +6,14 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from meas.post import FM_CODES, fm_dbc, spectrum_at, tail_fm_terms  # noqa: E402
-from meas.wave import MeasureError, constants, crossings, envelope, frequency, read_table, time_mean, window  # noqa: E402
+from meas.post import FM_CODES, spectrum_at, tail_fm_terms  # noqa: E402
+from meas.wave import MeasureError, constants, crossings, envelope, frequency, read_table, time_mean  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CODES = 8
