@@ -30,8 +30,8 @@ OFFSETS_HZ = np.logspace(4, 7, 61)
 BOLTZMANN = 1.380649e-23
 SIZE_IN, DPI = (6.4, 4.0), 100
 MODEL_PARAMETERS = ("TempC", "IrefNominal", "InductanceH", "CapCode0F", "CapStepF", "CapSwingF",
-                    "CapSwingStepF", "LossCode0S", "LossStepS", "NoiseCode0", "NoiseStep", "TailPerIref",
-                    "SwingLimitV")
+                    "CapSwingStepF", "LossCode0S", "LossStepS", "NoiseCode0", "NoiseStep",
+                    "TailFactorCode0", "TailFactorStep", "AmplitudeCode0V", "AmplitudeStepV")
 
 
 class PlotError(Exception):
@@ -202,9 +202,9 @@ def leeson(parameters, code, offsets):
     loss = p["LossCode0S"] + code * p["LossStepS"]
     f0 = 1 / (2 * math.pi * math.sqrt(p["InductanceH"] * capacitance))
     loaded_q = 2 * math.pi * f0 * capacitance / loss
-    amplitude = min((2 / math.pi) * p["TailPerIref"] * p["IrefNominal"] / loss, p["SwingLimitV"])
+    amplitude = p["AmplitudeCode0V"] + code * p["AmplitudeStepV"]
     power = amplitude ** 2 * loss / 2
-    factor = p["NoiseCode0"] + code * p["NoiseStep"]
+    factor = p["NoiseCode0"] + code * p["NoiseStep"] + p["TailFactorCode0"] + code * p["TailFactorStep"]
     density = 2 * factor * BOLTZMANN * (p["TempC"] + 273.15) / power * (1 + (f0 / (2 * loaded_q * offsets)) ** 2)
     return f0, 10 * np.log10(density)
 
@@ -252,7 +252,7 @@ def phase_noise(root):
     axes.set_ylabel("phase noise (dBc/Hz)")
     handles, _ = axes.get_legend_handles_labels()
     handles.append(Line2D([], [], marker="o", markerfacecolor="none", color="0.3", linestyle="none",
-                          label="with tail FM, 1 MHz"))
+                          label="with tail and supply FM, 1 MHz"))
     axes.legend(handles=handles, fontsize=8, loc="lower left")
     detail.set_xticks(range(len(corners)), [corner for corner, _, _ in corners], rotation=60, fontsize=8)
     detail.set_xlim(-0.6, len(corners) - 0.4)
@@ -261,9 +261,10 @@ def phase_noise(root):
     fig.tight_layout()
     listed = ", ".join(f"{corner} (code {worst}, {total:.1f} dBc/Hz)" for corner, worst, total in corners)
     caption = (f"Phase noise of the real-number model against offset at its worst code, at {listed}. The lines "
-               "are an estimate, Leeson's equation with the noise factor from .noise and the loaded Q from .ac, "
-               "because ngspice has no periodic noise analysis. The open markers are pn_total_1m_dbc, the same "
-               "estimate with the tail's FM term added, which is known only at 1 MHz. The right panel repeats "
+               "are an estimate, Leeson's equation with the tank's noise factor from .noise, the tail's noise at "
+               "twice the carrier as a second noise factor and the loaded Q from .ac, because ngspice has no "
+               "periodic noise analysis. The open markers are pn_total_1m_dbc, the same estimate with the "
+               "tail's and the supply's FM terms added, which are known only at 1 MHz. The right panel repeats "
                "both at 1 MHz (filled without the tail term), and the dashed line is the -105 dBc/Hz limit, "
                "which applies at 1 MHz.")
     return fig, caption, [root / "spec" / "model"]
