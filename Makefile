@@ -50,6 +50,11 @@ $(EXTRACTED): build/layout/vco_core.gds build/vco_core.spice layout/merge_finger
 
 extract: $(EXTRACTED)
 
+# every leaf sheet as a figure, through xschem's SVG export and rsvg-convert
+.PHONY: schematics
+schematics:
+	$(PYTHON) doc/schematics.py
+
 # the drawn core for the docs, from its GDS
 figures: build/layout/vco_core.gds
 	@mkdir -p doc/figures

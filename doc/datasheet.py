@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the datasheet's table of rows from the values of a sign-off run of each configuration."""
+"""Writes the datasheet's table of rows and the README's results table from one sign-off run."""
 
 import argparse
 import csv
@@ -10,17 +10,6 @@ from datetime import date
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-
-# what each bench simulates, for the figure's label
-VIEWS = {
-    "coil": "model",
-    "model": "model",
-    "seq_bench": "model",
-    "seq_reset": "RTL",
-    "seq_flow": "extracted (routed)",
-    "rules": "layout",
-}
-
 
 # rows whose limits file gives no words
 NAMES = {
@@ -36,21 +25,27 @@ class TableError(Exception):
     pass
 
 
-def rows_of(config, seen=None):
-    """Every [[spec]] of a configuration and the files it includes, in order."""
+def load(config, seen=None):
+    """Every [[spec]] and [[bench]] of a configuration and the files it includes, in order."""
     seen = seen or set()
     path = ROOT / config
     if path in seen:
-        return []
+        return [], []
     seen.add(path)
     if not path.is_file():
         raise TableError(f"{config}: no such configuration")
     data = tomllib.loads(path.read_text())
-    rows = []
+    rows, benches = [], []
     includes = data.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
-        rows += rows_of(include, seen)
-    return rows + data.get("spec", [])
+        more_rows, more_benches = load(include, seen)
+        rows += more_rows
+        benches += more_benches
+    return rows + data.get("spec", []), benches + data.get("bench", [])
+
+
+def rows_of(config):
+    return load(config)[0]
 
 
 def read_values(path):
@@ -59,7 +54,7 @@ def read_values(path):
     values = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
             raise TableError(f"{path}: not a values table (columns {reader.fieldnames})")
         for line in reader:
             try:
@@ -68,7 +63,7 @@ def read_values(path):
                 raise TableError(f"{path}: row {line['row']} at {line['where']}: not a number") from None
             if not math.isfinite(value):
                 raise TableError(f"{path}: row {line['row']} at {line['where']}: not finite")
-            values.setdefault(line["row"], []).append((line["where"], value))
+            values.setdefault(line["row"], []).append((line["where"], value, line.get("netlist") or ""))
     return values
 
 
@@ -91,53 +86,75 @@ def limit_text(row):
     return f"at most {row['max']:g}{unit}"
 
 
-def view(row, drawn):
-    bench = row["figure"].split(".")[0]
-    if bench in VIEWS:
-        return VIEWS[bench]
-    if drawn:
-        return "extracted"
-    return "extracted core, schematic buffer"
-
-
-def table(configs, run):
-    lines = []
-    for config, folder, drawn in configs:
+def results(configs):
+    """One entry per row: its words, limit, typical and worst figure, where, netlist and status."""
+    entries = []
+    for config, folder in configs:
         values = read_values(ROOT / folder / "spec" / "values.csv")
-        rows = rows_of(config)
+        rows, benches = load(config)
+        once = {bench["name"] for bench in benches if "no_corners" in bench}
         words = {row["name"]: row.get("about") for row in rows}
         for row in rows:
             name = row["name"]
             base = name.removesuffix("_mc").removesuffix("_stretch")
-            found = values.get(name, [])
-            if "samples" in row:
-                kind = f"over {row['samples']} mismatch samples per corner"
-            else:
-                kind = ""
             text = row.get("about") or words.get(base) or NAMES.get(name, name)
             if row.get("stretch"):
                 text += " (stretch)"
-            if kind:
-                text += f", {kind}"
-            if not found:
-                lines.append((text, limit_text(row), "not measured", "", "", ""))
-                continue
-            where, worst = min(found, key=lambda item: margin(row, item[1]))
-            status = "met" if margin(row, worst) >= 0 else "not met"
+            if "samples" in row:
+                text += f", over {row['samples']} mismatch samples per corner"
             unit = f" {row['unit']}" if row.get("unit") else ""
-            lines.append((text, limit_text(row), f"{worst:.4g}{unit}", where, view(row, drawn), status))
+            entry = {"row": text, "limit": limit_text(row), "typ": "", "worst": "", "at": "",
+                     "netlist": "", "status": "not measured"}
+            found = values.get(name, [])
+            if found:
+                where, worst, netlist = min(found, key=lambda item: margin(row, item[1]))
+                typical = [value for place, value, _ in found if place == "typ"]
+                if row["figure"].split(".")[0] in once:
+                    where = "once"
+                elif typical and "samples" not in row:
+                    entry["typ"] = f"{typical[0]:.4g}{unit}"
+                entry.update(worst=f"{worst:.4g}{unit}", at=where, netlist=netlist,
+                             status="met" if margin(row, worst) >= 0 else "not met")
+            entries.append(entry)
+    return entries
 
-    header = ("row", "limit", "worst", "at", "view", "status")
+
+COLUMNS = ("row", "limit", "typ", "worst", "at", "netlist", "status")
+
+
+def rst_table(entries, run):
     out = [f".. generated by doc/datasheet.py on {date.today().isoformat()} from {run}; do not edit",
            "",
            ".. list-table::",
            "   :header-rows: 1",
-           "   :widths: 40 14 12 14 12 8",
+           "   :widths: 36 14 10 10 14 10 6",
            ""]
-    for line in [header] + lines:
-        out.append(f"   * - {line[0]}")
-        out += [f"     - {cell}" for cell in line[1:]]
+    for line in [dict(zip(COLUMNS, COLUMNS))] + entries:
+        out.append(f"   * - {line['row']}")
+        out += [f"     - {line[column]}" for column in COLUMNS[1:]]
     return "\n".join(out) + "\n"
+
+
+def markdown_table(entries, run):
+    out = [f"<!-- generated by doc/datasheet.py on {date.today().isoformat()} from {run}; do not edit -->",
+           "",
+           "| " + " | ".join(COLUMNS) + " |",
+           "|" + "---|" * len(COLUMNS)]
+    for line in entries:
+        out.append("| " + " | ".join(line[column] for column in COLUMNS) + " |")
+    return "\n".join(out) + "\n"
+
+
+BEGIN = "<!-- results table -->"
+END = "<!-- end of results table -->"
+
+
+def replace_block(text, block):
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise TableError(f"README.md must hold '{BEGIN}' and '{END}' once each, in that order")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    return f"{head}{BEGIN}\n{block}{END}{tail}"
 
 
 def main():
@@ -145,17 +162,21 @@ def main():
     parser.add_argument("--run", required=True, help="the run that made the values, named in the table")
     parser.add_argument("--build", default="build/signoff", help="folder of the runs' reports")
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet_rows.rst"))
+    parser.add_argument("--readme", default=str(ROOT / "README.md"))
     arguments = parser.parse_args()
-    configs = [("signoff/vco.toml", Path(arguments.build) / "vco", False),
-               ("signoff/vco_core.toml", Path(arguments.build) / "vco_core", True),
-               ("signoff/vco_restart.toml", Path(arguments.build) / "vco_restart", False)]
+    configs = [("signoff/vco.toml", Path(arguments.build) / "vco"),
+               ("signoff/vco_core.toml", Path(arguments.build) / "vco_core"),
+               ("signoff/vco_restart.toml", Path(arguments.build) / "vco_restart")]
+    readme = Path(arguments.readme)
     try:
-        text = table(configs, arguments.run)
-    except TableError as error:
+        entries = results(configs)
+        text = replace_block(readme.read_text(), markdown_table(entries, arguments.run))
+    except (TableError, OSError) as error:
         print(f"error: datasheet: {error}", file=sys.stderr)
         return 1
-    Path(arguments.out).write_text(text)
-    print(f"wrote {arguments.out}")
+    Path(arguments.out).write_text(rst_table(entries, arguments.run))
+    readme.write_text(text)
+    print(f"wrote {arguments.out} and the results table of {readme}")
     return 0
 
 

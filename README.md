@@ -30,45 +30,9 @@ The core is drawn about one vertical axis: the pair on top as a common-centroid 
 
 The figures below come from the run of `.ci/run` on a clean clone of commit b1943f1 with an empty HOME on 2026-12-25 (called the CI run here and in the docs), which runs `signoff run` on signoff/vco.toml, signoff/vco_core.toml and signoff/vco_restart.toml side by side (27 minutes on 8 cores from the clone to the verdicts, the machine otherwise idle). Extracted means the drawn core from its Magic extraction, with the fingers merged and the folded resistors joined (layout/merge_fingers.py), and the buffer and coil from their schematic and model; every transistor row judges that. Model means the coil model or the real-number model, whose parameters the model bench takes from the extracted macro at each corner. Worst is the worst of the five corners (typ, slow_cold, slow_hot, fast_hot, fast_cold). The sign-off's mismatch rows take four samples per corner for tuning and ten for start-up; the 30-sample runs of `make mismatch` and the corner crossings of `make corners` are in [doc/corners.rst](doc/corners.rst), and every row with its limit is in [doc/datasheet.rst](doc/datasheet.rst).
 
-| row | limit | typ | worst | at | view |
-|---|---|---|---|---|---|
-| lowest frequency, code 0 | at most 5.15 GHz | 4.919 GHz | 5.048 GHz | fast_hot | extracted |
-| highest frequency, code 7 | at least 5.35 GHz | 5.581 GHz | 5.455 GHz | slow_cold | extracted |
-| largest step between codes | at most 2.5% | 2.01% | 2.30% | slow_hot | extracted |
-| smallest step, in code order | at least 0% | 1.65% | 1.46% | fast_cold | extracted |
-| code 0 and code 7 over mismatch | as above | | 5.049 and 5.436 GHz | fast_hot, slow_cold | extracted |
-| largest step over mismatch | at most 2.5% | | 2.30% | slow_hot | extracted |
-| buffer swing into 150 fF per side | at least 400 mVpp | 884 mVpp | 831 mVpp | fast_hot | extracted |
-| start-up ratio, pair over tank loss | at least 2 | 4.43 | 2.82 | slow_hot | extracted |
-| start-up ratio over mismatch | at least 2 | | 2.79 | slow_hot | extracted |
-| oscillates from a 1 mV start | 1 | 1 | 1 | every corner | extracted |
-| PD release to settled amplitude | at most 300 ns | 67.4 ns | 95.4 ns | slow_hot | extracted |
-| PD release to READY | at most 400 ns | 359.0 ns | 359.0 ns | every corner | extracted |
-| READY after settling | at least 0 ns | 291.6 ns | 263.6 ns | slow_hot | extracted |
-| carrier after wake-up, code 4 | 5.15 to 5.35 GHz | 5.276 GHz | | typ only | extracted |
-| carrier swing after wake-up | at least 400 mVpp | 898 mVpp | 836 mVpp | fast_hot | extracted |
-| supply current, VDD and IREF | at most 10 mA | 6.74 mA | | typ only | extracted |
-| power-down current, VDD and IREF | at most 2 uA | 0.010 uA | 0.310 uA | fast_hot | extracted |
-| supply pushing, code 4 (stretch) | at most 50 MHz/V | 26.4 MHz/V | 35.0 MHz/V | fast_cold | extracted |
-| largest lv gate voltage (own row) | at most 1.65 V | 1.31 V | 1.42 V | fast_cold | extracted |
-| tail FM at 1 MHz, estimate (own row) | at most -105 dBc/Hz | -109.8 dBc/Hz | -106.9 dBc/Hz | fast_cold | extracted core, schematic replica tail |
-| coil inductance, differential | 1.98 to 2.02 nH | 2.000 nH | 1.998 nH | slow_hot | model |
-| coil Q, differential | 9.9 to 10.1 | 10.00 | | typ only | model |
-| coil Q, differential over single-ended | at least 1 | 1.152 | | typ only | model |
-| phase noise at 1 MHz, Leeson estimate | at most -105 dBc/Hz | -113.7 dBc/Hz | -110.4 dBc/Hz | slow_hot | model, from the extracted macro |
-| phase noise at 1 MHz (stretch) | at most -110 dBc/Hz | -113.7 dBc/Hz | -110.4 dBc/Hz | slow_hot | model, from the extracted macro |
-| phase noise with the tail's FM term, estimate (own row) | at most -105 dBc/Hz | -108.3 dBc/Hz | -106.4 dBc/Hz | fast_cold | model, from the extracted macro |
-| model against transistors, every code | at most 1% | 0.037% | | typ only | model and extracted |
-| sequencer bench around the model, failures | 0 | 0 | | once | RTL and model |
-| sequencer reset from X-filled state, unknown outputs | 0 | 0 | | once | RTL |
-| OpenROAD flow: routing violations, derate | 0, 5% | 0, 5% | | slow and fast | routed |
-| OpenROAD flow: setup and hold slack, slow | at least 0 ns | 4.356 and 0.388 ns | | slow | routed |
-| OpenROAD flow: setup and hold slack, fast | at least 0 ns | 4.737 and 0.135 ns | | fast | routed |
-| PD during the fast charge: release to READY (own row) | at most 400 ns | 356.0 ns | | typ only | extracted, with the sequencer |
-| PD during the fast charge: READY after settling (own row) | at least 0 ns | 316.6 ns | | typ only | extracted, with the sequencer |
-| 10 ns PD pulse: release to READY (own row) | at most 400 ns | 361.0 ns | | typ only | extracted, with the sequencer |
-| 10 ns PD pulse: READY after settling (own row) | at least 0 ns | 329.6 ns | | typ only | extracted, with the sequencer |
-| 10 ns PD pulse: to READY low and to FAST high (own rows) | at most 2 ns | 1.08 and 1.09 ns | | typ only | extracted, with the sequencer |
+<!-- results table -->
+(generated by doc/datasheet.py from a sign-off run)
+<!-- end of results table -->
 
 Every configuration ended SIGNOFF PASS there. vco.toml: every row met at every corner, and its three faults caught (the coil's tap on VSS by the start-up row, the counter left out of the sequencer's asynchronous reset by the sequencer bench, and the bias filter's bypass switch with its gate labels swapped by the phase-noise total, which fell to -95.3 dBc/Hz at fast_cold). vco_core.toml: DRC clean, LVS match, the start-up ratio on the core at least 2.82 (slow_hot) at typ, slow_hot and fast_cold, our own rules with a largest tie distance of 12.88 um and no wide-line spacing violation, and both layout and schematic faults caught by LVS. vco_restart.toml: the restarts from PD on the transistors with the sequencer at typ, all six rows met. No row of the specification is on [signoff/pending](signoff/pending), which lists what is not built or not met yet: the varactor fine-tuning input that the specification leaves to later work, a row of its own for the stability of the tail's fast-charge loop, and three aims of the plan (TP and TN wiring, the step budget and the tail FM aim of -115 dBc/Hz), each with its figure. At the eight corner crossings of `make corners` every row is met, code 7 no lower than 5.367 GHz (ff MOS with wcs passives, 1.32 V, -40 C) and code 0 no higher than 5.128 GHz (ss MOS with bcs passives, 1.08 V, 125 C).
 
