@@ -21,6 +21,39 @@ with the core's extraction in place.
    vco_core as drawn, written by layout/plot.py (``make figures``) from the GDS that ``make
    layout`` builds at b1943f1.
 
+Schematics
+----------
+
+The four leaf blocks are xschem schematics, each device with the reason for its size beside
+it. The figures are exported by doc/schematics.py (``make schematics``) from the sheets in
+xschem/ at the commit that the table below names.
+
+.. figure:: figures/schematic_vco_pair.png
+   :width: 560
+   :alt: vco_pair schematic
+
+   vco_pair: the cross-coupled NMOS pair.
+
+.. figure:: figures/schematic_vco_tail.png
+   :width: 900
+   :alt: vco_tail schematic
+
+   vco_tail: the cascode mirror, its bias filter with the FAST bypass and the fast-charge
+   block, the power-down switches, the cascode bias and the VMID divider.
+
+.. figure:: figures/schematic_vco_bank.png
+   :width: 900
+   :alt: vco_bank schematic
+
+   vco_bank: the fixed MIM pair, the gate drivers of the three bits and the seven
+   MIM-switch-MIM units.
+
+.. figure:: figures/schematic_vco_buffer.png
+   :width: 900
+   :alt: vco_buffer schematic
+
+   vco_buffer: the AC-coupled CML buffer with its rppd loads and hv footer.
+
 Ports
 -----
 
