@@ -122,7 +122,9 @@ at 5.2 GHz and 27 C under differential drive.
 Under differential drive the two substrate networks are in series and the centre tap is a
 virtual ground, so less current flows through the lossy substrate than under single-ended drive.
 The coil bench shows the differential Q above the single-ended one, which is what sets this
-design apart from two single-ended coils. The coil stays outside the drawn core.
+design apart from two single-ended coils (Danesh and Long, Differentially driven symmetric
+microstrip inductors; High-Q symmetric inductor thesis, sections 2.2 and 5.2). The model's
+topology follows the thesis's compact pi model, section 4.1. The coil stays outside the drawn core.
 
 Cross-coupled pair
 ------------------

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Merges the single-finger MOS devices of a Magic extraction back into multi-finger devices, joins
-the segments of each folded resistor back into one resistor, and moves its attofarad couplings to
-ground."""
+"""Merges the fingers and folded resistors of a Magic extraction, for faster simulation."""
 
 import argparse
 import re

@@ -1,4 +1,6 @@
-"""Adds EXTBlock (111/0) over rhigh and rppd, and nSD (7/0) over rhigh, copied from their pSD, because Magic writes neither."""
+"""Adds the resistor layers that Magic does not write."""
+
+# EXTBlock (111/0) over rhigh and rppd and nSD (7/0) over rhigh, both copied from their pSD
 import sys
 
 import klayout.db as db

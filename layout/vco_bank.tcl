@@ -1,9 +1,7 @@
-# Band bank: seven MIM-switch-MIM units stacked about the core axis (x = 0),
-# the fixed pair above them and the per-bit logic below. TP plates are on
-# the west side and TN plates on the east, each side the mirror of the other.
+# Band bank, seven MIM-switch-MIM units astride the core axis
 
-# Unit and fixed-pair plate sides (um): the units set the band wide enough for
-# both MIM-against-MOS crossings with steps under 2.5%, the fixed pair centres it
+# Plate sides in um: the units set the band wide enough for both
+# MIM-against-MOS crossings with steps under 2.5%, the fixed pair centres it
 set unit_side 6.04
 set fixed_side 6.06
 

@@ -1,9 +1,9 @@
-# Cross-coupled pair as a cross-quad of quarter devices (A = M1, B = M2)
+# Cross-coupled pair, common-centroid cross-quad (A = M1, B = M2)
 #   A B | A B
 #   B A | B A
-# The cell is centred on x = 0. The right half mirrors the left with A and
-# B exchanged, so every TP strap has a TN twin. Only the buses break the
-# mirror: TP runs along the top and TN along the bottom.
+
+# The east half mirrors the west with A and B exchanged, so every TP strap has a
+# TN twin. Only the buses break the mirror: TP along the top, TN along the bottom.
 
 file mkdir build/layout
 drc off

@@ -1,6 +1,7 @@
-* coil_sym: centre-tapped symmetric coil, 2.00 nH differential, Q 10 at 5.2 GHz and 27 C
-* Compact PI model after the High-Q symmetric inductor thesis, section 4.1, split at the centre tap
-* so each half-winding keeps its own substrate network (the thesis, section 2.2).
+* coil_sym: centre-tapped symmetric coil, 2.00 nH differential, Q 10 at 5.2 GHz
+
+* Compact pi model after the High-Q symmetric inductor thesis, section 4.1, split at the centre
+* tap so that each half-winding keeps its own substrate network (section 2.2).
 
 .subckt coil_sym TP TN CT SUB
 
