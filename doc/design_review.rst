@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was broken by working concrete cases through it at the worst corner, and each fault
-that could be shown was fixed in the plan before design started. The table keeps each finding
-with its failing case, its severity, the fix and the run that shows it handled. A second reading
-of the plan found one more case, which follows the table.
+The architecture was broken by working concrete cases through it at the worst corner, and each
+fault that could be shown was fixed before design started. The table keeps each finding with
+its failing case, its severity, the fix and the run that shows it handled. A second reading of
+the architecture found one more case, which follows the table. Later sections review the
+signed-off macro and the phase-noise budget in the same way.
 
 Figures below come from the sign-off run of every row on 2026-12-25, on the schematic netlists
 with estimated wire loads (``signoff run signoff/vco.toml --only spec``, called the spec run
@@ -124,14 +125,14 @@ Findings of the first review
        to 6.4. With the tail's FM term (own row phase_noise_total) it is worst at fast_cold,
        -106.4 dBc/Hz.
 
-Second reading of the plan
---------------------------
+Second reading of the architecture
+----------------------------------
 
 1. No netlist cell matched the drawn core. vco_core held the coil model as well as the pair,
    tail and bank, so a layout of the core could not pass LVS against it, and the TP and TN
    wiring that joins pair and bank would have been in no extracted cell and no estimate. At
    slow_hot code 7 has little margin, so about 20 fF per side of that wiring could push it under
-   5.35 GHz while the rows pass on the schematic. This case held for the plan. vco_core is now
+   5.35 GHz while the rows pass on the schematic. This case held for the architecture. vco_core is now
    exactly pair, tail and bank, and the coil sits in vco_macro beside the core and the buffer,
    with estimated loads on TP, TN, NBUF and the outputs. The layout, its LVS against vco_core as
    one cell and the extracted core in every bench are not built yet and stand on the pending
@@ -224,6 +225,6 @@ run`` on vco.toml, vco_core.toml and vco_restart.toml.
      - The leaf schematics were a script's grid of devices with a label on every pin.
      - high
      - The four sheets are drawn. Only the bank's seven identical units are typed, by
-       xschem/bank_units.py. The sorted device lines of the redrawn netlists matched the old
-       ones before any size changed.
-     - The netlist comparison, and LVS of the drawn core against these sheets.
+       xschem/bank_units.py.
+     - LVS of the drawn core against these sheets (vco_core.toml), and the sheets as figures in
+       the datasheet (``make schematics``).
