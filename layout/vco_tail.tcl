@@ -7,6 +7,7 @@ set rf_length 2190.0
 set rc_length 2190.0
 set cf_side 30.0
 set cv_side 26.0
+set ct_side 21.0
 set rb_length 5.77
 set rv_length 3.2
 set rd_length 192.0
@@ -299,11 +300,19 @@ proc well {left right height} {
     rect nwell $left [expr {$row_y - 0.62}] $right [expr {$row_y + $height + 0.62}]
 }
 
-# A long rppd as series segments standing on res_y, westward from x. An even
-# count puts both free ends at the bottom, next to the tracks.
-proc folded {name x count length first last} {
+# A long rppd as series segments standing on res_y, westward from x, none
+# longer than 19.2 um. Segment 0 has its free end at the bottom, and so has
+# the last one when the count is even. With an odd count the last free end
+# is at the top and drops to its track, so the net on the lower track takes
+# the bottom end. Fewer, longer segments for a shorter resistor keep every
+# joined top pad above the tracks that the free ends rise to.
+proc folded {name x length first last} {
     global res_y track_low
     set hundredths [expr {round($length * 100)}]
+    set count [expr {($hundredths + 1919) / 1920}]
+    if {$count % 2 && $track_low($first) > $track_low($last)} {
+        lassign [list $last $first] first last
+    }
     for {set j 0} {$j < $count} {incr j} {
         set piece [expr {($hundredths / $count + ($j < $hundredths % $count)) / 100.0}]
         set xc [expr {$x - 2.0 * $j}]
@@ -313,10 +322,15 @@ proc folded {name x count length first last} {
             rect m2 [expr {$xc - 0.18}] [expr {$join - 0.185}] [expr {$xc + 2.18}] [expr {$join + 0.185}]
         }
     }
-    foreach j [list 0 [expr {$count - 1}]] net [list $first $last] {
+    set last_top [expr {$count % 2}]
+    foreach j [list 0 [expr {$count - 1}]] net [list $first $last] top [list 0 $last_top] {
         set xc [expr {$x - 2.0 * $j}]
         set t $track_low($net)
-        rect m2 [expr {$xc - 0.15}] [expr {$res_y - 0.06}] [expr {$xc + 0.15}] [expr {$t + 0.25}]
+        if {$top} {
+            rect m2 [expr {$xc - 0.15}] [expr {$t - 0.25}] [expr {$xc + 0.15}] [expr {$res_y + $piece + 0.92}]
+        } else {
+            rect m2 [expr {$xc - 0.15}] [expr {$res_y - 0.06}] [expr {$xc + 0.15}] [expr {$t + 0.25}]
+        }
         rect via2 [expr {$xc - 0.1}] [expr {$t - 0.2}] [expr {$xc + 0.1}] [expr {$t + 0.2}]
         reach low $net $xc
     }
@@ -460,12 +474,13 @@ set x [expr {$x - 1.4}]
 tap $x VDD
 well [expr {$x - 0.4}] $well_right 2
 
-# Room for the detector's power-down clamp
-set clamp_room [list [expr {$x - 3.0}] $x]
+# Detector clamp, holding detect low in power-down
+set clamp_east $x
+mos sg13_lv_nmos mpd5 1 0.13 1 [expr {$x - 1.0}] VSS detect pd_buf
 set x [expr {$x - 3.0}]
 
 # Detector and charger gate pull-up
-set x [folded rd [expr {$x - 2.5}] 10 $rd_length boost_supply detect]
+set x [folded rd [expr {$x - 2.5}] $rd_length boost_supply detect]
 set x [mos sg13_lv_nmos mdt 4 0.5 1 [expr {$x - 1.0}] VSS detect filtered_gate]
 set x [expr {$x - 1.0}]
 link $x detect
@@ -474,7 +489,7 @@ link $x filtered_gate
 set x [mos sg13_lv_nmos miv 2 0.13 1 [expr {$x - 1.0}] VSS charge_gate detect]
 set x [expr {$x - 1.0}]
 link $x charge_gate
-set x [folded rg [expr {$x - 1.5}] 4 $rg_length VDD charge_gate]
+set x [folded rg [expr {$x - 1.5}] $rg_length VDD charge_gate]
 
 # Cascode gate capacitor: RI and the thick-oxide MOS units
 set x [expr {$x - 2.5}]
@@ -746,6 +761,26 @@ foreach layer {via1 via2 via3 via4} {
     rect $layer [expr {$ring_x + 0.1}] [expr {$ring_top + 0.1}] [expr {$ring_x + 0.7}] [expr {$edge_top - 0.1}]
 }
 
+# Tail capacitor east of the tank column
+# Its top plate meets TAIL only on the axis, where the array's output joins
+# the bar to both risers, so the two halves of the pair see it alike. A
+# strap to the nearer riser would be shorter but load one side first. The
+# bottom plate drops onto the array's ring just below.
+set ct_bb [expr {$ct_side + 1.2}]
+set ct_x 31.0
+set ct_y [expr {$edge_top + 4.1}]
+place cap_cmim ct $ct_x $ct_y w $ct_side l $ct_side
+set ct_right [expr {$ct_x + $ct_bb}]
+foreach layer {via3 via4 via5} {
+    rect $layer -3.0 [expr {$y_cascode + 3.3}] 3.0 [expr {$edge_top - 0.3}]
+}
+rect m6 -3.4 [expr {$y_cascode + 2.9}] [expr {$ct_right - 0.8}] [expr {$edge_top + 1.6}]
+rect m6 [expr {$ct_x + 0.8}] [expr {$y_cascode + 2.9}] [expr {$ct_right - 0.8}] [expr {$ct_y + 6.0}]
+rect m5 [expr {$ct_x + 2.0}] $ring_top [expr {$ct_right - 2.0}] [expr {$ct_y + 1.0}]
+foreach layer {via1 via2 via3 via4} {
+    rect $layer [expr {$ct_x + 2.1}] [expr {$ring_top + 0.1}] [expr {$ct_right - 2.1}] [expr {$edge_top - 0.1}]
+}
+
 # Port labels
 pin VDD metal5 [expr {$vdd_x - 0.3}] $band [expr {$vdd_x + 0.3}] [expr {$band + 1.5}] 1
 pin VSS metal1 [expr {$strip_x - $ring_w}] $ring_top $east_ring $edge_top 2
@@ -756,12 +791,7 @@ pin TAIL metal3 -$tail_half $ring_top $tail_half $edge_top 6
 pin NBUF metal4 [expr {$nbuf_x - 0.3}] 0 [expr {$nbuf_x + 0.3}] 1.0 7
 pin VMID metal4 [expr {$vmid_x - 0.2}] $band [expr {$vmid_x + 0.2}] [expr {$band + 1.5}] 8
 
-# Reserved, empty for now: sites for a TAIL capacitor of up to four 30 um
-# units either side of the tank column, clear of the TAIL risers
-set tail_cap_site [list 31.0 [expr {$edge_top + 9.5}] 63.0 [expr {$edge_top + 9.5 + 2 * $cf_bb + 1.4}]]
-lassign $clamp_room clamp_x1 clamp_x2
-puts "tail capacitor sites: x = +-[lindex $tail_cap_site 0] to +-[lindex $tail_cap_site 2], y = [lindex $tail_cap_site 1] to [lindex $tail_cap_site 3]"
-puts "clamp room: x = [expr {$strip_x - $edge_top}] to $strip_x, y = [expr {$b_y + $clamp_x1}] to [expr {$b_y + $clamp_x2}]"
+puts "detector clamp: x = [expr {$strip_x - $row_y - 1.0}] to [expr {$strip_x - $row_y + 1.0}], y = [expr {$b_y + $clamp_east - 1.81}] to [expr {$b_y + $clamp_east - 1.0}]"
 
 select top cell
 puts "vco_tail bbox [box values]"
