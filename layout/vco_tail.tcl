@@ -791,7 +791,8 @@ pin TAIL metal3 -$tail_half $ring_top $tail_half $edge_top 6
 pin NBUF metal4 [expr {$nbuf_x - 0.3}] 0 [expr {$nbuf_x + 0.3}] 1.0 7
 pin VMID metal4 [expr {$vmid_x - 0.2}] $band [expr {$vmid_x + 0.2}] [expr {$band + 1.5}] 8
 
-puts "detector clamp: x = [expr {$strip_x - $row_y - 1.0}] to [expr {$strip_x - $row_y + 1.0}], y = [expr {$b_y + $clamp_east - 1.81}] to [expr {$b_y + $clamp_east - 1.0}]"
+puts "detector clamp MPD5: x = [expr {$strip_x - $row_y - 1.0}] to [expr {$strip_x - $row_y}], y = [expr {$b_y + $clamp_east - 1.81}] to [expr {$b_y + $clamp_east - 1.0}]"
+puts "tail capacitor CT: x = $ct_x to $ct_right, y = $ct_y to [expr {$ct_y + $ct_bb}]"
 
 select top cell
 puts "vco_tail bbox [box values]"
