@@ -313,6 +313,14 @@ proc folded {name x length first last} {
     if {$count % 2 && $track_low($first) > $track_low($last)} {
         lassign [list $last $first] first last
     }
+    set pad_bottom [expr {$res_y + $hundredths / $count / 100.0 + 0.485}]
+    set clear [expr {$count == 1 ? min($pad_bottom, $track_low($last) - 0.25) : $pad_bottom}]
+    foreach net [expr {$count % 2 ? [list $first] : [list $first $last]}] {
+        if {$track_low($net) + 0.46 > $clear} {
+            puts "error: $name is too short for the tracks its ends rise to"
+            quit -noprompt
+        }
+    }
     for {set j 0} {$j < $count} {incr j} {
         set piece [expr {($hundredths / $count + ($j < $hundredths % $count)) / 100.0}]
         set xc [expr {$x - 2.0 * $j}]
