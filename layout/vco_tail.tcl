@@ -10,8 +10,8 @@ set cv_side 26.0
 set ct_side 21.0
 set rb_length 5.77
 set rv_length 3.2
-set rd_length 192.0
-set rg_length 57.7
+set rd_length 64.0
+set rg_length 19.2
 set ri_length 3.85
 set cch_units 6
 
@@ -489,7 +489,7 @@ set x [expr {$x - 3.0}]
 
 # Detector and charger gate pull-up
 set x [folded rd [expr {$x - 2.5}] $rd_length boost_supply detect]
-set x [mos sg13_lv_nmos mdt 4 0.5 1 [expr {$x - 1.0}] VSS detect filtered_gate]
+set x [mos sg13_lv_nmos mdt 4 0.5 3 [expr {$x - 1.0}] VSS detect filtered_gate]
 set x [expr {$x - 1.0}]
 link $x detect
 set x [expr {$x - 1.2}]
