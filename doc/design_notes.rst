@@ -164,7 +164,78 @@ against their leakage in power-down.
 Tail and its filter
 -------------------
 
-TAIL_SECTION
+The tail (xschem/vco_tail.sch) mirrors the 100 uA reference into 3 mA for the pair through 30
+mirror units of 8 um at 0.5 um under 30 cascode units, with the reference unit interdigitated
+among them. Each unit has an hv footer on the inverted PD, so the whole stack is cut in
+power-down. At 3 mA the amplitude is about (2/pi) I R_p, near 0.9 V peak differential at typ.
+
+Headroom sets the sizes. When the pair's gates cross, TAIL sits at VDD minus one pair device's
+V_gs at 1.5 mA, about 0.45 V at slow_cold, and the cascode, the mirror and the footer must fit
+under it. The cascode units run at V_ov near 0.11 V and the mirror at about 0.2 V, which at
+slow_cold leaves 40 mV above V_dsat on the mirror and 65 mV on the cascode. That is also why
+the mirror has no degeneration.
+
+The mirror's gates are filtered. NBUF, the reference's diode node, feeds the filtered gate
+through 6.6 MOhm of rhigh into eight 30 um MIM units (about 10.8 pF), a corner near 2 kHz, so
+neither the reference's nor the generator's noise reaches the tail at 1 MHz. The cascode gate
+has its own filter, 6.6 MOhm into six hv MOS capacitors through 1 kOhm, because a capacitor
+straight on that gate held it still at twice the carrier and raised K_I by 15%.
+
+CT, a 21 um MIM unit of about 0.66 pF from TAIL to VSS, filters the tail's noise at twice the
+carrier, which the switching pair mixes to the carrier. The capacitor is invisible to the
+differential .ac, where TAIL is a virtual ground, so it was judged in transients at code 7.
+It halves the tail's noise current at 2 f0 (about 14 to 8 pA/rtHz) and cuts K_I by about 18%,
+but when a pair device enters triode it gives that device a low-impedance path that loads the
+tank. At fast_cold, where the core is voltage-limited, one unit costs 1.8 dB of the Leeson term
+and raises code 7 by 1.5%; two units cost more than they gave, so one stays.
+
+Waking needs the 10.8 pF filtered node charged within the wake-up budget. While FAST is high
+the filter is bypassed by a transmission gate with matched NMOS and PMOS widths (so its gate
+charge cancels when FAST opens), and a fast-charge block lifts the node from VDD. MDT detects
+the node; it runs at about half the mirror's current density, so it trips below the diode
+voltage and the charger stops before the node overshoots. MIV inverts the detector and MCH
+charges the node. These three close a loop on the filtered gate, and the tail_loop bench cuts
+it at MDT's gate with the charger partly on. With MDT 12 um on 33 kOhm and the charger's gate
+pulled up through 10 kOhm, the loop has at least 57 degrees of phase margin at fast_cold, where
+its unity gain is near 180 MHz; the first cut's 4 um on 100 kOhm and 30 kOhm had 17 degrees,
+because the detector and charger-gate poles sat close to the unity gain.
+
+In power-down, PD pulls the mirror gates, NBUF and VMID to VSS and opens IREF. MPD5 holds the
+detector's node low as well. Without it, boost_supply floated between leakages, reached 0.33 V
+at slow NMOS with fast PMOS, 1.32 V and 125 C, and let the charger gate's pull-up draw 2.2 uA.
+
+The tail's FM term
+^^^^^^^^^^^^^^^^^^
+
+The carrier moves with the tail current, by K_I of -120 to -200 MHz/mA depending on corner and
+code, so the tail's noise current at 1 MHz frequency-modulates the carrier. With i_n near 40
+pA/rtHz at fast_cold this is the largest term of the budget. Six attempts are recorded:
+
+1. A 2.2 MOhm filter, four MIM units and a separate cascode-bias branch: -96.1 to -101.1
+   dBc/Hz. The new branch brought its own noise onto the cascode gate.
+2. 1 kOhm between the cascode gate and its capacitor, a 6.6 MOhm filter with eight units and a
+   fast-charge block: -106.4 dBc/Hz at the worst corner.
+3. The same with the footers at their first density: -105.5 dBc/Hz at fast_cold on the
+   schematic pair.
+4. CT on TAIL (kept): K_I at code 7, fast_cold, from -198 to -163 MHz/mA with i_n unchanged
+   at 40.7 pA/rtHz, so -104.9 became -106.6 dBc/Hz (measured from the macro's centre-tap
+   current on the schematics).
+5. Mirror, reference and replicas at 1 um instead of 0.5 um: the flicker noise fell and i_n
+   reached 30.2 pA/rtHz (-108.3 dBc/Hz), but 960 um2 of thin-oxide gate leakage through the
+   6.6 MOhm filter held the filtered gate 7 mV below NBUF, cost 5.5% of the tail current at
+   fast_cold and tripled the drift after READY to 46 MHz. Reverted.
+6. Four more filter units on top of attempt 5: about 28 pA/rtHz, -108.9 dBc/Hz by estimate.
+   Not built, for its small gain.
+
+The noise at fast_cold is the two mirror halves (22.8 pA/rtHz each, 19.3 of it flicker), the
+filter resistor through its capacitor (21 pA/rtHz) and a few pA/rtHz each from RI, the footers
+and RC. The mirror's thermal noise alone sets a floor near -111.5 dBc/Hz at 180 MHz/mA, and
+there is no headroom for degeneration, so the -112 dBc/Hz budget needs K_I cut at the tank or a
+thick-oxide mirror. The FM term stands in signoff/pending with its best figure.
+
+After READY the filtered gate still settles with the filter's time constant, and the carrier
+drifts with it. The tail_drift bench runs the tail alone to 300 us and prints the tail current's
+change from READY to the end times a K_I bound of 200 MHz/mA.
 
 Buffer
 ------
@@ -204,7 +275,27 @@ PN_SECTION
 Layout of the core
 ------------------
 
-LAYOUT_SECTION
+The core is drawn by one short Magic script per block (layout/vco_pair.tcl, vco_bank.tcl,
+vco_tail.tcl) and one for the core (vco_core.tcl), each placing the kit's own device
+generators and every wire itself. The outline is 296 by 201 um, about the coil's width.
+
+The tank column stands on the axis: the pair on top, where TP and TN leave the top edge as
+mirror-image straps on the top metals, and the bank below it with each unit's TP plate to the
+west, its switch on the axis and its TN plate to the east. The pair is a common-centroid
+cross-quad with dummies at both ends. The mirror row runs along the bottom under the column,
+with the reference unit interdigitated in the middle of its 30 units, dummies at both ends, the
+cascodes above the mirror units and the hv footers below, the two halves symmetric about the
+axis. The bias periphery (cascode bias, divider, inverters, fast charge) is cut into two strips
+turned upright on the west side, and the filter is a block on the east side, two columns of
+four 30 um MIM units with the 6.6 MOhm resistors folded beneath them. IREF, PD and FAST enter
+on the west edge, B0 to B2 on the east edge and NBUF at the bottom. CT sits just east of the
+tank column and is strapped on TopMetal1 to the TAIL node on the axis, where the mirror's output
+meets the bar to both halves, so that both pair devices see it through the same wiring. Each strip has its own
+substrate-tie ring joined to the array's, so every N+ area lies within 20 um of a tie (LU.b).
+
+The TP and TN nets carry about 86 fF per side in the extraction, of which the pair's own
+device strips are about 54 fF, so the 20 fF wiring budget is missed and stands in
+signoff/pending. The band is centred on the extracted core with the fixed MIM pair.
 
 Failures
 --------
@@ -213,4 +304,104 @@ Each design failure that we met is kept here with its cause, its fix and the run
 the fix. Runs named as ``signoff sim`` are single benches at one corner; the CI run is
 ``.ci/run`` on a clean clone with an empty HOME.
 
-FAILURES_SECTION
+Band too high on the first assembly
+   The first assembled core ran from 5.56 to 6.34 GHz at typ, because the pair and the bank
+   units were sized for less parasitic capacitance than they bring. The pair was widened, the
+   units scaled by 1.18 and a fixed MIM pair added, which gave 4.929 to 5.550 GHz on the
+   schematics (``signoff sim signoff/vco.toml tune --corner typ``, 2026-12-25).
+
+Extracted core 11% lower than the schematic
+   The first pair layout put full-width Metal3 drain sheets and two Metal5 buses over both
+   rows, 74 fF of differential tank capacitance, and code 7 fell from 5.557 to 4.927 GHz. The
+   pair was cut to 144 um a device and redrawn with each net's straps between the quarters
+   (32.8 fF differential), and the band was trimmed with the fixed pair. The pair's own strips
+   still bring 54 fF per side, so the TP and TN wiring budget stays missed (signoff/pending).
+
+Band short at the MIM-against-MOS crossings
+   ``make corners`` put code 7 at 5.319 GHz at ff MOS with wcs passives, -40 C, and code 0 at
+   5.139 GHz at ss MOS with bcs passives, 125 C. Both move with the MIM corner against the MOS
+   corner, so re-centring could not fix both. Units of 6.16 um with a 6.07 um fixed pair met
+   both edges but gave a 2.40% step at slow_hot. A linear solve from those two runs gave units
+   of 6.04 um with a 6.06 um fixed pair: code 7 at 5.367 GHz, code 0 at 5.128 GHz, step 2.30%
+   (tune at the two crossings and slow_hot on the crossing configuration that ``make corners``
+   writes, 2026-12-25).
+
+Power-down leakage of the lv tails
+   With lv devices all the way down and PD switches on the gates only, the off tails leaked
+   far above 0.5 uA at fast_hot. An sg13_hv_nmos footer on the inverted PD now sits under each
+   tail half, the reference branch and the buffer's tail. The pd bench at fast_hot then gave
+   0.200 uA on the schematics.
+
+Slow bypass and a kick when FAST opens
+   A single NMOS across the filter resistor had little overdrive near 0.7 V and charged the
+   filter too slowly at slow_cold, so the bypass became a transmission gate with its PMOS well
+   on NBUF. When FAST fell, the bypass's gate charge landed on the filtered node; matched NMOS
+   and PMOS widths now cancel it, leaving a 0.6% swing change for a few nanoseconds at typ.
+
+Slow VMID and weak bank drivers
+   The first VMID divider settled after the tail did; it is now two 10.7 kOhm rhigh resistors
+   with 1 pF. The bank's lv gate inverters leaked at fast_hot and were slow at slow_cold; they
+   are hv devices, and the off unit's pass gate is a transmission gate.
+
+The 1 mV start that was not
+   An .ic on TP and TN clamps the operating point, so the coil carried the clamps' current and
+   the pair took its bias from them. Every transient now runs an op first, sets the clamps
+   from it and resets (bench/start.inc, bench/start_op.inc).
+
+Measurements that passed a dead tank
+   The kick measurement first judged growth against cycles already grown, the wake envelope
+   from zero crossings failed on the power-down noise, and the wake settling time passed a
+   tank that never started (64.5 ns for a 2 mV carrier in a synthetic waveform). Growth is now
+   judged against the stated start, the envelope is a windowed peak-to-peak, and the wake
+   measurement refuses a final swing under 0.1 V or under 20 times the swing before release,
+   with a test for each.
+
+Startup bench without a resonance or a sign
+   The first sweep missed code 0's resonance at the slow corners, and under the planted coil
+   fault the pair conductance turned positive and the measurement stopped with an error. The
+   sweep is 3 to 9 GHz in 601 points, and the ratio is printed whatever its sign.
+
+Stale vectors and a coil without a supply
+   Stepping the bank by alter in one transient left stale vectors, so the tune bench drives the
+   code pins from sources. The coil bench first left the centre tap open, so the operating
+   point came only from ngspice's transient fallback; the tap now sits on the supply.
+
+Layout script faults
+   The substrate rings of pair and bank overlapped on different contact pitches (244 Cnt.b
+   errors); they now stand 1 um apart. Magic's findlabel returned the last cell's outline while
+   a selection was active, so the script clears the selection and box before each lookup.
+   TopMetal1 joins drawn over the 1.1 um label only broke TM1.a; they now cover 3 um of the pad.
+   The extracted core lost the bank's inner names, so the core script labels them in the top
+   cell.
+
+Slow simulation of the extraction
+   Magic extracts every finger as a device (867 transistors), and with 165 folded resistor
+   segments and hundreds of sub-femtofarad couplings, kick at typ had not finished after 17
+   minutes. layout/merge_fingers.py joins the fingers, joins each folded resistor's segments
+   (a node joins two segments only when it is a Magic net with nothing else on it), and moves
+   couplings under 0.1 fF to ground. Its first resistor join put the filtered gate at 0.064 V
+   against 0.445 V; the rewrite gives 0.44539 V on both netlists at typ.
+
+Operating points with the reference off
+   With no current at all, the 6.6 MOhm filter nodes and the detector float, and at -40 C 4 of
+   10 slow_cold samples of the startup bench found no operating point. The off run keeps 1 nA
+   in the reference, which moves the ratio by at most 0.13%.
+
+CI too slow
+   The first whole run on the drawn core took 70 minutes, the wake bench hitting signoff's 30
+   minutes at slow_cold, and vco_core.toml's startup row on Magic's own netlist timed out at
+   fast_cold. Both now simulate the merged netlist, which the extraction reads from
+   layout/extract.toml. A later run took 46 minutes because signoff started the 17-minute
+   pd_pulse bench after every other; the restarts have their own configuration
+   (signoff/vco_restart.toml), run beside the others, and the model bench runs its decks side
+   by side. The CI run of b1943f1 then took 27 minutes.
+
+Model clock and time zero
+   The model's clock check counted edges in a 20 ns window, where one edge is 1% at 5 GHz; it
+   now times the first to the last edge. In Icarus the model's equations did not run at time
+   zero with constant inputs, so they are always_comb.
+
+A layout fault that never reached the simulation
+   A bank unit moved to the wrong bit in the layout could not be extracted, because ``signoff
+   extract`` stops on the LVS mismatch first. The circuit fault that must move the model is
+   therefore a slip in the tail's schematic, whose replica the FM term simulates.
