@@ -270,7 +270,53 @@ estimates, each from .noise, .ac and transients of the macro at the same corner 
 worst band code. The model bench (model/extract.py) prints each term and the total at every
 corner.
 
-PN_SECTION
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - term (figure)
+     - how the model bench finds it
+     - budget
+   * - tank and pair (pn_tank_est_1m_dbc)
+     - L = 10 log10[(2 F k T / P_s)(1 + (f0 / (2 Q_L 1 MHz))^2)], with F from .noise of the
+       macro at the .ac resonance over 4kT G_loss, P_s = V^2 G_loss / 2 with the code's own
+       fitted amplitude, Q_L from .ac and the large-signal C
+     - at most -110.5 dBc/Hz
+   * - tail at 2 f0 (pn_tail_2f0_est_1m_dbc)
+     - the same equation with F_tail = (4/9) S_tail(2 f0) / (4 k T G_loss) (Rael and Abidi,
+       Physical processes of phase noise in differential LC oscillators). S_tail is the tail
+       replica's short-circuit noise current at 2 f0, divided between the tail's own admittance
+       and the pair's (g and C of a pair replica at the macro's bias, from .ac)
+     - at most -117 dBc/Hz
+   * - tail FM (pn_tail_fm_est_1m_dbc)
+     - 20 log10(K_I i_n / (sqrt(2) 1 MHz)), K_I from the macro's centre-tap current (which is
+       exactly the pair's tail current) in two transients 2 uA of reference apart, at codes 0,
+       4 and 7, and i_n from .noise of the tail replica at 1 MHz
+     - at most -112 dBc/Hz
+   * - supply (pn_supply_est_1m_dbc)
+     - 20 log10(K_VDD v_n / (sqrt(2) 1 MHz)), K_VDD from fits 50 mV apart at codes 0 and 7, v_n
+       20 nV/rtHz
+     - at most -121 dBc/Hz
+   * - total (pn_total_1m_dbc)
+     - the power sum of the four, at the worst code
+     - at most -107 dBc/Hz (row -105)
+
+The specification's phase-noise row judges pn_1m_dbc, the Leeson estimate with the 2 f0 term
+in its noise factor, and the project's own row judges the total. The first cut counted only the
+tank's F and the tail FM at code 4, so it read the worst corner 3 to 4 dB optimistic. Every
+term is an estimate: F comes from .noise at the balanced bias point, where the pair conducts
+all the time, and the tail's noise is taken from a replica of its schematic.
+
+The tank term is worst at slow_hot, where the coil's Q and the swing are lowest, and the tail
+FM term at fast_cold, where K_I is largest. That is where the total is worst too, and where the
+FM term, about 5 dB over its budget, holds the total above the -107 dBc/Hz aim. The FM
+attempts are listed under the tail above.
+
+A transient's frequency depends on the integrator's step. A study of the fit transient
+(bench/step_study.py, outside CI) against a gear run at 0.25 ps found gear at 3.5 ps reading
+0.17% to 0.39% low, and trap at 2 ps within 0.04% at codes 0 and 7 at typ, fast_cold and the ss
+MOS with bcs passives crossing, for about the CPU time of the old setting. Every frequency bench
+runs trap at 2 ps, set once in bench/constants.inc.
 
 Layout of the core
 ------------------
