@@ -5,14 +5,14 @@ import sys
 from pathlib import Path
 
 SHEET = Path(__file__).resolve().parent / "vco_bank.sch"
-PLATE_SIDE = "5.67e-6"
+PLATE_SIDE = "5.75e-6"
 FORMAT = 'format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"'
 lines = []
 for unit in range(7):
     bit = (unit + 1).bit_length() - 1
     x = 200 + 1000 * unit
     a, b, bias, gate = f"unit{unit}_a", f"unit{unit}_b", f"bias{bit}", f"gate{bit}"
-    note = ("bottom plates on TP and TN keep their C out of Coff; CP, CN 5.67 um: band for both MIM-against-MOS crossings with CT on TAIL, steps near 2.1% at slow_hot\n"
+    note = ("bottom plates on TP and TN keep their C out of Coff; CP, CN 5.75 um: band for both MIM-against-MOS crossings with CT on TAIL, steps near 2.1% at slow_hot\n"
             "MSW: Ron for unit Q near 40, Coff/Con under 0.25\n"
             "RA, RB: about 24k, settle against off-state loss") if unit == 0 else f"as unit 0, on bit {bit}"
     lines += [

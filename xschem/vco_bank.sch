@@ -287,7 +287,7 @@ C {lab_pin.sym} 3100 350 0 0 {name=lb2_6 sig_type=std_logic lab=gate2}
 C {lab_wire.sym} 3240 410 0 0 {name=lb2_8 sig_type=std_logic lab=bias2}
 C {lab_pin.sym} 3260 460 0 0 {name=lb2_9 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 3320 520 0 0 {name=lb2_10 sig_type=std_logic lab=VSS}
-T {bottom plates on TP and TN keep their C out of Coff; CP, CN 5.67 um: band for both MIM-against-MOS crossings with CT on TAIL, steps near 2.1% at slow_hot
+T {bottom plates on TP and TN keep their C out of Coff; CP, CN 5.75 um: band for both MIM-against-MOS crossings with CT on TAIL, steps near 2.1% at slow_hot
 MSW: Ron for unit Q near 40, Coff/Con under 0.25
 RA, RB: about 24k, settle against off-state loss} 70 40 0 0 0.2 0.2 {}
 N 200 -400 200 -370 {lab=TP}
@@ -302,11 +302,11 @@ N 200 -185 200 -130 {lab=unit0_b}
 N 200 -185 350 -185 {lab=unit0_b}
 N 350 -185 440 -185 {lab=unit0_b}
 N 200 -70 200 -40 {lab=TN}
-C {sg13g2_pr/cap_cmim.sym} 200 -340 2 1 {name=CP0 model=cap_cmim w=5.67e-6 l=5.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -340 2 1 {name=CP0 model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 -230 0 0 {name=MSW0 w=20u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.4p ad=4.4p ps=26.2u pd=26.2u}
-C {sg13g2_pr/cap_cmim.sym} 200 -100 0 0 {name=CN0 model=cap_cmim w=5.67e-6 l=5.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -100 0 0 {name=CN0 model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 440 -320 2 1 {name=RA0 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 440 -155 0 0 {name=RB0 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 120 -230 0 0 {name=lu0_1 sig_type=std_logic lab=gate0}
@@ -328,11 +328,11 @@ N 1200 -185 1200 -130 {lab=unit1_b}
 N 1200 -185 1350 -185 {lab=unit1_b}
 N 1350 -185 1440 -185 {lab=unit1_b}
 N 1200 -70 1200 -40 {lab=TN}
-C {sg13g2_pr/cap_cmim.sym} 1200 -340 2 1 {name=CP1 model=cap_cmim w=5.67e-6 l=5.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 -340 2 1 {name=CP1 model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -230 0 0 {name=MSW1 w=20u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.4p ad=4.4p ps=26.2u pd=26.2u}
-C {sg13g2_pr/cap_cmim.sym} 1200 -100 0 0 {name=CN1 model=cap_cmim w=5.67e-6 l=5.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 -100 0 0 {name=CN1 model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1440 -320 2 1 {name=RA1 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1440 -155 0 0 {name=RB1 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 -230 0 0 {name=lu1_1 sig_type=std_logic lab=gate1}
@@ -354,11 +354,11 @@ N 2200 -185 2200 -130 {lab=unit2_b}
 N 2200 -185 2350 -185 {lab=unit2_b}
 N 2350 -185 2440 -185 {lab=unit2_b}
 N 2200 -70 2200 -40 {lab=TN}
-C {sg13g2_pr/cap_cmim.sym} 2200 -340 2 1 {name=CP2 model=cap_cmim w=5.67e-6 l=5.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 -340 2 1 {name=CP2 model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -230 0 0 {name=MSW2 w=20u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.4p ad=4.4p ps=26.2u pd=26.2u}
-C {sg13g2_pr/cap_cmim.sym} 2200 -100 0 0 {name=CN2 model=cap_cmim w=5.67e-6 l=5.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 -100 0 0 {name=CN2 model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 2440 -320 2 1 {name=RA2 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 2440 -155 0 0 {name=RB2 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2120 -230 0 0 {name=lu2_1 sig_type=std_logic lab=gate1}
@@ -380,11 +380,11 @@ N 3200 -185 3200 -130 {lab=unit3_b}
 N 3200 -185 3350 -185 {lab=unit3_b}
 N 3350 -185 3440 -185 {lab=unit3_b}
 N 3200 -70 3200 -40 {lab=TN}
-C {sg13g2_pr/cap_cmim.sym} 3200 -340 2 1 {name=CP3 model=cap_cmim w=5.67e-6 l=5.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3200 -340 2 1 {name=CP3 model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3180 -230 0 0 {name=MSW3 w=20u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.4p ad=4.4p ps=26.2u pd=26.2u}
-C {sg13g2_pr/cap_cmim.sym} 3200 -100 0 0 {name=CN3 model=cap_cmim w=5.67e-6 l=5.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3200 -100 0 0 {name=CN3 model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 3440 -320 2 1 {name=RA3 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 3440 -155 0 0 {name=RB3 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3120 -230 0 0 {name=lu3_1 sig_type=std_logic lab=gate2}
@@ -406,11 +406,11 @@ N 4200 -185 4200 -130 {lab=unit4_b}
 N 4200 -185 4350 -185 {lab=unit4_b}
 N 4350 -185 4440 -185 {lab=unit4_b}
 N 4200 -70 4200 -40 {lab=TN}
-C {sg13g2_pr/cap_cmim.sym} 4200 -340 2 1 {name=CP4 model=cap_cmim w=5.67e-6 l=5.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4200 -340 2 1 {name=CP4 model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4180 -230 0 0 {name=MSW4 w=20u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.4p ad=4.4p ps=26.2u pd=26.2u}
-C {sg13g2_pr/cap_cmim.sym} 4200 -100 0 0 {name=CN4 model=cap_cmim w=5.67e-6 l=5.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4200 -100 0 0 {name=CN4 model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 4440 -320 2 1 {name=RA4 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 4440 -155 0 0 {name=RB4 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4120 -230 0 0 {name=lu4_1 sig_type=std_logic lab=gate2}
@@ -432,11 +432,11 @@ N 5200 -185 5200 -130 {lab=unit5_b}
 N 5200 -185 5350 -185 {lab=unit5_b}
 N 5350 -185 5440 -185 {lab=unit5_b}
 N 5200 -70 5200 -40 {lab=TN}
-C {sg13g2_pr/cap_cmim.sym} 5200 -340 2 1 {name=CP5 model=cap_cmim w=5.67e-6 l=5.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5200 -340 2 1 {name=CP5 model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5180 -230 0 0 {name=MSW5 w=20u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.4p ad=4.4p ps=26.2u pd=26.2u}
-C {sg13g2_pr/cap_cmim.sym} 5200 -100 0 0 {name=CN5 model=cap_cmim w=5.67e-6 l=5.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5200 -100 0 0 {name=CN5 model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 5440 -320 2 1 {name=RA5 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 5440 -155 0 0 {name=RB5 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5120 -230 0 0 {name=lu5_1 sig_type=std_logic lab=gate2}
@@ -458,11 +458,11 @@ N 6200 -185 6200 -130 {lab=unit6_b}
 N 6200 -185 6350 -185 {lab=unit6_b}
 N 6350 -185 6440 -185 {lab=unit6_b}
 N 6200 -70 6200 -40 {lab=TN}
-C {sg13g2_pr/cap_cmim.sym} 6200 -340 2 1 {name=CP6 model=cap_cmim w=5.67e-6 l=5.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6200 -340 2 1 {name=CP6 model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6180 -230 0 0 {name=MSW6 w=20u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.4p ad=4.4p ps=26.2u pd=26.2u}
-C {sg13g2_pr/cap_cmim.sym} 6200 -100 0 0 {name=CN6 model=cap_cmim w=5.67e-6 l=5.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6200 -100 0 0 {name=CN6 model=cap_cmim w=5.75e-6 l=5.75e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 6440 -320 2 1 {name=RA6 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 6440 -155 0 0 {name=RB6 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6120 -230 0 0 {name=lu6_1 sig_type=std_logic lab=gate2}
