@@ -7,9 +7,10 @@ its failing case, its severity, the fix and the run that shows it handled. A sec
 the architecture found one more case, which follows the table. Later sections review the
 signed-off macro and the phase-noise budget in the same way.
 
-Figures below come from the sign-off run of every row on 2026-12-25, on the schematic netlists
-with estimated wire loads (``signoff run signoff/vco.toml --only spec``, called the spec run
-here), unless another run is named. Every transistor row was met there at all five corners, and
+In the first two sections, figures come from the sign-off run of every row on 2026-12-25, on
+the schematic netlists with estimated wire loads (``signoff run signoff/vco.toml --only spec``,
+called the spec run here), or from the CI run, ``.ci/run`` on a clean clone of b1943f1 on
+2026-12-25, as named. Those figures describe the design of that time. Every transistor row was met there at all five corners, and
 the rows that failed were exactly those on the pending list.
 
 Findings of the first review
@@ -228,3 +229,146 @@ run`` on vco.toml, vco_core.toml and vco_restart.toml.
        xschem/bank_units.py.
      - LVS of the drawn core against these sheets (vco_core.toml), and the sheets as figures in
        the datasheet (``make schematics``).
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro (CI run of fa39f28) was reviewed by reading its netlists, waveforms and
+model bench and by re-deriving its phase noise by another method. Each finding below was shown
+on that design. The runs named in the last column are those of this repair: ``signoff sim``
+runs of one bench, and the final CI run, ``.ci/run`` on a clean clone of FINALRUN with an empty
+HOME (called the final run here).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - In power-down the detector node boost_supply floated between leakages; at sf, 1.32 V,
+       125 C it reached 0.33 V and the charger gate's pull-up drew 2.2 uA (2.261 uA in all).
+     - high
+     - MPD5 (1 um at 0.13 um, gate on pd_buf) holds the detector node low in PD.
+     - Row pd_current_skew of vco_restart.toml at sf_hot and fs_hot. On the schematic:
+       0.095 uA at sf_hot, 0.138 uA at fs_hot (``signoff sim signoff/vco_restart.toml pd
+       --corner sf_hot,fs_hot --schematic``). Final run: R20_FINAL.
+   * - R21
+     - F came from .noise at the balanced bias point, where the tail's noise is common mode,
+       so its noise at 2 f0 was missing.
+     - high
+     - The model bench adds F_tail = (4/9) S_tail(2 f0) / (4kT G_loss) to F, with S_tail the
+       tail's noise divided between its own admittance and the pair's. CT (0.66 pF on TAIL)
+       halves S_tail.
+     - Rows phase_noise (pn_1m_dbc now holds the term) and phase_noise_total; the model bench
+       prints pn_tail_2f0_est_1m_dbc at every corner. Final run: R21_FINAL.
+   * - R22
+     - K_I was taken at code 4 only and from the replica's current, 4% high; at code 7 it is
+       largest.
+     - high
+     - K_I from the macro's own centre-tap current (a 0 V meter in vco_macro) at codes 0, 4
+       and 7, the worst printed; the model takes K_I per code.
+     - Rows tail_fm and phase_noise_total. Final run: R22_FINAL.
+   * - R23
+     - Gear at 3.5 ps read the carrier 0.25 to 0.3% low, so the band edges looked safer than
+       they were.
+     - medium
+     - bench/step_study.py compared gear and trap at 3.5 to 0.5 ps against gear at 0.25 ps at
+       codes 0 and 7 (typ, fast_cold, ss MOS with bcs passives): trap at 2 ps is within 0.04%,
+       at the old CPU time. Every frequency bench and the model's transients use it, from
+       bench/constants.inc.
+     - The step study's table in the design notes; the tune rows and ``make corners`` judged
+       again on trap at 2 ps (doc/corners.rst).
+   * - R24
+     - The 1 mV start was about 16 mV, because the .ic clamps left current in the coil.
+     - medium
+     - The transient starts from the unclamped operating point with a 0.5 fC differential
+       charge kick (50 uA for 10 ps).
+     - Kick bench, which prints first_peak_mv and fails outside 0.5 to 2 mV: 1.065 mV at typ
+       (``signoff sim signoff/vco.toml kick --corner typ``). Final run: R24_FINAL.
+   * - R25
+     - Supply current was a plain mean of uneven samples (6.742 against 6.828 mA).
+     - low
+     - meas.wave.time_mean integrates over the time points; every mean of transient samples
+       uses it.
+     - tests/test_wave.py, non-uniform samples of known mean; wake idd at typ 6.832 mA.
+   * - R26
+     - One amplitude, the largest fit code's, served every code.
+     - low
+     - Amplitude per code, fitted at codes 0 and 7 like the capacitance.
+     - Model bench and model_frequency row; doc/plots.py recomputes the model's 1 MHz figure
+       and stops if it differs.
+   * - R27
+     - The fast-charge loop's stability was shown only through the wake settling.
+     - medium
+     - bench/tail_loop.sp cuts the loop at MDT's gate with the charger partly on. The first
+       cut had 17 degrees at fast_cold; MDT 12 um on 33 kOhm and a 10 kOhm charger pull-up
+       give at least 57 degrees with the same trip point.
+     - Row tail_loop_margin (at least 45 degrees, every corner): 57.4 degrees at fast_cold on
+       the schematic (``signoff sim signoff/vco.toml tail_loop --schematic``). Final run:
+       R27_FINAL.
+   * - R28
+     - FAST's opening stepped the carrier by 5.1 MHz at fast_cold, and the filter kept
+       drifting after READY, unbounded by any bench.
+     - low
+     - bench/tail_drift.sp runs the tail alone to 300 us and prints the tail current's change
+       after READY times a K_I bound of 200 MHz/mA.
+     - Row tail_drift (at most 16 MHz, every corner): 14.7 MHz at fast_cold on the schematic.
+       Final run: R28_FINAL.
+   * - R29
+     - The model bench started all its decks at once, whatever the job count.
+     - low
+     - It runs at most OMP_NUM_THREADS decks at once (signoff sets 1 for a command bench) and
+       stops if the variable is missing.
+     - tests/test_model.py; the model bench's log in the final run.
+
+Review of the phase-noise budget and the fine-tuning plan
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R30
+     - A varactor between the tank at VDD and a ground-referred VTUNE sees VDD - VTUNE, so
+       pushing would grow to 150 to 300 MHz/V.
+     - high
+     - For the fine-tuning input: AC-coupled varactors biased from a ground-referred voltage.
+     - Not built; the fine-tuning input stands in signoff/pending.
+   * - R31
+     - The budget's terms summed to -107.9 against -108, and the Leeson and FM terms were
+       over their budgets.
+     - high
+     - Budgets per term at their own worst corners (-110.5, -117, -112, -121, -121) that sum
+       to -107.3 against a total aim of -107 (design notes, Budgets); each term printed.
+     - Model bench figures pn_tank_est, pn_tail_2f0_est, pn_tail_fm_est, pn_supply_est and
+       pn_total at every corner. Final run: R31_FINAL.
+   * - R32
+     - The crossing margins came from 3.5 ps runs that read the carrier low.
+     - medium
+     - Band edges from converged steps; the bank was resized after CT widened the band.
+     - ``make corners`` on trap at 2 ps: R32_FINAL.
+   * - R33
+     - A capacitor from TAIL to VSS is invisible to the differential .ac, so start-up and Q_L
+       pass whatever it does.
+     - medium
+     - CT judged in transients at code 7, with and without it: R_p,eff = pi V / (2 I), Leeson
+       recomputed, the 2 f0 term from the same run. At fast_cold one unit costs 1.8 dB of
+       Leeson (-114.5 to -112.8) and gains 2.7 dB on 2 f0; at slow_cold 1.3 dB and 3.4 dB; at
+       slow_hot it gains 5 dB on 2 f0 for nothing. Two units cost more than they gave.
+     - Scratch transients at fast_cold, slow_cold and slow_hot, code 7, on the schematics
+       (design notes, Tail and its filter), and the model bench's terms in the final run.
+   * - R34
+     - A pump on the macro's supply reaches only 0.88 V at 1.08 V, so the fine range sized over
+       0.2 to 1.0 V is short.
+     - medium
+     - For the fine-tuning input: window 0.2 V to VDD - 0.2 V.
+     - Not built; the fine-tuning input stands in signoff/pending.

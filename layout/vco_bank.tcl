@@ -3,7 +3,7 @@
 # Plate sides in um: the units set the band wide enough for both
 # MIM-against-MOS crossings with steps under 2.5%, the fixed pair centres it
 set unit_side 5.75
-set fixed_side 6.53
+set fixed_side 6.50
 
 file mkdir build/layout
 drc off

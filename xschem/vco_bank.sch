@@ -7,7 +7,7 @@ E {}
 T {3-bit binary MIM band bank} -160 -560 0 0 0.4 0.4 {}
 T {Units 0 to 6 are a regular array, typed by xschem/bank_units.py. Bit k switches 2^k units.} -160 -490 0 0 0.2 0.2 {}
 T {fixed part, trims the band on the extracted core:
-6.53 um keeps code 0 1.5% under 5.15 GHz at fast_hot} 7215 -180 0 0 0.2 0.2 {}
+6.50 um centres the band, 1.5% beyond both edges} 7215 -180 0 0 0.2 0.2 {}
 T {matches CFA, two plates each way keep
 the bottom-plate load symmetric} 7615 -180 0 0 0.2 0.2 {}
 N -160 -400 -40 -400 {lab=TP}
@@ -42,8 +42,8 @@ C {ipin.sym} 2240 350 0 0 {name=p5 lab=B2}
 C {ipin.sym} 3240 290 0 1 {name=p6 lab=VMID}
 C {iopin.sym} -160 240 0 1 {name=p7 lab=VDD}
 C {iopin.sym} -160 460 0 1 {name=p8 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 7200 -220 0 0 {name=CFA model=cap_cmim w=6.53e-6 l=6.53e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 7600 -220 2 1 {name=CFB model=cap_cmim w=6.53e-6 l=6.53e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 7200 -220 0 0 {name=CFA model=cap_cmim w=6.50e-6 l=6.50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 7600 -220 2 1 {name=CFB model=cap_cmim w=6.50e-6 l=6.50e-6 m=1 spiceprefix=X}
 T {hv against PD leakage, wide
 for a 2 ns gate edge} 10 190 0 0 0.2 0.2 {}
 T {hv, drives the pass gate only} 290 190 0 0 0.2 0.2 {}
