@@ -87,8 +87,8 @@ For a carrier f the tank needs C = 1 / ((2 pi f)^2 L), which is 468 fF at 5.2 GH
 must reach below 5.15 GHz and above 5.35 GHz at every corner with 1.5% to spare, so from
 5.07 GHz or lower to 5.43 GHz or higher. The MIM capacitors move 10% between their corners
 while the MOS capacitance moves much less, and the two move independently at the crossings.
-That puts code 0 near 4.92 GHz and code 7 near 5.58 GHz at typ, which asks for about 523 fF
-and 407 fF.
+That puts code 0 near 4.93 GHz and code 7 near 5.55 GHz at typ, which asks for about 520 fF
+and 410 fF.
 
 Two corrections keep this honest. The simulated carrier sits 1% to 3.4% below the small-signal
 resonance, because the coil's loss and the off units' junctions pull it down under the full
@@ -98,14 +98,23 @@ capacitance, the buffer's input and the wiring bring about 200 fF at typ, and th
 trims what is left.
 
 An .ac of the bank's schematic alone at typ, 5.2 GHz (a scratch deck around build/vco_bank.spice
-with TP and TN at VDD and VMID at 0.6 V) gives 306.8 fF differential at code 0, 284.2 fF at
-code 1 and 148.5 fF at code 7. So one LSB unit is worth 22.6 fF, and the fixed pair with the
-seven off units is 148.5 fF, of which the two 6.06 um fixed plates are about 112 fF.
+with TP and TN at VDD and VMID at 0.6 V) gives 305.5 fF differential at code 0, 285.3 fF at
+code 1 and 164.6 fF at code 7. So one LSB unit is worth 20.1 fF, and the fixed pair with the
+seven off units is 164.6 fF, of which the two 6.50 um fixed plates are about 128 fF.
 
-With 2 nH, a step between adjacent codes is half the relative change of C, so 22.6 fF on a
-tank near 470 fF is 2.4% of C and about 1.2% in frequency at code 0. At code 7, where the
-tank is smallest and the same LSB is a larger share, the step grows toward 2%. The top step
-is the largest, and at slow_hot, where the MIM is at its wcs corner, it reaches about 2.3%.
+With 2 nH a step between adjacent codes is half the relative change of C. The tank near code 0
+holds about 520 fF in the transient, so one LSB gives about 1.9% of C and a step near 1.5%
+(1.53% at typ). At code 7 the tank is smallest and the same LSB is a larger share, so the top
+step is the largest, 1.94% at typ and 2.12% at slow_hot, where the MIM is at its wcs corner.
+
+The unit and the fixed pair were set by the tune bench on the extracted core, at the five
+corners and at the two MIM-against-MOS crossings that bound the band (ss MOS with bcs passives
+at 125 C for code 0, ff MOS with wcs passives at -40 C for code 7). Three attempts are recorded
+with the failures below. The units are 5.75 um and the fixed plates 6.50 um: code 0 is no higher
+than 5.059 GHz (fast_hot, 1.76% below 5.15 GHz), code 7 no lower than 5.445 GHz (slow_cold, 1.78%
+above 5.35 GHz), and at the crossings code 0 is at 5.121 GHz and code 7 at 5.380 GHz
+(``signoff sim signoff/vco.toml tune`` at the five corners and ``signoff sim
+build/crossings/crossings.toml tune`` at the two crossings, on commit TUNERUN).
 
 Coil model
 ----------
@@ -147,13 +156,13 @@ Band bank
 Each LSB unit is a MIM plate from TP to a node, an NMOS switch across to a second node, and a
 MIM plate from there to TN (xschem/vco_bank.sch). The plates' bottom plates sit on TP and TN,
 so their own substrate capacitance adds to the fixed part and not to Coff. The plates are
-6.04 um a side, 55.7 fF each, so an on unit is about 27.8 fF differential. Bit k switches 2^k
+5.75 um a side, about 50 fF each, so an on unit is about 25 fF differential. Bit k switches 2^k
 identical units, which xschem/bank_units.py types out as a regular array.
 
 The switch is 20 um at 0.13 um in five fingers. Its on-resistance sets the bank's Q, and its
 off-state junction capacitance sets Coff, about 5 fF per unit, which does not follow the MIM
-corner and so lifts the top step at wcs. The same .ac of the bank alone gives 5.46 kOhm in
-parallel at code 0, a Q near 55, well above the coil's 10.
+corner and so lifts the top step at wcs. The same .ac of the bank alone gives 6.63 kOhm in
+parallel at code 0, a Q near 66, well above the coil's 10.
 
 A set bit turns a unit off. Its local inverter pulls the switch gate to VSS and a pass gate
 takes both unit nodes to VMID (0.6 V) through 8 um rhigh resistors, so the off switch's
@@ -371,6 +380,15 @@ Band short at the MIM-against-MOS crossings
    of 6.04 um with a 6.06 um fixed pair: code 7 at 5.367 GHz, code 0 at 5.128 GHz, step 2.30%
    (tune at the two crossings and slow_hot on the crossing configuration that ``make corners``
    writes, 2026-12-25).
+
+Steps widened by the TAIL capacitor
+   With CT on TAIL and trap at 2 ps, the 6.04 um units and the 6.06 um fixed pair gave a
+   largest step of 2.495% at slow_hot and 2.486% at ff MOS with wcs passives, -40 C, against
+   the specification's 2.5%: CT lifts code 7 by about 1% and leaves code 0 where it was. Units
+   of 5.67 um with a 6.53 um fixed pair brought the step to 2.04% but left code 0 at fast_hot
+   1.46% under 5.15 GHz. Units of 5.75 um gave 1.87% there and code 7 1.62% above 5.35 GHz at
+   slow_cold, and a 6.50 um fixed pair then centred the band (1.76% and 1.78%, step 2.12%).
+   Each attempt is a tune run at the five corners and the two crossings on the extracted core.
 
 Power-down leakage of the lv tails
    With lv devices all the way down and PD switches on the gates only, the off tails leaked
