@@ -114,7 +114,7 @@ with the failures below. The units are 5.75 um and the fixed plates 6.50 um: cod
 than 5.059 GHz (fast_hot, 1.76% below 5.15 GHz), code 7 no lower than 5.445 GHz (slow_cold, 1.78%
 above 5.35 GHz), and at the crossings code 0 is at 5.121 GHz and code 7 at 5.380 GHz
 (``signoff sim signoff/vco.toml tune`` at the five corners and ``signoff sim
-build/crossings/crossings.toml tune`` at the two crossings, on commit TUNERUN).
+build/crossings/crossings.toml tune`` at the two crossings, on commit f7fc966).
 
 Coil model
 ----------
