@@ -53,13 +53,35 @@ Both build what they need first: the leaf netlists from xschem into build/, the 
 | make corners | the short benches at the corner crossings, into doc/corners.rst (outside CI) |
 | make mismatch | 30 fixed-seed samples of tune and startup at typ and at each row's worst corner, into doc/corners.rst (outside CI) |
 | make figures | doc/figures/vco_core.png from the GDS |
-| make model | the model bench at typ: the model's parameters from the macro's own .ac, .noise and transients, then the model against the transistors at every code, side by side |
+| make model | the model bench at typ: the model's parameters from the macro's own .ac, .noise and transients, each term of the phase-noise budget, then the model against the transistors at every code |
 | make wake | the wake bench on the transistors at typ, then the sequencer's self-checking bench around the model |
 | make seq | the sequencer's self-checking bench and its Icarus reset test |
 | make flow | wake_seq through the stock OpenROAD flow with sg13g2_stdcell (flow/README.md) |
-| make datasheet | a fresh sign-off run of every configuration, then the datasheet's plots and table (doc/datasheet.rst) |
+| make datasheet | a fresh sign-off run of every configuration, then the datasheet's plots, its table and the README's results table |
+| make schematics | every leaf sheet as a PNG in doc/figures, through xschem's SVG export and rsvg-convert |
 
-The project needs ngspice 45, xschem, Magic, Verilator, Icarus Verilog, OpenROAD with Yosys and the OpenROAD flow scripts in $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), Python 3 with NumPy, pytest and the klayout module, and the `signoff` command. `signoff` is the project's sign-off. It runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice 45, xschem, Magic, Verilator, Icarus Verilog, OpenROAD with Yosys and the OpenROAD flow scripts in $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), Python 3 with NumPy, pytest, matplotlib and the klayout module, rsvg-convert (Debian's librsvg2-bin) for `make schematics`, and the `signoff` command. `signoff` is the project's sign-off. It runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+## Deliverables
+
+| deliverable | files |
+|---|---|
+| pair, tail, bank and buffer schematics | xschem/vco_pair.sch, vco_tail.sch, vco_bank.sch (units typed by xschem/bank_units.py), vco_buffer.sch; figures by `make schematics` in doc/figures/ |
+| coil model and its bench | spice/coil_sym.spice, bench/coil.sp |
+| core and macro netlists | spice/vco_core.spice, spice/vco_macro.spice |
+| benches, with the 1 mV start and the shared step and constants | bench/*.sp, bench/start.inc, bench/constants.inc |
+| measurement code and its tests | meas/wave.py, meas/post.py, tests/ |
+| core layout | layout/vco_pair.tcl, vco_bank.tcl, vco_tail.tcl, vco_core.tcl; doc/figures/vco_core.png |
+| extraction back into every bench | layout/extract.toml, layout/merge_fingers.py |
+| own layout rules (LU.b, wide-line spacing) | layout/rules.py |
+| corner crossings and mismatch | bench/crossings.py, doc/corners.rst |
+| real-number model and its parameters | model/vco_model.sv, model/extract.py, bench/model_*.sp, bench/tail_fm.inc |
+| wake-up sequencer, its benches and flow | rtl/wake_seq.sv, rtl/wake_seq_cosim.sv, bench/seq_bench.sv, bench/seq_reset.sv, bench/wake.sp, bench/pd_pulse.sp, flow/ |
+| sign-off configurations and open items | signoff/vco.toml, vco_core.toml, vco_restart.toml, the locked vco.limits.toml, signoff/pending |
+| planted faults | tests/faults/*.patch |
+| datasheet, results table and plots | doc/datasheet.rst, doc/datasheet_rows.rst, doc/datasheet.py, doc/plots.py |
+| design notes and design review | doc/design_notes.rst, doc/design_review.rst |
+| CI | .ci/run |
 
 ## Ports
 
