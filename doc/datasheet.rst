@@ -206,7 +206,7 @@ Real-number model
 
 model/vco_model.sv is the macro for chip simulations. Its inputs are pd, the band code, the
 supply and the reference current, and it gives the frequency, the differential amplitude, the
-supply current, a settled flag, the phase-noise estimate at 1 MHz and a clock at the modelled
+supply current, a settled flag, the phase-noise estimates at 1 MHz and a clock at the modelled
 frequency. The equations are:
 
 .. list-table::
@@ -217,30 +217,35 @@ frequency. The equations are:
      - equation
    * - frequency
      - f = 1 / (2 pi sqrt(L C)), C = C_0 - code C_step + C_swing + code C_swing,step,
-       plus the pushing K_V (VDD - VDD_corner)
+       plus the code's pushing K_V (VDD - VDD_corner)
    * - amplitude
-     - V = (2/pi) I_tail R_p, at most the supply-limited swing, with R_p = 1/G(code)
+     - V = V_0 + code V_step, fitted at codes 0 and 7, scaled with IREF below its nominal value
    * - supply current
      - I_DD proportional to IREF awake, the power-down current asleep
    * - wake-up
      - t = t_charge + 2C / (G_pair - G) ln(0.9 V / sqrt(kT/C))
-   * - phase noise
-     - L(1 MHz) = 10 log10[(2 F k T / P_s)(1 + (f / (2 Q_L 1 MHz))^2)], P_s = V^2 / (2 R_p)
-   * - with the tail
-     - L_total = L + (K_I i_n / (sqrt(2) 1 MHz))^2, added as powers
+   * - Leeson (pn_1m_dbc)
+     - L(1 MHz) = 10 log10[((F + F_tail) 2 k T / P_s)(1 + (f / (2 Q_L 1 MHz))^2)],
+       P_s = V^2 G / 2, with F the tank's noise factor and F_tail the tail's noise at 2 f0
+   * - total (pn_total_1m_dbc)
+     - L + (K_I i_n / (sqrt(2) 1 MHz))^2 + (K_V v_n / (sqrt(2) 1 MHz))^2, added as powers, with
+       K_I per code (interpolated between codes 0, 4 and 7) and v_n = 20 nV/rtHz on VDD
 
 The n_on C_on + n_off C_off of the bank fold into C_0 and C_step, since n_on + n_off = 7 at
-every code. The model bench (model/extract.py) takes the parameters at each corner from the
-macro's own simulations: .ac of the tank with the pair biased and with the reference nearly
-off at every code (resonance, C from the susceptance's slope, the tank loss G and the pair's
-conductance), .noise at every code (the noise factor F as the noise current at the resonance
-over the loss's own 4kTG), transients at codes 0 and 7 at the corner's supply and 50 mV above
-(the large-signal shift, the swing and the pushing), a bias transient with the coil replaced
-by its resistance (the charge time and the power-down current), and the tail FM bench (K_I
-and i_n). Codes 0 and 7 are the fit codes. The model's frequency at codes 1 to 6 is a
-prediction from the two-point fit, and at typ the bench compares all eight codes with one
-transient that steps through them.
+every code. The model bench (model/extract.py, with its decks in bench/model_*.sp and
+bench/tail_fm.inc) takes the parameters at each corner from the macro's own simulations: .ac of
+the tank with the pair biased and with the reference nearly off at every code (resonance, C
+from the susceptance's slope, the tank loss G and the pair's conductance), .noise at every code
+(F as the noise current at the resonance over the loss's own 4kTG), transients at codes 0 and 7
+at the corner's supply and 50 mV above (the large-signal shift, the amplitude and the pushing),
+a bias transient with the coil replaced by its resistance (the charge time and the power-down
+current), and the tail FM bench (K_I at codes 0, 4 and 7 from the macro's centre-tap current,
+i_n and the tail's noise at 2 f0). Codes 0 and 7 are the fit codes. The model's frequency at
+codes 1 to 6 is a prediction, and at typ the bench compares all eight codes with one transient
+that steps through them. Every frequency transient runs trap at a 2 ps step.
 
-The phase noise is an estimate. ngspice has no periodic noise analysis, so F comes from
-.noise at the bias point, where the pair conducts all the time, and the estimate takes the
-tail's noise current at 1 MHz from a schematic replica of the tail.
+The phase noise is an estimate, because ngspice has no periodic noise analysis. F comes from
+.noise at the bias point, where the pair conducts all the time, the tail's noise at 1 MHz and
+at 2 f0 from a replica of the tail's schematic, and the supply's from the pushing. The model
+bench prints each term and their sum at every corner, and the design notes give the budget of
+each term.
