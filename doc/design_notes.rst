@@ -240,7 +240,8 @@ The noise at fast_cold is the two mirror halves (22.8 pA/rtHz each, 19.3 of it f
 filter resistor through its capacitor (21 pA/rtHz) and a few pA/rtHz each from RI, the footers
 and RC. The mirror's thermal noise alone sets a floor near -111.5 dBc/Hz at 180 MHz/mA, and
 there is no headroom for degeneration, so the -112 dBc/Hz budget needs K_I cut at the tank or a
-thick-oxide mirror. The FM term stands in signoff/pending with its best figure.
+thick-oxide mirror. On the resized bank K_I at code 7, fast_cold, is -143 MHz/mA and i_n 40.6
+pA/rtHz, so the FM term is -107.7 dBc/Hz; it stands in signoff/pending with that figure.
 
 After READY the filtered gate still settles with the filter's time constant, and the carrier
 drifts with it. The tail_drift bench runs the tail alone to 300 us and prints the tail current's
@@ -316,10 +317,25 @@ tank's F and the tail FM at code 4, so it read the worst corner 3 to 4 dB optimi
 term is an estimate: F comes from .noise at the balanced bias point, where the pair conducts
 all the time, and the tail's noise is taken from a replica of its schematic.
 
-The tank term is worst at slow_hot, where the coil's Q and the swing are lowest, and the tail
-FM term at fast_cold, where K_I is largest. That is where the total is worst too, and where the
-FM term, about 5 dB over its budget, holds the total above the -107 dBc/Hz aim. The FM
-attempts are listed under the tail above.
+The table below is written by doc/datasheet.py from the model bench of the run that the
+datasheet names, each term at its own worst code.
+
+.. include:: pn_terms.rst
+
+The tank term is worst at fast_hot and slow_hot, where the coil's Q and the swing are lowest,
+and the tail FM term at fast_cold, where K_I is largest (-143 MHz/mA at code 7 against -86 at
+code 0). The total is worst at fast_cold, -106.7 dBc/Hz: the project's own row of -105 is met
+at every corner, and the -107 aim is missed there by 0.3 dB, because the FM term is 4.3 dB over
+its budget. Two more terms miss their budgets at their own worst corner, fast_hot, by small amounts: the
+tank term by 0.02 dB and the 2 f0 term by 0.45 dB. The supply term has 3.6 dB to spare. Each missed budget
+stands in signoff/pending with its figure.
+
+The attempts that bear on the total are those on its largest term, listed under the tail above:
+the signed-off design's total, with its terms counted whole, was about -104.8 dBc/Hz at
+fast_cold; CT (attempt 4) and the bank resized around it brought it to -106.7. The 2 f0 term
+was judged with no CT, one unit and two units (R33 in the design review); one unit stays. The
+next step for both is K_I at the tank, that is less amplitude-dependent capacitance on TP and
+TN, since the mirror's noise has no room left for degeneration.
 
 A transient's frequency depends on the integrator's step. A study of the fit transient
 (bench/step_study.py, outside CI) against a gear run at 0.25 ps found gear at 3.5 ps reading

@@ -78,3 +78,30 @@ def test_readme_block_is_replaced_and_markers_required():
     assert datasheet.replace_block(text, "new\n") == f"head\n{datasheet.BEGIN}\nnew\n{datasheet.END}\ntail\n"
     with pytest.raises(datasheet.TableError):
         datasheet.replace_block("no markers\n", "new\n")
+
+
+def write_terms(folder, corners, skip=None, garble=None):
+    for corner in corners:
+        log = folder / "spec" / "model" / corner / "command.log"
+        log.parent.mkdir(parents=True)
+        lines = [f"{figure} = {'nan' if figure == garble else -110.0}" for _, figure in datasheet.TERMS if figure != skip]
+        log.write_text("\n".join(lines) + "\n")
+
+
+def test_terms_table_has_every_corner(tmp_path):
+    write_terms(tmp_path, datasheet.CORNERS)
+    table = datasheet.terms_table(tmp_path, "a test run")
+    assert all(f"   * - {corner}" in table for corner in datasheet.CORNERS)
+    assert table.count("     - -110.00") == len(datasheet.CORNERS) * len(datasheet.TERMS)
+
+
+def test_terms_table_fails_on_a_missing_corner_or_figure(tmp_path):
+    write_terms(tmp_path / "a", datasheet.CORNERS[:-1])
+    with pytest.raises(datasheet.TableError, match="no such file"):
+        datasheet.terms_table(tmp_path / "a", "run")
+    write_terms(tmp_path / "b", datasheet.CORNERS, skip="pn_tail_fm_est_1m_dbc")
+    with pytest.raises(datasheet.TableError, match="printed 0 times"):
+        datasheet.terms_table(tmp_path / "b", "run")
+    write_terms(tmp_path / "c", datasheet.CORNERS, garble="pn_total_1m_dbc")
+    with pytest.raises(datasheet.TableError, match="not finite"):
+        datasheet.terms_table(tmp_path / "c", "run")
