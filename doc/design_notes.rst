@@ -235,6 +235,12 @@ pA/rtHz at fast_cold this is the largest term of the budget. Six attempts are re
    fast_cold and tripled the drift after READY to 46 MHz. Reverted.
 6. Four more filter units on top of attempt 5: about 28 pA/rtHz, -108.9 dBc/Hz by estimate.
    Not built, for its small gain.
+7. Sixteen filter units (21.6 pF) on the final design, tried on the schematics at fast_cold
+   (tail_fm, tail_loop and tail_drift with ``--schematic``, CF9 to CF16 added to a scratch copy
+   of the netlists, 2026-12-26): i_n fell from 40.6 to 36.1 pA/rtHz and the FM term from -105.95
+   to -107.18 dBc/Hz (K_I at code 7 from -175 to -172 MHz/mA), and the loop kept its 57.4
+   degrees, but the filtered gate was still 2.2 mV from its end at READY and the drift after
+   READY rose from 14.7 to 16.4 MHz, over the row's 16. Not built.
 
 The noise at fast_cold is the two mirror halves (22.8 pA/rtHz each, 19.3 of it flicker), the
 filter resistor through its capacitor (21 pA/rtHz) and a few pA/rtHz each from RI, the footers
@@ -332,7 +338,9 @@ stands in signoff/pending with its figure.
 
 The attempts that bear on the total are those on its largest term, listed under the tail above:
 the signed-off design's total, with its terms counted whole, was about -104.8 dBc/Hz at
-fast_cold; CT (attempt 4) and the bank resized around it brought it to -106.7. The 2 f0 term
+fast_cold; CT (attempt 4) and the bank resized around it brought it to -106.7. The
+doubled filter of attempt 7 lowered the FM term by 1.2 dB on the schematics, which on the
+extracted core would put the total near -107.5 by estimate, but it missed the drift row. The 2 f0 term
 was judged with no CT, one unit and two units (R33 in the design review); one unit stays. The
 next step for both is K_I at the tank, that is less amplitude-dependent capacitance on TP and
 TN, since the mirror's noise has no room left for degeneration.
