@@ -3,7 +3,7 @@ wenmere-vco datasheet
 
 wenmere-vco is a 5.2 GHz differential LC oscillator hard macro in IHP SG13G2. An NMOS
 cross-coupled pair (sg13_lv_nmos) drives one centre-tapped symmetric coil of 2 nH, a 3-bit
-bank of MIM-switch-MIM units sets the band in eight codes from about 4.92 to 5.58 GHz at
+bank of MIM-switch-MIM units sets the band in eight codes from about 4.93 to 5.55 GHz at
 typical, and a cascode tail mirror from a 100 uA reference sets 3 mA in the pair and powers
 the core down. A CML buffer drives the mixer's input, 150 fF per side. The wake-up sequencer
 wake_seq, synthesised with sg13g2_stdcell, fast-charges the tail's bias filter after PD falls
@@ -19,7 +19,7 @@ with the core's extraction in place.
    :alt: vco_core as drawn
 
    vco_core as drawn, written by layout/plot.py (``make figures``) from the GDS that ``make
-   layout`` builds at b1943f1.
+   layout`` builds at CIHASH.
 
 Schematics
 ----------
@@ -142,33 +142,37 @@ and fast_cold (ff with bcs passives, 1.32 V, -40 C).
 Performance
 -----------
 
-The table lists every row that the sign-off holds, with its worst value over the corners and
-the corner where it occurs. The view says what was simulated: extracted is the macro with the
-core's extraction, the coil model and the buffer's schematic; model is the coil model or the
-real-number model; RTL is the sequencer's source in Icarus; extracted (routed) is the
-sequencer after the OpenROAD flow with its parasitics. Mismatch rows take every sample at
-every corner.
+The table lists every row that the sign-off holds, with its typical figure, its worst figure
+over the corners where it is held and the corner where it occurs; a row whose bench runs once
+shows "once". The netlist column is signoff's own label. In vco.toml and vco_restart.toml
+signoff calls the macro "schematic" because the buffer stays a schematic, while the core in
+those runs is its extraction (fingers merged and folded resistors joined by
+layout/merge_fingers.py) and the coil is its model; vco_core.toml judges the drawn core itself.
+Figures of the model and the phase noise are estimates of the real-number model, whose
+parameters the model bench takes from that macro at each corner. Mismatch rows take every
+sample at every corner.
 
 .. include:: datasheet_rows.rst
 
-The table comes from the CI run of b1943f1: ``.ci/run`` on a clean clone with an empty HOME on
-2026-12-25, which ran ``signoff run`` on signoff/vco.toml, signoff/vco_core.toml and
-signoff/vco_restart.toml side by side in 27 minutes on 8 cores. All three ended SIGNOFF PASS,
-with every row met at every corner where it is held, all five planted faults caught (three in
-vco.toml, two in vco_core.toml). No row of the specification is on the pending list, which
-holds the parts not built yet and the aims of the plan that are missed, each with its figure. Figures labelled model are
-estimates or fits of the real-number model; the phase-noise rows are Leeson estimates from .noise
-and .ac, because ngspice has no periodic noise analysis. One aim of the plan that is not a row of the specification stays missed: the pair alone brings
-about 54 fF per side to TP and TN against the 20 fF that the plan allowed for their wiring.
-The 1.5% margin beyond each band edge that the re-centring on the extracted core aimed at is met at every corner, the
-smallest being 1.55% at code 7 in the 30 samples of ``make mismatch`` (5.433 GHz at slow_cold). At the eight corner crossings of ``make corners`` every row
-is met (doc/corners.rst).
+The table comes from the CI run of CIHASH: ``.ci/run`` on a clean clone with an empty HOME on
+CIDATE, which ran ``signoff run`` on signoff/vco.toml, signoff/vco_core.toml and
+signoff/vco_restart.toml side by side in CIMINUTES minutes on 8 cores. CIVERDICT No row of the
+specification is on the pending list, which holds the part not built yet (the varactor input)
+and the project's own budgets and aims that are missed, each with its figure and its recorded
+attempts: the phase-noise total's -107 dBc/Hz aim (-106.67 at fast_cold), the tail's FM term,
+its 2 f0 term and, by 0.02 dB, the tank term against their budgets, the step budget, and the
+20 fF of TP and TN wiring. The phase-noise terms at each corner are below.
+
+.. include:: pn_terms.rst
+
+At the eight corner crossings of ``make corners`` and in the 30 mismatch samples of ``make
+mismatch`` every row is met (doc/corners.rst, which names the commit of each run).
 
 Main curves
 -----------
 
 Each figure below is written by doc/plots.py from the waveforms and values of the CI run of
-b1943f1 (build/signoff/vco of that run).
+CIHASH (build/signoff/vco of that run).
 
 .. figure:: figures/tune.png
    :width: 560
@@ -198,8 +202,10 @@ b1943f1 (build/signoff/vco of that run).
    :alt: phase-noise estimate against offset
 
    The real-number model's phase-noise estimate against offset at its worst code at each corner
-   (Leeson, with F from .noise and Q_L from .ac), the open markers with the tail's FM term added
-   at 1 MHz, and the -105 dBc/Hz limit at 1 MHz.
+   (Leeson, with F from .noise, the tail's noise at twice the carrier as a second noise factor
+   and Q_L from .ac), the open markers with the tail's and the supply's FM terms added at 1 MHz,
+   and the -105 dBc/Hz limit at 1 MHz. Every line is an estimate: ngspice has no periodic noise
+   analysis.
 
 Real-number model
 -----------------

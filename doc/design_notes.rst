@@ -240,7 +240,12 @@ pA/rtHz at fast_cold this is the largest term of the budget. Six attempts are re
    of the netlists, 2026-12-26): i_n fell from 40.6 to 36.1 pA/rtHz and the FM term from -105.95
    to -107.18 dBc/Hz (K_I at code 7 from -175 to -172 MHz/mA), and the loop kept its 57.4
    degrees, but the filtered gate was still 2.2 mV from its end at READY and the drift after
-   READY rose from 14.7 to 16.4 MHz, over the row's 16. Not built.
+   READY rose from 14.7 to 16.4 MHz, over the row's 16. Not built. A probe of the drift deck at
+   fast_cold shows why: the filtered gate settles to about 2.6 mV below NBUF, the mirror gates'
+   leakage of about 0.4 nA through RF, and the kick when FAST opens goes the same way (0.6 mV
+   with eight units, 0.2 mV with sixteen), so with more units less of the offset is taken before
+   READY. Halving RF with the doubled capacitor would halve the offset but give back half of the
+   noise gain, a total near -107.1 dBc/Hz by estimate, too thin a margin to draw.
 
 The noise at fast_cold is the two mirror halves (22.8 pA/rtHz each, 19.3 of it flicker), the
 filter resistor through its capacitor (21 pA/rtHz) and a few pA/rtHz each from RI, the footers
