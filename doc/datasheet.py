@@ -4,13 +4,14 @@
 import argparse
 import csv
 import math
-import re
 import sys
 import tomllib
 from datetime import date
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from meas.wave import MeasureError, printed  # noqa: E402
 
 # rows whose limits file gives no words
 NAMES = {
@@ -152,20 +153,11 @@ TERMS = (("tank and pair", "pn_tank_est_1m_dbc"), ("tail at 2 f0", "pn_tail_2f0_
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot", "fast_cold")
 
 
-def printed(path, name):
-    """A figure that a bench printed once as 'name = number'."""
-    if not path.is_file():
-        raise TableError(f"{path}: no such file")
-    found = re.findall(rf"^{name} = (\S+)$", path.read_text(errors="replace"), re.MULTILINE)
-    if len(found) != 1:
-        raise TableError(f"{path}: {name} printed {len(found)} times, once expected")
+def printed_figure(path, name):
     try:
-        value = float(found[0])
-    except ValueError:
-        raise TableError(f"{path}: {name} = {found[0]} is not a number") from None
-    if not math.isfinite(value):
-        raise TableError(f"{path}: {name} = {found[0]} is not finite")
-    return value
+        return printed(path, name)
+    except MeasureError as error:
+        raise TableError(str(error)) from None
 
 
 def terms_table(folder, run):
@@ -180,7 +172,7 @@ def terms_table(folder, run):
     for corner in CORNERS:
         log = Path(folder) / "spec" / "model" / corner / "command.log"
         out.append(f"   * - {corner}")
-        out += [f"     - {printed(log, figure):.2f}" for _, figure in TERMS]
+        out += [f"     - {printed_figure(log, figure):.2f}" for _, figure in TERMS]
     return "\n".join(out) + "\n"
 
 

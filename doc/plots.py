@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -17,7 +16,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from meas.post import CODES, WAKE_WINDOW, code_frequencies  # noqa: E402
-from meas.wave import MeasureError, read_table, window_envelope  # noqa: E402
+from meas.wave import MeasureError, printed, read_table, window_envelope  # noqa: E402
 
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot", "fast_cold")
 # colour, marker and line per corner, so that lines lying on top of each other stay apart
@@ -184,15 +183,10 @@ def model_codes(path):
 
 
 def printed_figure(path, name):
-    if not path.is_file():
-        raise PlotError(f"{path}: no such file")
-    found = re.findall(rf"^{name} = (\S+)$", path.read_text(errors="replace"), re.MULTILINE)
-    if len(found) != 1:
-        raise PlotError(f"{path}: {name} printed {len(found)} times, once expected")
     try:
-        return float(found[0])
-    except ValueError:
-        raise PlotError(f"{path}: {name} = {found[0]} is not a number") from None
+        return printed(path, name)
+    except MeasureError as error:
+        raise PlotError(str(error)) from None
 
 
 def leeson(parameters, code, offsets):

@@ -37,6 +37,23 @@ def constants(path=Path(__file__).resolve().parent.parent / "bench" / "constants
     return values
 
 
+def printed(path, name):
+    """A figure that a bench printed once in its log as 'name = number'."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = re.findall(rf"^{name} = (\S+)$", path.read_text(errors="replace"), re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {name} printed {len(found)} times, once expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{path}: {name} = {found[0]} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: {name} = {found[0]} is not finite")
+    return value
+
+
 def read_table(path, columns, min_rows=20):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
