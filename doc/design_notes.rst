@@ -60,20 +60,21 @@ is missed stands in signoff/pending with its figure.
      - at most 20 fF per side inside the core, equal within 1 fF
      - every femtofarad of wiring is taken from the bank
    * - phase noise, tank and pair
-     - at most -110.5 dBc/Hz at 1 MHz (slow_hot)
+     - at most -110.5 dBc/Hz at 1 MHz, at the term's own worst corner
      - Leeson with the tail's 2 f0 term counted separately below
    * - phase noise, tail at 2 f0
-     - at most -117 dBc/Hz
+     - at most -117 dBc/Hz, at its own worst corner
      - the switching pair mixes the tail's noise at 2 f0 to the carrier
    * - phase noise, tail FM
-     - at most -112 dBc/Hz (fast_cold)
+     - at most -112 dBc/Hz, at its own worst corner
      - the carrier moves with the tail current
    * - phase noise, supply
-     - at most -121 dBc/Hz, for 20 nV/rtHz on VDD
+     - at most -121 dBc/Hz for 20 nV/rtHz on VDD, at its own worst corner
      - a typical LDO at 1 MHz
    * - phase noise, total
      - at most -107 dBc/Hz at every corner and code
-     - the project's own row is -105 dBc/Hz; the terms above sum to -107.3
+     - the project's own row is -105 dBc/Hz; the four budgets above, each at its own worst
+       corner, sum to -107.4
 
 The corners are typ (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss MOS with wcs passives,
 1.08 V, -40 and 125 C) and fast_hot and fast_cold (ff MOS with bcs passives, 1.32 V, 125 and

@@ -347,8 +347,9 @@ Review of the phase-noise budget and the fine-tuning plan
      - The budget's terms summed to -107.9 against -108, and the Leeson and FM terms were
        over their budgets.
      - high
-     - Budgets per term at their own worst corners (-110.5, -117, -112, -121, -121) that sum
-       to -107.3 against a total aim of -107 (design notes, Budgets); each term printed.
+     - Budgets per term at their own worst corners (-110.5, -117, -112 and -121, and -121 for
+       the VTUNE term once fine tuning is built) that sum to -107.4, or -107.3 with VTUNE,
+       against a total aim of -107 (design notes, Budgets); each term printed.
      - Model bench figures pn_tank_est, pn_tail_2f0_est, pn_tail_fm_est, pn_supply_est and
        pn_total at every corner. Final run: R31_FINAL.
    * - R32
