@@ -356,7 +356,10 @@ Review of the phase-noise budget and the fine-tuning plan
      - The crossing margins came from 3.5 ps runs that read the carrier low.
      - medium
      - Band edges from converged steps; the bank was resized after CT widened the band.
-     - ``make corners`` on trap at 2 ps: R32_FINAL.
+     - ``make corners`` on trap at 2 ps, run on commit d086434 (doc/corners.rst): every row met
+       at the eight crossings, code 0 at 5.121 GHz at ss MOS with bcs passives, 125 C (0.56%
+       under 5.15 GHz), and code 7 at 5.380 GHz at ff MOS with wcs passives, -40 C (0.56% over
+       5.35 GHz).
    * - R33
      - A capacitor from TAIL to VSS is invisible to the differential .ac, so start-up and Q_L
        pass whatever it does.
