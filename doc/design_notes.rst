@@ -378,9 +378,10 @@ tank column and is strapped on TopMetal1 to the TAIL node on the axis, where the
 meets the bar to both halves, so that both pair devices see it through the same wiring. Each strip has its own
 substrate-tie ring joined to the array's, so every N+ area lies within 20 um of a tie (LU.b).
 
-The TP and TN nets carry about 86 fF per side in the extraction, of which the pair's own
-device strips are about 54 fF, so the 20 fF wiring budget is missed and stands in
-signoff/pending. The band is centred on the extracted core with the fixed MIM pair.
+The TP and TN nets carry 85.53 and 85.17 fF in Magic's extraction (``python3 layout/net_caps.py
+build/extracted/vco_core.spice TP TN``), of which the pair's own device strips are about 54 fF,
+so the 20 fF wiring budget is missed and stands in signoff/pending. The two sides are equal
+within 0.36 fF, inside the budget's 1 fF. The band is centred on the extracted core with the fixed MIM pair.
 
 Failures
 --------

@@ -74,6 +74,7 @@ The project needs ngspice 45, xschem, Magic, Verilator, Icarus Verilog, OpenROAD
 | core layout | layout/vco_pair.tcl, vco_bank.tcl, vco_tail.tcl, vco_core.tcl; doc/figures/vco_core.png |
 | extraction back into every bench | layout/extract.toml, layout/merge_fingers.py |
 | own layout rules (LU.b, wide-line spacing) | layout/rules.py |
+| wiring capacitance of the tank nets | layout/net_caps.py |
 | corner crossings and mismatch | bench/crossings.py, doc/corners.rst |
 | real-number model and its parameters | model/vco_model.sv, model/extract.py, bench/model_*.sp, bench/tail_fm.inc |
 | wake-up sequencer, its benches and flow | rtl/wake_seq.sv, rtl/wake_seq_cosim.sv, bench/seq_bench.sv, bench/seq_reset.sv, bench/wake.sp, bench/pd_pulse.sp, flow/ |
@@ -131,7 +132,7 @@ Its parameters come from the model bench at each corner (model/extract.py writes
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics (vco_pair, vco_tail, vco_bank, vco_buffer), and bank_units.py, which types the bank's seven identical units |
-| layout/ | Magic scripts of vco_pair, vco_tail, vco_bank and vco_core, the GDS post-step for the resistors, extract.toml (the core for `signoff extract`), the merge step for the extraction, our own LU.b and wide-line check (rules.py) and the plot script |
+| layout/ | Magic scripts of vco_pair, vco_tail, vco_bank and vco_core, the GDS post-step for the resistors, extract.toml (the core for `signoff extract`), the merge step for the extraction, our own LU.b and wide-line check (rules.py), the tank nets' wiring capacitance (net_caps.py) and the plot script |
 | spice/ | coil_sym, vco_core and vco_macro |
 | rtl/ | wake_seq and its d_cosim wrapper |
 | model/ | the real-number model and the model bench that takes its parameters |
