@@ -115,7 +115,11 @@ with the failures below. The units are 5.75 um and the fixed plates 6.50 um: cod
 than 5.059 GHz (fast_hot, 1.76% below 5.15 GHz), code 7 no lower than 5.445 GHz (slow_cold, 1.78%
 above 5.35 GHz), and at the crossings code 0 is at 5.121 GHz and code 7 at 5.380 GHz
 (``signoff sim signoff/vco.toml tune`` at the five corners and ``signoff sim
-build/crossings/crossings.toml tune`` at the two crossings, on commit f7fc966).
+build/crossings/crossings.toml tune`` at the two crossings, on commit f7fc966). Over the 30
+mismatch samples of ``make mismatch`` (doc/corners.rst) code 0 reaches 5.075 GHz at fast_hot
+and code 7 falls to 5.429 GHz at slow_cold, 1.46% and 1.48% from the edges, so the 1.5% budget
+is missed by a few hundredths of a percent and stands in signoff/pending; every band row of the
+specification holds in every sample.
 
 Coil model
 ----------
