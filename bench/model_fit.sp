@@ -1,6 +1,6 @@
 * model fit: vco_macro at one code, from a differential kick on the tank
-* The including deck sets b0, b1, b2, supply_step (in series with the macro's supply), kick and
-* fit_ns, and includes bench/constants.inc.
+* The including deck sets b0, b1, b2, supply_step (in series with the macro's supply), ref_step
+* (on top of the reference), kick and fit_ns, and includes bench/constants.inc.
 
 .include bench/drive.inc
 .include bench/pins.inc
@@ -9,9 +9,10 @@
 .csparam fit_ns={fit_ns}
 
 Vstep vdd_macro vdd {supply_step}
+Istep vdd iref {ref_step}
 Xmacro vdd_macro 0 iref pd fast b0 b1 b2 outp outn vco_macro
 .ic v(xmacro.tp)={tp_start+kick/2} v(xmacro.tn)={tn_start-kick/2}
-.save v(xmacro.tp) v(xmacro.tn) i(vsup)
+.save v(xmacro.tp) v(xmacro.tn) i(vsup) i(v.xmacro.vtap)
 
 .control
 set wr_singlescale
@@ -29,5 +30,6 @@ let stop = fit_ns * 1n
 tran $&tran_step $&stop 0 $&tran_step
 let tank = v(xmacro.tp) - v(xmacro.tn)
 let supply = -i(vsup)
-wrdata fit.txt tank supply
+let tail = i(v.xmacro.vtap)
+wrdata fit.txt tank supply tail
 .endc

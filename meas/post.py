@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from meas.wave import (MeasureError, constants, crossings, envelope, frequency, largest,  # noqa: E402
+from meas.wave import (MeasureError, constants, crossings, cycle_mean, envelope, frequency, largest,  # noqa: E402
                        read_table, settling_time, smallest, steps_pct, time_mean, window, window_envelope)
 
 SHARED = constants()
@@ -225,25 +225,23 @@ def spectrum_at(frequencies, density, at, what):
     return float(np.exp(np.interp(np.log(at), np.log(frequencies), np.log(density))))
 
 
-def tail_fm_terms(folder):
-    """The tail's part of the phase noise, from the files of the tail FM deck.
+def carrier_slope(low, high, start, label):
+    """Carrier, its shift per ampere of the macro's own tail current and that current, from two runs
+    a reference step apart, each a table of time, tank and tail. The tail current carries a large
+    ripple at twice the carrier, so it is averaged over whole cycles."""
+    f_low = frequency(low["time"], low["tank"], start)
+    shift = frequency(high["time"], high["tank"], start) - f_low
+    tail = cycle_mean(low["time"], low["tail"], low["tank"], start)
+    step = cycle_mean(high["time"], high["tail"], high["tank"], start) - tail
+    if step <= 0:
+        raise MeasureError(f"{label}: the reference step moves the tail by {step * 1e6:.3g} uA, a rise expected")
+    return f_low, shift / step, tail
 
-    At each code of FM_CODES, the carrier and its shift per ampere of the macro's own tail current for a
-    2% step of the reference. From the replicas, the tail's noise current at 1 MHz, its noise current
-    into the pair's sources around twice the carrier, and the pair's admittance at TAIL there."""
-    terms = {"carrier": {}, "slope": {}, "tail": {}}
-    for code in FM_CODES:
-        low = read_table(folder / f"fm_{code}_low.txt", ["time", "tank", "tail"])
-        high = read_table(folder / f"fm_{code}_high.txt", ["time", "tank", "tail"])
-        start = low["time"][-1] - FM_WINDOW
-        f_low = frequency(low["time"], low["tank"], start)
-        shift = frequency(high["time"], high["tank"], start) - f_low
-        tail = time_mean(low["time"], low["tail"], start)
-        step = time_mean(high["time"], high["tail"], start) - tail
-        if step <= 0:
-            raise MeasureError(f"code {code}: the reference step moves the tail by {step * 1e6:.3g} uA, a rise expected")
-        terms["carrier"][code], terms["slope"][code], terms["tail"][code] = f_low, shift / step, tail
 
+def replica_terms(folder):
+    """From the replicas: the tail's noise current at 1 MHz, its noise current into the pair's sources
+    around twice the carrier, and the pair's admittance at TAIL there."""
+    terms = {}
     noise = read_table(folder / "fm_noise.txt", ["frequency", "noise"], min_rows=5)
     terms["i_n"] = spectrum_at(noise["frequency"], noise["noise"], FM_OFFSET, "fm_noise.txt")
 
@@ -264,6 +262,20 @@ def tail_fm_terms(folder):
     middle = len(omega) // 2
     terms["pair_g"], terms["pair_c"] = float(pair["pair_g"][middle]), float(pair["pair_c"][middle])
     terms["tail_c"] = float(tail["tail_c"][middle])
+    return terms
+
+
+def tail_fm_terms(folder):
+    """The tail's part of the phase noise, from the files of the tail FM deck: at each code of
+    FM_CODES the carrier and its shift per ampere of tail current for a 2% step of the reference,
+    and the replicas' terms."""
+    terms = replica_terms(folder)
+    terms.update({"carrier": {}, "slope": {}, "tail": {}})
+    for code in FM_CODES:
+        low = read_table(folder / f"fm_{code}_low.txt", ["time", "tank", "tail"])
+        high = read_table(folder / f"fm_{code}_high.txt", ["time", "tank", "tail"])
+        start = low["time"][-1] - FM_WINDOW
+        terms["carrier"][code], terms["slope"][code], terms["tail"][code] = carrier_slope(low, high, start, f"code {code}")
     return terms
 
 

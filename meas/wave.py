@@ -127,6 +127,17 @@ def frequency(time, value, start=None, stop=None, min_cycles=5):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def cycle_mean(time, value, carrier, start=None, stop=None, min_cycles=5):
+    """Mean over the whole carrier cycles inside the window, from its first to its last rising
+    crossing, so that a ripple at the carrier or its harmonics does not bias it."""
+    window_time, window_carrier = window(time, carrier, start, stop)
+    edges = crossings(window_time, window_carrier - time_mean(window_time, window_carrier)
+                      if len(window_carrier) > 1 else window_carrier)
+    if len(edges) < min_cycles + 1:
+        raise MeasureError(f"{len(edges)} rising crossings in the window, at least {min_cycles + 1} needed")
+    return time_mean(time, value, edges[0], edges[-1])
+
+
 def envelope(time, value):
     """Peak-to-peak swing of each cycle, at the cycle's middle, between rising zero crossings."""
     edges = crossings(time, value)

@@ -12,7 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from meas.post import FM_CODES, spectrum_at, tail_fm_terms  # noqa: E402
+from meas.post import FM_CODES, carrier_slope, replica_terms, spectrum_at  # noqa: E402
 from meas.wave import MeasureError, constants, crossings, envelope, frequency, read_table, time_mean  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -69,6 +69,16 @@ def code_bits(code):
     return code & 1, (code >> 1) & 1, (code >> 2) & 1
 
 
+def fit_cases(code):
+    """The fit transients of a code: name, supply step and reference step."""
+    cases = [("low", 0.0, 0.0)]
+    if code in FIT_CODES:
+        cases.append(("high", "{push_volts}", 0.0))
+    if code in FM_CODES:
+        cases.append(("ref", 0.0, "{fm_ref_step}"))
+    return cases
+
+
 def decks(folder, compare):
     """Every deck of the bench, each to run in its own folder, by name."""
     macro, still = folder / "macro.spice", folder / "macro_still.spice"
@@ -79,14 +89,16 @@ def decks(folder, compare):
         b0, b1, b2 = code_bits(code)
         made[f"ac_{code}"] = wrapper(f"model: tank admittance and noise at code {code}", "model_ac.sp",
                                      {"b0": b0, "b1": b1, "b2": b2}, macro)
-    for code in FIT_CODES:
+    # one transient per code and case: at the bias, 50 mV more supply (fit codes) and 2% more reference (FM codes)
+    for code in sorted(set(FIT_CODES) | set(FM_CODES)):
         b0, b1, b2 = code_bits(code)
-        for name, supply_step in (("low", 0.0), ("high", "{push_volts}")):
+        for name, supply_step, ref_step in fit_cases(code):
             made[f"fit_{code}_{name}"] = wrapper(
-                f"model: large-signal frequency at code {code}, supply {name}", "model_fit.sp",
-                {"b0": b0, "b1": b1, "b2": b2, "supply_step": supply_step, "kick": KICK_V, "fit_ns": FIT_NS}, macro)
+                f"model: large-signal frequency at code {code}, {name}", "model_fit.sp",
+                {"b0": b0, "b1": b1, "b2": b2, "supply_step": supply_step, "ref_step": ref_step, "kick": KICK_V,
+                 "fit_ns": FIT_NS}, macro)
     made["bias"] = wrapper("model: power-down current and the charge of the bias", "model_bias.sp", {}, still)
-    made["tail_fm"] = wrapper("model: tail FM and the tail's noise", "tail_fm.inc", {}, macro)
+    made["tail_replica"] = wrapper("model: the tail's noise and the pair's admittance", "model_tail.sp", {}, macro)
     if compare:
         made["step"] = wrapper("model: every code in turn", "model_step.sp", {}, macro)
     return made
@@ -299,7 +311,7 @@ def measure(folder, corner, vdd, temp_c, compare, jobs):
     iref, tail = float(bias["iref"][0]), float(bias["tail"][0])
     if iref <= 0 or tail <= 0:
         raise MeasureError(f"reference {iref:.3g} A and tail {tail:.3g} A at the operating point")
-    terms = tail_fm_terms(folder / "tail_fm")
+    terms = replica_terms(folder / "tail_replica")
     tank = {}
     for code in range(CODES):
         place = folder / f"ac_{code}"
@@ -316,15 +328,20 @@ def measure(folder, corner, vdd, temp_c, compare, jobs):
                       "tail": tail_factor(*terms["far"], f0, loss, temp_c),
                       "q": 2 * np.pi * f0 * capacitance / loss}
 
-    # large-signal frequency, swing and supply current at the fit codes
-    fits = {}
-    for code in FIT_CODES:
-        fits[code] = {}
-        for name in ("low", "high"):
-            data = read_table(folder / f"fit_{code}_{name}" / "fit.txt", ["time", "tank", "supply"])
+    # large-signal frequency, swing and supply current per case, and the carrier's shift per tail current
+    fits, waves = {}, {}
+    for code in sorted(set(FIT_CODES) | set(FM_CODES)):
+        fits[code], waves[code] = {}, {}
+        for name, _, _ in fit_cases(code):
+            data = read_table(folder / f"fit_{code}_{name}" / "fit.txt", ["time", "tank", "supply", "tail"])
             start = data["time"][-1] - FIT_WINDOW_NS * 1e-9
             f, amplitude = large_signal(data["time"], data["tank"], start)
             fits[code][name] = (f, amplitude, time_mean(data["time"], data["supply"], start))
+            waves[code][name] = data
+    terms["slope"] = {}
+    for code in FM_CODES:
+        start = waves[code]["low"]["time"][-1] - FIT_WINDOW_NS * 1e-9
+        _, terms["slope"][code], _ = carrier_slope(waves[code]["low"], waves[code]["ref"], start, f"code {code}")
 
     # power-down current and the charge of the bias
     data = read_table(folder / "bias" / "bias.txt", ["time", "supply", "tail"])

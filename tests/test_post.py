@@ -272,13 +272,15 @@ def uneven_time(stop, step=1e-12):
     return np.concatenate([[0.0], np.cumsum(steps)])
 
 
-def tail_fm_files(folder, shifts=SHIFTS, tails=(3.0e-3, 3.06e-3), noise_1m=0.2e-9, noise_2f0=20e-12):
+def tail_fm_files(folder, shifts=SHIFTS, tails=(3.0e-3, 3.06e-3), noise_1m=0.2e-9, noise_2f0=20e-12, ripple=0.0):
     time = uneven_time(30e-9)
     for code, shift in shifts.items():
         carrier = 5.1e9 + 0.03e9 * code
         for name, frequency, tail in (("low", carrier, tails[0]), ("high", carrier + shift, tails[1])):
+            # the tail current's ripple at twice the carrier, as the switching pair draws it
+            current = tail + ripple * np.cos(4 * np.pi * frequency * time + 0.4)
             write(folder / f"fm_{code}_{name}.txt", {"time": time, "tank": np.sin(2 * np.pi * frequency * time),
-                                                     "tail": np.full_like(time, tail)})
+                                                     "tail": current})
     # flicker below 100 kHz, white above
     spectrum = np.logspace(4, 7, 31)
     noise = noise_1m * np.sqrt(1 + 1e5 / spectrum) / np.sqrt(1.1)
@@ -309,6 +311,16 @@ def test_tail_fm_figures(tmp_path):
     assert found["pair_c_ff"] == pytest.approx(100)
     assert found["tail_c_ff"] == pytest.approx(200)
     assert found["tail_ma"] == pytest.approx(3.0)
+
+
+def test_tail_fm_slope_with_a_ripple_on_the_tail(tmp_path):
+    # 3 mA of ripple at 2 f0 against a 60 uA step: a mean over a part cycle would read the step
+    # several percent off; over whole cycles K_I stays -180 MHz/mA at code 7
+    tail_fm_files(tmp_path, ripple=3e-3)
+    found = figures(run("tail_fm", tmp_path).stdout)
+    assert found["k_i_code7_mhz_per_ma"] == pytest.approx(-180, rel=2e-3)
+    assert found["k_i_code0_mhz_per_ma"] == pytest.approx(-8.0 / 0.06, rel=2e-3)
+    assert found["tail_ma"] == pytest.approx(3.0, rel=1e-4)
 
 
 @pytest.mark.parametrize("order", [1, -1])

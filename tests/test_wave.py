@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas.wave import (MeasureError, crossings, envelope, frequency, largest, read_table, settling_time, smallest,
+from meas.wave import (MeasureError, crossings, cycle_mean, envelope, frequency, largest, read_table, settling_time, smallest,
                        steps_pct, time_mean, window_envelope)
 
 CASES = Path(__file__).parent / "cases"
@@ -136,6 +136,23 @@ def test_time_mean_of_a_window():
     value = np.array([5, 5, 1, 1, 1.0])
     assert time_mean(time, value, start=1.5) == pytest.approx(1.0)
     assert time_mean(time, value, stop=1.0) == pytest.approx(5.0)
+
+
+def test_cycle_mean_removes_a_ripple_at_twice_the_carrier():
+    # 3 mA with 3 mA of ripple at 2 f0 on a 5.3 GHz carrier, over a window of 79.25 cycles:
+    # a plain mean is about 2 uA off, the mean over whole cycles within 0.1 uA
+    time = np.linspace(0, 79.25 / 5.3e9, 60001)
+    carrier = np.sin(2 * np.pi * 5.3e9 * time)
+    tail = 3e-3 + 3e-3 * np.cos(2 * np.pi * 10.6e9 * time + 0.4)
+    assert abs(time_mean(time, tail) - 3e-3) > 1e-6
+    assert cycle_mean(time, tail, carrier) == pytest.approx(3e-3, abs=1e-7)
+    assert cycle_mean(time, tail, carrier, start=5e-9) == pytest.approx(3e-3, abs=1e-7)
+
+
+def test_cycle_mean_needs_whole_cycles():
+    time = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(MeasureError, match="rising crossings"):
+        cycle_mean(time, np.ones_like(time), np.sin(2 * np.pi * 3e9 * time))
 
 
 def test_time_mean_needs_two_samples():
