@@ -155,13 +155,15 @@ sample at every corner.
 .. include:: datasheet_rows.rst
 
 The table comes from the CI run of CIHASH: ``.ci/run`` on a clean clone with an empty HOME on
-CIDATE, which ran ``signoff run`` on signoff/vco.toml, signoff/vco_core.toml and
-signoff/vco_restart.toml side by side in CIMINUTES minutes on 8 cores. CIVERDICT No row of the
-specification is on the pending list, which holds the part not built yet (the varactor input)
+CIDATE, which ran ``signoff run`` on signoff/vco.toml, signoff/vco_core.toml,
+signoff/vco_restart.toml and signoff/vco_model.toml side by side in CIMINUTES minutes on 8
+cores. The last holds only the model's total phase-noise row, also judged in vco.toml, and the
+model's planted fault. CIVERDICT No row of the specification is on the pending list, which holds the part not built yet (the varactor input)
 and the project's own budgets and aims that are missed, each with its figure and its recorded
-attempts: the phase-noise total's -107 dBc/Hz aim (-106.67 at fast_cold), the tail's FM term,
-its 2 f0 term and, by 0.02 dB, the tank term against their budgets, the step budget, and the
-20 fF of TP and TN wiring. The phase-noise terms at each corner are below.
+attempts: the tail's FM term, its 2 f0 term and, by 0.02 dB, the tank term against their
+budgets, the step budget, the band-edge budget over mismatch and the 20 fF of TP and TN wiring.
+The total's aim of -107 dBc/Hz is met at every corner. The phase-noise terms at each corner are
+below.
 
 .. include:: pn_terms.rst
 
@@ -243,10 +245,11 @@ bench/tail_fm.inc) takes the parameters at each corner from the macro's own simu
 the tank with the pair biased and with the reference nearly off at every code (resonance, C
 from the susceptance's slope, the tank loss G and the pair's conductance), .noise at every code
 (F as the noise current at the resonance over the loss's own 4kTG), transients at codes 0 and 7
-at the corner's supply and 50 mV above (the large-signal shift, the amplitude and the pushing),
-a bias transient with the coil replaced by its resistance (the charge time and the power-down
-current), and the tail FM bench (K_I at codes 0, 4 and 7 from the macro's centre-tap current,
-i_n and the tail's noise at 2 f0). Codes 0 and 7 are the fit codes. The model's frequency at
+at the corner's supply and 50 mV above (the large-signal shift, the amplitude and the pushing)
+and at codes 0, 4 and 7 with 2 uA more reference (K_I, from the macro's centre-tap current
+averaged over whole carrier cycles), a bias transient with the coil replaced by its resistance
+(the charge time and the power-down current), and .ac and .noise of the tail and pair replicas
+(i_n and the tail's noise at 2 f0). Codes 0 and 7 are the fit codes. The model's frequency at
 codes 1 to 6 is a prediction, and at typ the bench compares all eight codes with one transient
 that steps through them. Every frequency transient runs trap at a 2 ps step.
 

@@ -151,8 +151,8 @@ differentially, so a ratio of 2 needs g_m of 12.4 mS per device at 1.5 mA. We si
 
 The pair is 144 um at 0.13 um, 72 fingers a device (xschem/vco_pair.sch), and the startup
 bench gives its ratio on the extracted core at every code and corner (row startup). Its gate and drain
-capacitance is the largest fixed part of the tank, about 54 fF per side after extraction, so a
-wider pair would cost band. The layout splits each device into quarters in a common-centroid
+capacitance is the largest fixed part of the tank, about 54 fF per side after extraction with
+its straps, so a wider pair would cost band. The layout splits each device into quarters in a common-centroid
 cross-quad with dummies at both ends.
 
 Band bank
@@ -221,9 +221,12 @@ at slow NMOS with fast PMOS, 1.32 V and 125 C, and let the charger gate's pull-u
 The tail's FM term
 ^^^^^^^^^^^^^^^^^^
 
-The carrier moves with the tail current, by K_I of -120 to -200 MHz/mA depending on corner and
-code, so the tail's noise current at 1 MHz frequency-modulates the carrier. With i_n near 40
-pA/rtHz at fast_cold this is the largest term of the budget. Six attempts are recorded:
+The carrier moves with the tail current, by K_I of about -80 to -117 MHz/mA at code 7
+depending on corner, and less at the lower codes, so the tail's noise current at 1 MHz
+frequency-modulates the carrier. With i_n near 40 pA/rtHz at fast_cold this is the largest term
+of the budget. Seven attempts are recorded below. Their K_I figures were read with the tail
+current averaged over a window of part cycles (see Failures, K_I from part of a cycle), so they
+are too large by up to about a quarter; their i_n figures are not affected.
 
 1. A 2.2 MOhm filter, four MIM units and a separate cascode-bias branch: -96.1 to -101.1
    dBc/Hz. The new branch brought its own noise onto the cascode gate.
@@ -254,10 +257,11 @@ pA/rtHz at fast_cold this is the largest term of the budget. Six attempts are re
 
 The noise at fast_cold is the two mirror halves (22.8 pA/rtHz each, 19.3 of it flicker), the
 filter resistor through its capacitor (21 pA/rtHz) and a few pA/rtHz each from RI, the footers
-and RC. The mirror's thermal noise alone sets a floor near -111.5 dBc/Hz at 180 MHz/mA, and
-there is no headroom for degeneration, so the -112 dBc/Hz budget needs K_I cut at the tank or a
-thick-oxide mirror. On the resized bank K_I at code 7, fast_cold, is -143 MHz/mA and i_n 40.6
-pA/rtHz, so the FM term is -107.7 dBc/Hz; it stands in signoff/pending with that figure.
+and RC. The mirror's thermal noise alone would give about -115 dBc/Hz at 116 MHz/mA, and there
+is no headroom for degeneration, so the -112 dBc/Hz budget needs the flicker noise or K_I cut,
+by a thick-oxide mirror or less amplitude-dependent capacitance on the tank. On the resized
+bank K_I at code 7, fast_cold, is -116 MHz/mA and i_n 40.6 pA/rtHz, so the FM term is -109.5
+dBc/Hz (model bench at fast_cold on b56d4ab); it stands in signoff/pending with that figure.
 
 After READY the filtered gate still settles with the filter's time constant, and the carrier
 drifts with it. The tail_drift bench runs the tail alone to 300 us and prints the tail current's
@@ -316,8 +320,9 @@ corner.
      - at most -117 dBc/Hz
    * - tail FM (pn_tail_fm_est_1m_dbc)
      - 20 log10(K_I i_n / (sqrt(2) 1 MHz)), K_I from the macro's centre-tap current (which is
-       exactly the pair's tail current) in two transients 2 uA of reference apart, at codes 0,
-       4 and 7, and i_n from .noise of the tail replica at 1 MHz
+       exactly the pair's tail current) averaged over whole carrier cycles, in the bench's fit
+       transients with and without 2 uA more reference, at codes 0, 4 and 7, and i_n from
+       .noise of the tail replica at 1 MHz
      - at most -112 dBc/Hz
    * - supply (pn_supply_est_1m_dbc)
      - 20 log10(K_VDD v_n / (sqrt(2) 1 MHz)), K_VDD from fits 50 mV apart at codes 0 and 7, v_n
@@ -339,21 +344,66 @@ datasheet names, each term at its own worst code.
 .. include:: pn_terms.rst
 
 The tank term is worst at fast_hot and slow_hot, where the coil's Q and the swing are lowest,
-and the tail FM term at fast_cold, where K_I is largest (-143 MHz/mA at code 7 against -86 at
-code 0). The total is worst at fast_cold, -106.7 dBc/Hz: the project's own row of -105 is met
-at every corner, and the -107 aim is missed there by 0.3 dB, because the FM term is 4.3 dB over
-its budget. Two more terms miss their budgets at their own worst corner, fast_hot, by small amounts: the
-tank term by 0.02 dB and the 2 f0 term by 0.45 dB. The supply term has 3.6 dB to spare. Each missed budget
-stands in signoff/pending with its figure.
+and the tail FM term at fast_cold, where K_I is largest (-116 MHz/mA at code 7 against -100 at
+code 0). The total is worst at fast_hot, -107.7 dBc/Hz, and -108.0 at fast_cold, so the -107
+aim and the project's own row of -105 are met at every corner (model bench at the five corners
+on b56d4ab). Three terms miss their budgets at their own worst corner: the FM term by 2.5 dB at
+fast_cold, the 2 f0 term by 0.45 dB and the tank term by 0.02 dB, both at fast_hot. The supply
+term has 3.6 dB to spare. Each missed budget stands in signoff/pending with its figure.
 
-The attempts that bear on the total are those on its largest term, listed under the tail above:
-the signed-off design's total, with its terms counted whole, was about -104.8 dBc/Hz at
-fast_cold; CT (attempt 4) and the bank resized around it brought it to -106.7. The
-doubled filter of attempt 7 lowered the FM term by 1.2 dB on the schematics, which on the
-extracted core would put the total near -107.5 by estimate, but it missed the drift row. The 2 f0 term
-was judged with no CT, one unit and two units (R33 in the design review); one unit stays. The
-next step for both is K_I at the tank, that is less amplitude-dependent capacitance on TP and
-TN, since the mirror's noise has no room left for degeneration.
+The attempts on the FM term are listed under the tail above. The signed-off design's total,
+with its terms counted whole, was about -104.8 dBc/Hz at fast_cold. CT (attempt 4) and the bank
+resized around it brought it to about -106.7, as read with the part-cycle mean of K_I, and
+-108.0 with K_I read over whole cycles. The 2 f0 term was judged with no CT, one unit and two
+units (R33 in the design review), and one unit stays. The next step for both is K_I at the
+tank, that is less amplitude-dependent capacitance on TP and TN, since the mirror's noise has
+no room left for degeneration.
+
+Three attempts on the tank term at fast_hot were simulated on scratch copies of the netlists of
+b56d4ab, the schematic and the merged extraction edited alike, with the model bench at fast_hot
+(2026-12-26). None was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 24
+
+   * - change
+     - tank
+     - 2 f0
+     - FM
+     - total
+     - cost
+   * - none (the built design)
+     - -110.48
+     - -116.55
+     - -112.62
+     - -107.73
+     -
+   * - 1. tail at 3.2 mA (mirror and cascode 32/30 wider)
+     - -110.60
+     - -116.46
+     - -112.33
+     - -107.69
+     - F up from 5.02 to 5.20 at code 7, 0.18 mA more, code 7 0.2% lower
+   * - 2. no CT
+     - -110.71
+     - -112.91
+     - -108.31
+     - -105.42
+     - K_I at code 7 from -81 to -132 MHz/mA
+   * - 3. pair 10% narrower
+     - -110.50
+     - -116.68
+     - -113.12
+     - -107.92
+     - code 7 1.8% higher, less start-up margin (not simulated)
+
+The tank term follows F G_loss / (V C)^2 at code 7, where the bank's loss is least and the
+pair's noise is the larger part of F. More current raises the swing but also the pair's
+conductance at the balanced point, so F grows with it, and a narrower pair lowers F and the
+capacitance together. The first attempt meets the budget by 0.1 dB for no gain in the total,
+and its lower band would deepen the missed band-edge budget over mismatch, so the term stands
+in signoff/pending at -110.48 dBc/Hz.
 
 A transient's frequency depends on the integrator's step. A study of the fit transient
 (bench/step_study.py, outside CI) against a gear run at 0.25 ps found gear at 3.5 ps reading
@@ -383,9 +433,11 @@ meets the bar to both halves, so that both pair devices see it through the same 
 substrate-tie ring joined to the array's, so every N+ area lies within 20 um of a tie (LU.b).
 
 The TP and TN nets carry 85.53 and 85.17 fF in Magic's extraction (``python3 layout/net_caps.py
-build/extracted/vco_core.spice TP TN``), of which the pair's own device strips are about 54 fF,
-so the 20 fF wiring budget is missed and stands in signoff/pending. The two sides are equal
-within 0.36 fF, inside the budget's 1 fF. The band is centred on the extracted core with the fixed MIM pair.
+build/extracted/vco_core.spice TP TN``). The pair extracted alone brings 54 fF of it, about
+40 fF from its devices' own source, drain and gate strips and 14 fF from its collectors,
+straps and buses, and the other 31 fF lie outside the pair, in the bank's wiring and the
+TopMetal2 buses. So the 20 fF wiring budget is out of reach from the pair and stands in
+signoff/pending. The two sides are equal within 0.36 fF, inside the budget's 1 fF. The band is centred on the extracted core with the fixed MIM pair.
 
 Failures
 --------
@@ -404,8 +456,16 @@ Extracted core 11% lower than the schematic
    The first pair layout put full-width Metal3 drain sheets and two Metal5 buses over both
    rows, 74 fF of differential tank capacitance, and code 7 fell from 5.557 to 4.927 GHz. The
    pair was cut to 144 um a device and redrawn with each net's straps between the quarters
-   (32.8 fF differential), and the band was trimmed with the fixed pair. The pair's own strips
-   still bring 54 fF per side, so the TP and TN wiring budget stays missed (signoff/pending).
+   (32.8 fF differential), and the band was trimmed with the fixed pair. A third attempt, on a
+   scratch copy of 38a1ac4 (2026-12-26), halved the straps to 0.5 um, narrowed the Metal5
+   buses, their stacks and the TopMetal1 risers to 1 um, and took each bus up to its own net's
+   TopMetal2 bus through a pad under it instead of a riser. It was DRC-clean and matched LVS,
+   and gave 81.58 and 81.13 fF (``make extract``, then layout/net_caps.py), 4 fF less per side
+   and about 2.5 fF less differential. It was not built: the 20 fF budget stays out of reach,
+   because the devices' own strips bring about 40 fF per net (one quarter device extracted
+   alone gives 5.9 fF of drain and 4.1 fF of gate strip), and the freed 2.5 fF would only move
+   into the fixed MIM pair to keep the band centred, after the corner, crossing and mismatch
+   runs again. The TP and TN wiring budget stays missed (signoff/pending).
 
 Band short at the MIM-against-MOS crossings
    ``make corners`` put code 7 at 5.319 GHz at ff MOS with wcs passives, -40 C, and code 0 at
@@ -493,7 +553,23 @@ CI too slow
    layout/extract.toml. A later run took 46 minutes because signoff started the 17-minute
    pd_pulse bench after every other; the restarts have their own configuration
    (signoff/vco_restart.toml), run beside the others, and the model bench runs its decks side
-   by side. The CI run of b1943f1 then took 27 minutes.
+   by side. The CI run of b1943f1 then took 27 minutes. The run of 38a1ac4 took 35 minutes:
+   signoff runs a configuration's faults after all of its rows and gave the model's fault 2 of
+   the 8 cores, so its five model runs of 4.5 minutes each added 14 minutes at the end. The
+   model's fault now has its own configuration (signoff/vco_model.toml), which runs beside the
+   others from the start, and the model bench takes K_I from its own fit transients instead of
+   six more, 2.5 minutes a corner.
+
+K_I from part of a cycle
+   The tail current carries a ripple of a few milliamperes at twice the carrier, and K_I was its
+   shift for a 2 uA reference step (about 57 uA of tail) over the mean in a fixed window. A
+   window that is not a whole number of cycles leaves some of the ripple in that mean, so the
+   step read 46 uA instead of 57 at code 7, fast_cold, and K_I -143 instead of -117 MHz/mA.
+   Both halves of the window gave -104 and -234. The tail current is now averaged over whole
+   carrier cycles (meas/wave.py, cycle_mean, with a test on a rippled current), which gives
+   -116.8 in both halves and in the whole window, and the same within 0.4% from the model's
+   fit transients (tail_fm and model benches at fast_cold on b56d4ab). The FM term at
+   fast_cold fell from -107.7 to -109.5 dBc/Hz with no change to the circuit.
 
 Model clock and time zero
    The model's clock check counted edges in a 20 ns window, where one edge is 1% at 5 GHz; it

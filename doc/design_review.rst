@@ -270,7 +270,10 @@ HOME (called the final run here).
        largest.
      - high
      - K_I from the macro's own centre-tap current (a 0 V meter in vco_macro) at codes 0, 4
-       and 7, the worst printed; the model takes K_I per code.
+       and 7, the worst printed; the model takes K_I per code. The current is averaged over
+       whole carrier cycles, since a mean over part cycles read K_I at code 7, fast_cold, as
+       -143 instead of -117 MHz/mA (design notes, Failures); tests/test_post.py and
+       tests/test_wave.py hold a rippled tail current of known mean.
      - Rows tail_fm and phase_noise_total. Final run: R22_FINAL.
    * - R23
      - Gear at 3.5 ps read the carrier 0.25 to 0.3% low, so the band edges looked safer than
@@ -322,7 +325,9 @@ HOME (called the final run here).
      - The model bench started all its decks at once, whatever the job count.
      - low
      - It runs at most OMP_NUM_THREADS decks at once (signoff sets 1 for a command bench) and
-       stops if the variable is missing.
+       stops if the variable is missing. It takes K_I from its own fit transients, 2.5 minutes
+       a corner, and its planted fault runs in signoff/vco_model.toml beside the other
+       configurations.
      - tests/test_model.py; the model bench's log in the final run.
 
 Review of the phase-noise budget and the fine-tuning plan
