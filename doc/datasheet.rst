@@ -19,7 +19,7 @@ with the core's extraction in place.
    :alt: vco_core as drawn
 
    vco_core as drawn, written by layout/plot.py (``make figures``) from the GDS that ``make
-   layout`` builds at CIHASH.
+   layout`` builds at 276c607.
 
 Schematics
 ----------
@@ -154,13 +154,17 @@ sample at every corner.
 
 .. include:: datasheet_rows.rst
 
-The table comes from the CI run of CIHASH: ``.ci/run`` on a clean clone with an empty HOME on
-CIDATE, which ran ``signoff run`` on signoff/vco.toml, signoff/vco_core.toml,
-signoff/vco_restart.toml and signoff/vco_model.toml side by side in CIMINUTES minutes on 8
+The table comes from the CI run of 276c607: ``.ci/run`` on a clean clone with an empty HOME on
+2026-12-26, which ran ``signoff run`` on signoff/vco.toml, signoff/vco_core.toml,
+signoff/vco_restart.toml and signoff/vco_model.toml side by side in 24 minutes on 8
 cores. The last holds only the model's total phase-noise row, also judged in vco.toml, and the
-model's planted fault. CIVERDICT No row of the specification is on the pending list, which holds the part not built yet (the varactor input)
-and the project's own budgets and aims that are missed, each with its figure and its recorded
-attempts: the tail's FM term, its 2 f0 term and, by 0.02 dB, the tank term against their
+model's planted fault. All four ended SIGNOFF PASS, with every binding row met and all five
+planted faults caught (two in vco.toml, two in vco_core.toml and one in vco_model.toml). No
+binding row of the specification is on the pending list. The stretch phase-noise row gates
+nothing and is printed as not met at fast_hot (-109.5 against -110 dBc/Hz), and the pending
+list names it too. The list also holds the part not built yet (the varactor input) and the
+project's own budgets that are missed, each with its figure and its recorded attempts: the
+tail's FM term, its 2 f0 term and, by 0.02 dB, the tank term against their
 budgets, the step budget, the band-edge budget over mismatch and the 20 fF of TP and TN wiring.
 The total's aim of -107 dBc/Hz is met at every corner. The phase-noise terms at each corner are
 below.
@@ -174,7 +178,7 @@ Main curves
 -----------
 
 Each figure below is written by doc/plots.py from the waveforms and values of the CI run of
-CIHASH (build/signoff/vco of that run).
+276c607 (build/signoff/vco of that run).
 
 .. figure:: figures/tune.png
    :width: 560

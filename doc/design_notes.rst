@@ -349,7 +349,9 @@ code 0). The total is worst at fast_hot, -107.7 dBc/Hz, and -108.0 at fast_cold,
 aim and the project's own row of -105 are met at every corner (model bench at the five corners
 on b56d4ab). Three terms miss their budgets at their own worst corner: the FM term by 2.5 dB at
 fast_cold, the 2 f0 term by 0.45 dB and the tank term by 0.02 dB, both at fast_hot. The supply
-term has 3.6 dB to spare. Each missed budget stands in signoff/pending with its figure.
+term has 3.6 dB to spare. Each missed budget stands in signoff/pending with its figure. The
+tank and 2 f0 terms together are the specification's Leeson figure, -109.5 dBc/Hz at fast_hot,
+which meets the -105 row but not the -110 stretch row, so the stretch row is listed there too.
 
 The attempts on the FM term are listed under the tail above. The signed-off design's total,
 with its terms counted whole, was about -104.8 dBc/Hz at fast_cold. CT (attempt 4) and the bank

@@ -236,8 +236,8 @@ Review of the signed-off macro
 The signed-off macro (CI run of fa39f28) was reviewed by reading its netlists, waveforms and
 model bench and by re-deriving its phase noise by another method. Each finding below was shown
 on that design. The runs named in the last column are those of this repair: ``signoff sim``
-runs of one bench, and the final CI run, ``.ci/run`` on a clean clone of FINALRUN with an empty
-HOME (called the final run here).
+runs of one bench, and the final CI run, ``.ci/run`` on a clean clone of 276c607 with an empty
+HOME on 2026-12-26 (called the final run here).
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +255,7 @@ HOME (called the final run here).
      - MPD5 (1 um at 0.13 um, gate on pd_buf) holds the detector node low in PD.
      - Row pd_current_skew of vco_restart.toml at sf_hot and fs_hot. On the schematic:
        0.095 uA at sf_hot, 0.138 uA at fs_hot (``signoff sim signoff/vco_restart.toml pd
-       --corner sf_hot,fs_hot --schematic``). Final run: R20_FINAL.
+       --corner sf_hot,fs_hot --schematic``). Final run: 0.094 uA at sf_hot and 0.136 uA at fs_hot.
    * - R21
      - F came from .noise at the balanced bias point, where the tail's noise is common mode,
        so its noise at 2 f0 was missing.
@@ -264,7 +264,8 @@ HOME (called the final run here).
        tail's noise divided between its own admittance and the pair's. CT (0.66 pF on TAIL)
        halves S_tail.
      - Rows phase_noise (pn_1m_dbc now holds the term) and phase_noise_total; the model bench
-       prints pn_tail_2f0_est_1m_dbc at every corner. Final run: R21_FINAL.
+       prints pn_tail_2f0_est_1m_dbc at every corner. Final run: the 2 f0 term is -116.55 dBc/Hz at fast_hot and
+       -118.5 or lower elsewhere, and pn_1m_dbc -109.52 at fast_hot.
    * - R22
      - K_I was taken at code 4 only and from the replica's current, 4% high; at code 7 it is
        largest.
@@ -274,7 +275,8 @@ HOME (called the final run here).
        whole carrier cycles, since a mean over part cycles read K_I at code 7, fast_cold, as
        -143 instead of -117 MHz/mA (design notes, Failures); tests/test_post.py and
        tests/test_wave.py hold a rippled tail current of known mean.
-     - Rows tail_fm and phase_noise_total. Final run: R22_FINAL.
+     - Rows tail_fm and phase_noise_total. Final run: the tail_fm row gives -109.48 dBc/Hz at
+       fast_cold (K_I -116.8 MHz/mA at code 7), the model's FM term -109.52.
    * - R23
      - Gear at 3.5 ps read the carrier 0.25 to 0.3% low, so the band edges looked safer than
        they were.
@@ -291,7 +293,7 @@ HOME (called the final run here).
      - The transient starts from the unclamped operating point with a 0.5 fC differential
        charge kick (50 uA for 10 ps).
      - Kick bench, which prints first_peak_mv and fails outside 0.5 to 2 mV: 1.065 mV at typ
-       (``signoff sim signoff/vco.toml kick --corner typ``). Final run: R24_FINAL.
+       (``signoff sim signoff/vco.toml kick --corner typ``). Final run: 1.069 mV at typ.
    * - R25
      - Supply current was a plain mean of uneven samples (6.742 against 6.828 mA).
      - low
@@ -312,7 +314,7 @@ HOME (called the final run here).
        give at least 57 degrees with the same trip point.
      - Row tail_loop_margin (at least 45 degrees, every corner): 57.4 degrees at fast_cold on
        the schematic (``signoff sim signoff/vco.toml tail_loop --schematic``). Final run:
-       R27_FINAL.
+       57.4 degrees at fast_cold, 73.9 to 87.0 at the other corners.
    * - R28
      - FAST's opening stepped the carrier by 5.1 MHz at fast_cold, and the filter kept
        drifting after READY, unbounded by any bench.
@@ -320,7 +322,7 @@ HOME (called the final run here).
      - bench/tail_drift.sp runs the tail alone to 300 us and prints the tail current's change
        after READY times a K_I bound of 200 MHz/mA.
      - Row tail_drift (at most 16 MHz, every corner): 14.7 MHz at fast_cold on the schematic.
-       Final run: R28_FINAL.
+       Final run: 14.7 MHz at fast_cold, 13.0 at typ.
    * - R29
      - The model bench started all its decks at once, whatever the job count.
      - low
@@ -356,7 +358,8 @@ Review of the phase-noise budget and the fine-tuning plan
        the VTUNE term once fine tuning is built) that sum to -107.4, or -107.3 with VTUNE,
        against a total aim of -107 (design notes, Budgets); each term printed.
      - Model bench figures pn_tank_est, pn_tail_2f0_est, pn_tail_fm_est, pn_supply_est and
-       pn_total at every corner. Final run: R31_FINAL.
+       pn_total at every corner. Final run: the total is -107.73 dBc/Hz at fast_hot and
+       -108.01 at fast_cold, -109.66 or lower elsewhere (doc/pn_terms.rst).
    * - R32
      - The crossing margins came from 3.5 ps runs that read the carrier low.
      - medium

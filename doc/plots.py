@@ -163,7 +163,8 @@ def model_parameters(path):
 
 
 def model_codes(path):
-    """The model's own lines per code: frequency, amplitude, current, Leeson and total at 1 MHz, clock."""
+    """The model's own lines per code: frequency, amplitude, current, Leeson and total at 1 MHz, clock,
+    then the tank, 2 f0, tail FM and supply terms as powers."""
     if not path.is_file():
         raise PlotError(f"{path}: no such file")
     codes = {}
@@ -172,7 +173,7 @@ def model_codes(path):
         if fields[:1] != ["code"]:
             continue
         try:
-            if len(fields) != 8:
+            if len(fields) != 12:
                 raise ValueError
             codes[int(fields[1])] = [float(field) for field in fields[2:]]
         except ValueError:

@@ -53,8 +53,12 @@ def test_garbled_model_parameters(tmp_path):
 
 def test_model_log_without_every_code(tmp_path):
     path = tmp_path / "model_run.log"
-    path.write_text("code 0 5e9 0.9 0.006 -111 -110 5e9\n")
+    path.write_text("code 0 5e9 0.9 0.006 -111 -110 5e9 4e-12 1e-12 3e-12 1e-14\n")
     with pytest.raises(plots.PlotError, match="codes \\[0\\]"):
+        plots.model_codes(path)
+    # a line without the four terms, as the model printed before it had them
+    path.write_text("code 0 5e9 0.9 0.006 -111 -110 5e9\n")
+    with pytest.raises(plots.PlotError, match="garbled"):
         plots.model_codes(path)
 
 
@@ -62,6 +66,7 @@ def test_model_log_without_every_code(tmp_path):
 def test_leeson_matches_the_model(tmp_path):
     from tests.test_model import PARAMETERS
     codes, _ = run_model(tmp_path, PARAMETERS)
+    assert plots.model_codes(tmp_path / "model_run.log") == codes
     for code in (0, 7):
         f0, curve = plots.leeson(PARAMETERS, code, np.array([1e5, 1e6]))
         assert f0 == pytest.approx(codes[code][0], rel=1e-7)
