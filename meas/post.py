@@ -228,7 +228,13 @@ def spectrum_at(frequencies, density, at, what):
 def carrier_slope(low, high, start, label):
     """Carrier, its shift per ampere of the macro's own tail current and that current, from two runs
     a reference step apart, each a table of time, tank and tail. The tail current carries a large
-    ripple at twice the carrier, so it is averaged over whole cycles."""
+    ripple at twice the carrier, so it is averaged over whole cycles. Both runs must hold a steady
+    carrier in the window, since a dying ring also has zero crossings."""
+    for name, run in (("at the bias", low), ("with the step", high)):
+        middles, swings = envelope(run["time"], run["tank"])
+        late = swings[middles >= start]
+        if len(late) < 10 or np.min(late) < CARRIER_FLOOR or np.ptp(late) > 0.05 * np.mean(late):
+            raise MeasureError(f"{label}: no steady carrier of at least {CARRIER_FLOOR} V peak to peak {name}")
     f_low = frequency(low["time"], low["tank"], start)
     shift = frequency(high["time"], high["tank"], start) - f_low
     tail = cycle_mean(low["time"], low["tail"], low["tank"], start)

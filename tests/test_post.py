@@ -332,6 +332,17 @@ def test_tail_fm_picks_the_worst_code(tmp_path, order):
     assert found["fm_1m_dbc"] == pytest.approx(20 * np.log10(200e9 * 0.2e-9 / (np.sqrt(2) * 1e6)), abs=0.02)
 
 
+def test_tail_fm_needs_a_running_carrier(tmp_path):
+    # a tank that never started rings down from its kick, with zero crossings all the way
+    tail_fm_files(tmp_path)
+    time = uneven_time(30e-9)
+    for name in ("low", "high"):
+        ring = 1e-3 * np.exp(-time / 2e-9) * np.sin(2 * np.pi * 5.31e9 * time)
+        write(tmp_path / f"fm_7_{name}.txt", {"time": time, "tank": ring, "tail": np.full_like(time, 3e-3)})
+    done = run("tail_fm", tmp_path)
+    assert done.returncode != 0 and "no steady carrier" in done.stderr
+
+
 def test_tail_fm_needs_a_rising_tail(tmp_path):
     tail_fm_files(tmp_path, tails=(3.06e-3, 3.0e-3))
     done = run("tail_fm", tmp_path)
