@@ -117,7 +117,7 @@ above 5.35 GHz), and at the crossings code 0 is at 5.121 GHz and code 7 at 5.380
 (``signoff sim signoff/vco.toml tune`` at the five corners and ``signoff sim
 build/crossings/crossings.toml tune`` at the two crossings, on commit f7fc966). Over the 30
 mismatch samples of ``make mismatch`` (doc/corners.rst) code 0 reaches 5.075 GHz at fast_hot
-and code 7 falls to 5.429 GHz at slow_cold, 1.46% and 1.48% from the edges, so the 1.5% budget
+and code 7 falls to 5.429 GHz at slow_cold, 1.46% and 1.48% from the edges, so the band-edge budget
 is missed by a few hundredths of a percent and stands in signoff/pending; every band row of the
 specification holds in every sample.
 
@@ -258,7 +258,7 @@ are too large by up to about a quarter; their i_n figures are not affected.
 The noise at fast_cold is the two mirror halves (22.8 pA/rtHz each, 19.3 of it flicker), the
 filter resistor through its capacitor (21 pA/rtHz) and a few pA/rtHz each from RI, the footers
 and RC. The mirror's thermal noise alone would give about -115 dBc/Hz at 116 MHz/mA, and there
-is no headroom for degeneration, so the -112 dBc/Hz budget needs the flicker noise or K_I cut,
+is no headroom for degeneration, so the FM budget needs the flicker noise or K_I cut,
 by a thick-oxide mirror or less amplitude-dependent capacitance on the tank. On the resized
 bank K_I at code 7, fast_cold, is -116 MHz/mA and i_n 40.6 pA/rtHz, so the FM term is -109.5
 dBc/Hz (model bench at fast_cold on b56d4ab); it stands in signoff/pending with that figure.
@@ -292,45 +292,39 @@ node from VDD until a detector sees it at the diode voltage. The carrier then gr
 tank's noise as exp(t (G_pair - G_tank) / (2 C)), which at typ takes a few tens of
 nanoseconds. The wake bench runs the whole macro with the sequencer through d_cosim.
 
-Phase-noise budget
-------------------
+Phase noise
+-----------
 
 ngspice has no periodic noise analysis, so the phase noise at 1 MHz is the power sum of
 estimates, each from .noise, .ac and transients of the macro at the same corner and each at its
 worst band code. The model bench (model/extract.py) prints each term and the total at every
-corner.
+corner, and each is held against its budget in the Budgets table above.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 50 28
+   :widths: 25 75
 
    * - term (figure)
      - how the model bench finds it
-     - budget
    * - tank and pair (pn_tank_est_1m_dbc)
      - L = 10 log10[(2 F k T / P_s)(1 + (f0 / (2 Q_L 1 MHz))^2)], with F from .noise of the
        macro at the .ac resonance over 4kT G_loss, P_s = V^2 G_loss / 2 with the code's own
        fitted amplitude, Q_L from .ac and the large-signal C
-     - at most -110.5 dBc/Hz
    * - tail at 2 f0 (pn_tail_2f0_est_1m_dbc)
      - the same equation with F_tail = (4/9) S_tail(2 f0) / (4 k T G_loss) (Rael and Abidi,
        Physical processes of phase noise in differential LC oscillators). S_tail is the tail
        replica's short-circuit noise current at 2 f0, divided between the tail's own admittance
        and the pair's (g and C of a pair replica at the macro's bias, from .ac)
-     - at most -117 dBc/Hz
    * - tail FM (pn_tail_fm_est_1m_dbc)
      - 20 log10(K_I i_n / (sqrt(2) 1 MHz)), K_I from the macro's centre-tap current (which is
        exactly the pair's tail current) averaged over whole carrier cycles, in the bench's fit
        transients with and without 2 uA more reference, at codes 0, 4 and 7, and i_n from
        .noise of the tail replica at 1 MHz
-     - at most -112 dBc/Hz
    * - supply (pn_supply_est_1m_dbc)
      - 20 log10(K_VDD v_n / (sqrt(2) 1 MHz)), K_VDD from fits 50 mV apart at codes 0 and 7, v_n
        20 nV/rtHz
-     - at most -121 dBc/Hz
    * - total (pn_total_1m_dbc)
      - the power sum of the four, at the worst code
-     - at most -107 dBc/Hz (row -105)
 
 The specification's phase-noise row judges pn_1m_dbc, the Leeson estimate with the 2 f0 term
 in its noise factor, and the project's own row judges the total. The first cut counted only the
@@ -438,8 +432,8 @@ The TP and TN nets carry 85.53 and 85.17 fF in Magic's extraction (``python3 lay
 build/extracted/vco_core.spice TP TN``). The pair extracted alone brings 54 fF of it, about
 40 fF from its devices' own source, drain and gate strips and 14 fF from its collectors,
 straps and buses, and the other 31 fF lie outside the pair, in the bank's wiring and the
-TopMetal2 buses. So the 20 fF wiring budget is out of reach from the pair and stands in
-signoff/pending. The two sides are equal within 0.36 fF, inside the budget's 1 fF. The band is centred on the extracted core with the fixed MIM pair.
+TopMetal2 buses. So the wiring budget is out of reach from the pair and stands in
+signoff/pending. The two sides are equal within 0.36 fF, as the budget asks. The band is centred on the extracted core with the fixed MIM pair.
 
 Failures
 --------
@@ -463,7 +457,7 @@ Extracted core 11% lower than the schematic
    buses, their stacks and the TopMetal1 risers to 1 um, and took each bus up to its own net's
    TopMetal2 bus through a pad under it instead of a riser. It was DRC-clean and matched LVS,
    and gave 81.58 and 81.13 fF (``make extract``, then layout/net_caps.py), 4 fF less per side
-   and about 2.5 fF less differential. It was not built: the 20 fF budget stays out of reach,
+   and about 2.5 fF less differential. It was not built: the wiring budget stays out of reach,
    because the devices' own strips bring about 40 fF per net (one quarter device extracted
    alone gives 5.9 fF of drain and 4.1 fF of gate strip), and the freed 2.5 fF would only move
    into the fixed MIM pair to keep the band centred, after the corner, crossing and mismatch
@@ -572,6 +566,22 @@ K_I from part of a cycle
    -116.8 in both halves and in the whole window, and the same within 0.4% from the model's
    fit transients (tail_fm and model benches at fast_cold on b56d4ab). The FM term at
    fast_cold fell from -107.7 to -109.5 dBc/Hz with no change to the circuit.
+
+Supply current over its budget
+   The budget of about 6.3 mA counted 3 mA each for the pair and the buffer and the 100 uA
+   reference. At typ the macro draws 6.64 mA at its operating point and 6.82 mA awake (wake
+   bench, CI run of 276c607). At the operating point the buffer's tail, a 1:30 copy of the
+   reference without a cascode, runs at 3.27 mA, and the tail's bias branches draw 0.29 mA in
+   all (meters in the core's and the buffer's supply leads of a scratch copy of vco_macro,
+   2026-12-26). Nothing is built for it yet: the specification's 10 mA holds with 3.2 mA to
+   spare, and 28 buffer units instead of 30 would take the buffer to about 3.05 mA. The miss
+   stands in signoff/pending.
+
+Figures from an outdated reader
+   doc/plots.py read the model's lines per code as eight fields, but the model had printed
+   twelve since its four phase-noise terms were added, so the datasheet's figures could not be
+   made from the CI run of 276c607. It now takes the twelve fields, and its test reads the
+   model's own output instead of a typed line.
 
 Model clock and time zero
    The model's clock check counted edges in a 20 ns window, where one edge is 1% at 5 GHz; it

@@ -1,11 +1,12 @@
 Design review
 =============
 
-The architecture was broken by working concrete cases through it at the worst corner, and each
-fault that could be shown was fixed before design started. The table keeps each finding with
-its failing case, its severity, the fix and the run that shows it handled. A second reading of
-the architecture found one more case, which follows the table. Later sections review the
-signed-off macro and the phase-noise budget in the same way.
+Before design started, the block division, ports and budgets of the macro (the budgets as the
+design notes now give them) were broken by working concrete cases through them at the worst
+corner, and each fault that could be shown was fixed. The table keeps each finding with its
+failing case, its severity, the fix and the run that shows it handled. A second reading found
+one more case, which follows the table. Later sections review the signed-off macro and the
+phase-noise budgets in the same way.
 
 In the first two sections, figures come from the sign-off run of every row on 2026-12-25, on
 the schematic netlists with estimated wire loads (``signoff run signoff/vco.toml --only spec``,
@@ -126,14 +127,14 @@ Findings of the first review
        to 6.4. With the tail's FM term (own row phase_noise_total) it is worst at fast_cold,
        -106.4 dBc/Hz.
 
-Second reading of the architecture
-----------------------------------
+Second reading of the block division
+------------------------------------
 
 1. No netlist cell matched the drawn core. vco_core held the coil model as well as the pair,
    tail and bank, so a layout of the core could not pass LVS against it, and the TP and TN
    wiring that joins pair and bank would have been in no extracted cell and no estimate. At
    slow_hot code 7 has little margin, so about 20 fF per side of that wiring could push it under
-   5.35 GHz while the rows pass on the schematic. This case held for the architecture. vco_core is now
+   5.35 GHz while the rows pass on the schematic. This case held for the block division. vco_core is now
    exactly pair, tail and bank, and the coil sits in vco_macro beside the core and the buffer,
    with estimated loads on TP, TN, NBUF and the outputs. The layout, its LVS against vco_core as
    one cell and the extracted core in every bench are not built yet and stand on the pending
@@ -332,8 +333,8 @@ HOME on 2026-12-26 (called the final run here).
        configurations.
      - tests/test_model.py; the model bench's log in the final run.
 
-Review of the phase-noise budget and the fine-tuning plan
----------------------------------------------------------
+Review of the phase-noise budgets and of fine tuning
+----------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -354,9 +355,8 @@ Review of the phase-noise budget and the fine-tuning plan
      - The budget's terms summed to -107.9 against -108, and the Leeson and FM terms were
        over their budgets.
      - high
-     - Budgets per term at their own worst corners (-110.5, -117, -112 and -121, and -121 for
-       the VTUNE term once fine tuning is built) that sum to -107.4, or -107.3 with VTUNE,
-       against a total aim of -107 (design notes, Budgets); each term printed.
+     - A budget per term at its own worst corner, the four summing to -107.4 against a total
+       aim of -107 (design notes, Budgets); each term printed.
      - Model bench figures pn_tank_est, pn_tail_2f0_est, pn_tail_fm_est, pn_supply_est and
        pn_total at every corner. Final run: the total is -107.73 dBc/Hz at fast_hot and
        -108.01 at fast_cold, -109.66 or lower elsewhere (doc/pn_terms.rst).
