@@ -49,8 +49,9 @@ build/layout/vco_core.gds: $(LEAVES:%=build/layout/%.gds)
 layout: build/layout/vco_core.gds
 
 # Magic's extraction of the core, and the same with each device's fingers merged back into one
-# instance and each folded resistor joined, which simulates many times faster. The extraction
-# reads layout/extract.toml, because signoff/vco_core.toml names the merged netlist itself.
+# instance and each folded resistor joined: the netlist that every bench simulates and on which
+# the band holds (the README, Set-up, make extract). The extraction reads layout/extract.toml,
+# because signoff/vco_core.toml names the merged netlist itself.
 EXTRACTED := build/extracted/vco_core_merged.spice
 $(EXTRACTED): build/layout/vco_core.gds build/vco_core.spice layout/merge_fingers.py layout/extract.toml
 	signoff extract layout/extract.toml vco_core

@@ -77,7 +77,10 @@ Ports
      - input
      - 100 uA into the pin
      - reference from the chip's bias generator, opened in power-down; the pin sits at
-       least 0.3 V below VDD
+       least 0.3 V below VDD. The power-down figure is taken with the generator off; a
+       generator left running adds the pin's leakage, at fast_hot 0.28 uA into IREF and
+       0.56 uA together with VDD's (pd bench on dd1b5eb with the generator's reference held
+       on through PD)
    * - PD
      - input
      - 0 or VDD
@@ -146,8 +149,9 @@ The table lists every row that the sign-off holds, with its typical figure, its 
 over the corners where it is held and the corner where it occurs; a row whose bench runs once
 shows "once". The netlist column is signoff's own label. In vco.toml and vco_restart.toml
 signoff calls the macro "schematic" because the buffer stays a schematic, while the core in
-those runs is its extraction (fingers merged and folded resistors joined by
-layout/merge_fingers.py) and the coil is its model; vco_core.toml judges the drawn core itself.
+those runs is its extraction with the fingers merged and the folded resistors joined by
+layout/merge_fingers.py, the netlist on which the band holds (the README, Set-up, ``make
+extract``), and the coil is its model; vco_core.toml judges the drawn core itself.
 Figures of the model and the phase noise are estimates of the real-number model, whose
 parameters the model bench takes from that macro at each corner. Mismatch rows take every
 sample at every corner.

@@ -332,6 +332,13 @@ HOME on 2026-12-26 (called the final run here).
        a corner, and its planted fault runs in signoff/vco_model.toml beside the other
        configurations.
      - tests/test_model.py; the model bench's log in the final run.
+   * - R35
+     - The documents called the finger merge a speed step and omitted the power-down
+       figure's IREF condition.
+     - medium
+     - README and datasheet state both.
+     - On dd1b5eb: 5.12 GHz at code 7, typ, on Magic's netlist; 0.28 uA into IREF at
+       fast_hot.
 
 Review of the phase-noise budgets and of fine tuning
 ----------------------------------------------------

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Merges the fingers and folded resistors of a Magic extraction, for faster simulation."""
+"""Merges the fingers and folded resistors of a Magic extraction into the schematic's form, the
+netlist that the benches simulate and on which the band holds (the README, Set-up, make extract)."""
 
 import argparse
 import re
