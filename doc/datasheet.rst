@@ -169,8 +169,8 @@ nothing and is printed as not met at fast_hot (-109.5 against -110 dBc/Hz), and 
 list names it too. The list also holds the part not built yet (the varactor input) and the
 project's own budgets that are missed, each with its figure and the attempts recorded for it: the
 tail's FM term, its 2 f0 term and, by 0.02 dB, the tank term against their
-budgets, the step budget, the band-edge budget over mismatch, the 20 fF of TP and TN wiring and
-the supply current's estimate of about 6.3 mA (6.82 mA at typ).
+budgets, the step budget, the band-edge budget over mismatch, the TP and TN wiring budget and
+the supply-current budget (6.82 mA at typ); the design notes give each budget (Budgets).
 The total's aim of -107 dBc/Hz is met at every corner. The phase-noise terms at each corner are
 below.
 

@@ -49,7 +49,8 @@ is missed stands in signoff/pending with its figure.
      - SG13G2 Process Specification, section 2.1
    * - supply current
      - about 6.3 mA into VDD and IREF at typ
-     - the specification allows 10 mA
+     - 3 mA each for the pair and the buffer and the 100 uA reference; the specification
+       allows 10 mA
    * - power-down
      - at most 0.5 uA into VDD and IREF at fast_hot, and at the skew corners at 125 C
      - lv off current reaches tens of nA/um at 125 C
@@ -80,14 +81,14 @@ The corners are typ (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss MOS with wcs p
 1.08 V, -40 and 125 C) and fast_hot and fast_cold (ff MOS with bcs passives, 1.32 V, 125 and
 -40 C). The power-down row is also held at sf and fs MOS, 1.32 V, 125 C.
 
-Tank and band plan
-------------------
+Tank and band
+-------------
 
 The tank is the coil's 2 nH against the differential capacitance of everything on TP and TN.
-For a carrier f the tank needs C = 1 / ((2 pi f)^2 L), which is 468 fF at 5.2 GHz. The band
-must reach below 5.15 GHz and above 5.35 GHz at every corner with 1.5% to spare, so from
-5.07 GHz or lower to 5.43 GHz or higher. The MIM capacitors move 10% between their corners
-while the MOS capacitance moves much less, and the two move independently at the crossings.
+For a carrier f the tank needs C = 1 / ((2 pi f)^2 L), which is 468 fF at 5.2 GHz. With the
+band-edge budget (Budgets) the band runs from 5.07 GHz or lower to 5.43 GHz or higher at every
+corner. The MIM capacitors move 10% between their corners while the MOS capacitance moves much
+less, and the two move independently at the crossings.
 That puts code 0 near 4.93 GHz and code 7 near 5.55 GHz at typ, which asks for about 520 fF
 and 410 fF.
 
@@ -568,14 +569,13 @@ K_I from part of a cycle
    fast_cold fell from -107.7 to -109.5 dBc/Hz with no change to the circuit.
 
 Supply current over its budget
-   The budget of about 6.3 mA counted 3 mA each for the pair and the buffer and the 100 uA
-   reference. At typ the macro draws 6.64 mA at its operating point and 6.82 mA awake (wake
-   bench, CI run of 276c607). At the operating point the buffer's tail, a 1:30 copy of the
-   reference without a cascode, runs at 3.27 mA, and the tail's bias branches draw 0.29 mA in
-   all (meters in the core's and the buffer's supply leads of a scratch copy of vco_macro,
-   2026-12-26). Nothing is built for it yet: the specification's 10 mA holds with 3.2 mA to
-   spare, and 28 buffer units instead of 30 would take the buffer to about 3.05 mA. The miss
-   stands in signoff/pending.
+   The budget (Budgets) counted the two 3 mA tails and the reference only. At typ the macro
+   draws 6.64 mA at its operating point and 6.82 mA awake (wake bench, CI run of 276c607). At
+   the operating point the buffer's tail, a 1:30 copy of the reference without a cascode, runs
+   at 3.27 mA, and the tail's bias branches draw 0.29 mA in all (meters in the core's and the
+   buffer's supply leads of a scratch copy of vco_macro, 2026-12-26). Nothing is built for it
+   yet: the specification's 10 mA holds with 3.2 mA to spare, and 28 buffer units instead of 30
+   would take the buffer to about 3.05 mA. The miss stands in signoff/pending.
 
 Figures from an outdated reader
    doc/plots.py read the model's lines per code as eight fields, but the model had printed
