@@ -100,7 +100,7 @@ Both build what they need first: the leaf netlists from xschem into build/, the 
 | target | what it does |
 |---|---|
 | make layout | runs the Magic scripts of pair, bank, tail and core, writing build/layout/vco_core.gds |
-| make extract | `signoff extract` of the core, then layout/merge_fingers.py, which joins Magic's single-finger devices back into one device each, joins the segments of each folded resistor back into one resistor, and moves couplings under 0.1 fF to ground. The merged netlist has the schematic's form, the kit's form of a drawn multi-finger device, and it is the one to simulate: the kit's sg13_lv model divides its outer gate fringe capacitance (cfrw) by ng, so a device of ng fingers carries less gate capacitance than ng single-finger devices, and on Magic's single-finger netlist code 7 at typ runs at 5.12 GHz, against 5.55 GHz on the merged one, and fails the 5.35 GHz row (the tune deck at typ with code 7 held, 2 ps on trap, on dd1b5eb) |
+| make extract | `signoff extract` of the core, then layout/merge_fingers.py, which joins Magic's single-finger devices back into one device each, joins the segments of each folded resistor back into one resistor, and moves couplings under 0.1 fF to ground. The merged netlist has the schematic's form, the kit's form of a drawn multi-finger device, and it is the one to simulate: the kit's sg13_lv model divides its outer gate fringe capacitance (cfrw) by ng, so a device of ng fingers carries less gate capacitance than ng single-finger devices, and on Magic's single-finger netlist code 7 at typ runs at 5.12 GHz, against 5.55 GHz on the merged one, and fails the 5.35 GHz row (the tune bench at typ on dd1b5eb, once through signoff/vco.toml and once through a copy of it that names Magic's netlist) |
 | make pex | the extraction, then every bench at typ on it |
 | make corners | the short benches at the corner crossings, into doc/corners.rst (outside CI) |
 | make mismatch | 30 fixed-seed samples of tune and startup at typ and at each row's worst corner, into doc/corners.rst (outside CI) |
